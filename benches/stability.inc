@@ -1,0 +1,116 @@
+* ----------------------------------------------------------------------------
+* stability.inc   Tian probes at both OTA outputs, in place
+* ----------------------------------------------------------------------------
+* The biquad rebuilt from the OTAs, the bias and the network, with a probe
+* between each OTA's output pins and everything they drive, its own
+* common-mode sense included.
+.include ../cells/network.sp
+.param held_code=32 held_hi=1
+.csparam calibrated={held_code}
+
+* supply, references, input at common mode
+vsupply  vdd     0    {vdd}
+vvref    vref_s  0    0.8
+rvref    vref_s  vref 100
+iiref    0       iref 10u
+riref    iref    0    20meg
+vinp     inp_s   0    0.4
+vinn     inn_s   0    0.4
+rinp     inp_s   inp  50
+rinn     inn_s   inn  50
+
+* logic outputs held in reset with the code under test
+vt0      t0      0    {vdd*(floor(held_code/1)-2*floor(held_code/2))}
+vt1      t1      0    {vdd*(floor(held_code/2)-2*floor(held_code/4))}
+vt2      t2      0    {vdd*(floor(held_code/4)-2*floor(held_code/8))}
+vt3      t3      0    {vdd*(floor(held_code/8)-2*floor(held_code/16))}
+vt4      t4      0    {vdd*(floor(held_code/16)-2*floor(held_code/32))}
+vt5      t5      0    {vdd*(floor(held_code/32)-2*floor(held_code/64))}
+vrnd     rnd     0    {vdd}
+vhi      hi      0    {vdd*held_hi}
+vcal     cal     0    0
+vreset   reset   0    0
+vsample  sample  0    0
+vstrobe  strobe  0    0
+
+* ============================================================================
+* Biquad with probes
+* ============================================================================
+xota1    sum1b sum1a x1p x1n bpp bpn vcm ib1 hi vdd 0              ota
+xota2    sum2b sum2a x2p x2n outp outn vcm ib2 hi vdd 0            ota
+xbias    iref hi ib1 ib2 vdd 0                                     bias
+xnet     inp inn sum1a sum1b bpp bpn sum2a sum2b outp outn vref vcm hi
++        t0 t1 t2 t3 t4 t5 rnd cal reset sample strobe dec vdd 0   network
+
+* voltage probe from driver side x to load side y, current probe into x
+vp1p     bpp   x1p  dc 0 ac 0
+vp1n     bpn   x1n  dc 0 ac 0
+vp2p     outp  x2p  dc 0 ac 0
+vp2n     outn  x2n  dc 0 ac 0
+ip1p     0     x1p  dc 0 ac 0
+ip1n     0     x1n  dc 0 ac 0
+ip2p     0     x2p  dc 0 ac 0
+ip2n     0     x2n  dc 0 ac 0
+
+* ADC sampling capacitors
+xadcp    outp 0 cap_cmim w=36.51u l=36.51u
+xadcn    outn 0 cap_cmim w=36.51u l=36.51u
+
+.control
+set num_threads=1
+op
+let check_out = v(outp) - v(outn)
+let check_bp = v(bpp) - v(bpn)
+let check_vcm = v(vcm)
+echo "check_out = $&check_out"
+echo "check_bp = $&check_bp"
+echo "check_vcm = $&check_vcm"
+
+set calibrated = "$&calibrated"
+foreach hi 1 0
+  foreach code 0 63 $calibrated
+    alterparam held_code = $code
+    alterparam held_hi = $hi
+    reset
+    foreach ota 1 2
+      foreach phase 180 0
+        if $phase eq 180
+          set mode = dm
+        else
+          set mode = cm
+        end
+
+        * voltage injection, vp from driver side x to load side y
+        alter vp{$ota}p acmag=1
+        alter vp{$ota}n acmag=1
+        alter vp{$ota}n acphase=$phase
+        ac dec 20 1k 3g
+        if $phase eq 180
+          let vx = v(x{$ota}p) - v(x{$ota}n)
+        else
+          let vx = v(x{$ota}p) + v(x{$ota}n)
+        end
+        let vy = vx + 2
+        wrdata loop_{$hi}_{$code}_{$ota}_{$mode}_v.txt vx vy
+        alter vp{$ota}p acmag=0
+        alter vp{$ota}n acmag=0
+
+        * current injection into x, iy through vp towards the load
+        alter ip{$ota}p acmag=1
+        alter ip{$ota}n acmag=1
+        alter ip{$ota}n acphase=$phase
+        ac dec 20 1k 3g
+        if $phase eq 180
+          let iy = -(i(vp{$ota}p) - i(vp{$ota}n))
+        else
+          let iy = -(i(vp{$ota}p) + i(vp{$ota}n))
+        end
+        let ix = 2 - iy
+        wrdata loop_{$hi}_{$code}_{$ota}_{$mode}_i.txt ix iy
+        alter ip{$ota}p acmag=0
+        alter ip{$ota}n acmag=0
+      end
+    end
+  end
+end
+.endc

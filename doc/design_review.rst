@@ -1,0 +1,124 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   design review of the betony-biquad plan
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases at the worst corners. A second reading of the plan
+added finding 12. Each finding below was fixed in the plan or in the design,
+and names the bench, test or run that covers it. Where that test belongs to
+later work, it is listed in ``signoff/pending`` and the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A comparator with one pair at 0.6 V and one at 0.2 V cuts off at
+       1.08 V, so the trip follows OTA2's output common mode (10 mV moves
+       the corner 3 to 5%).
+     - blocks
+     - A switched-capacitor front end subtracts the threshold, so that the
+       StrongARM decides a zero crossing with both gates near vcm.
+     - ``offset`` bench, figure ``offset_cm_shift_mv`` (common mode of
+       OTA2's outputs moved by +-10 mV), row ``comparator_cm_shift`` at
+       slow_cold, limit 1 mV.
+   * - 2
+     - Deselected trim units tied to vcm gave a common-mode path into vcm
+       (11 to 40 deg of margin) and 4.7 pF of extra load.
+     - blocks
+     - A deselected unit's switched plate connects to its own output-side
+       plate, so it holds no charge and loads nothing.
+     - ``stability`` bench at codes 0, 63 and the calibrated code, both
+       ranges, every corner.
+   * - 3
+     - The tail headroom used the tt Vsg. At ss and -40 C only 55 to 70 mV
+       remain.
+     - blocks
+     - Headroom is budgeted at ss and -40 C with the input common mode
+       50 mV high. The pair runs in weak inversion with its well on the tail.
+     - ``headroom`` bench at slow_cold with the input common mode at
+       vcm + 50 mV, both OTAs and both ranges.
+   * - 4
+     - The search keeps the largest code whose capacitance is too small, so
+       the corner is always high by 0 to 1 LSB (up to 0.96%).
+     - margin
+     - A 42 fF rounding unit is in circuit while filtering and out during the
+       trials, for a residual of +-0.5 LSB.
+     - ``ac_high`` spread over corners. The calibration sweep over RC with the
+       model is later work, listed in ``signoff/pending``.
+   * - 5
+     - A reset during calibration was deferred, so the state stayed unknown
+       in Icarus and a corrupted code could be kept with ``cal_done`` = 1.
+     - blocks
+     - ``rst_n`` is asynchronous and unconditional, and each rising edge
+       starts a full calibration.
+     - ``tb/cal_logic_tb.sv`` cases with reset in every step (``make
+       test-logic``). The reset test of the logic row is later work.
+   * - 6
+     - Range and ``code_load`` changes during calibration were held until
+       the next reset, so the range pin could be ignored indefinitely.
+     - blocks
+     - During calibration both are read but not applied. Once it ends they
+       apply at once.
+     - ``tb/cal_logic_tb.sv`` cases toggling both before, during and after
+       calibration.
+   * - 7
+     - With ``iref`` late, the first decisions see a dead OTA2 and the code
+       ends 15.7% high with no flag. A clock gap does the same.
+     - blocks
+     - The power-up order is stated (vdd, vref, iref and clk valid before
+       ``rst_n`` rises). Check ramps set ``cal_error`` when they disagree
+       with the search.
+     - ``tb/cal_logic_tb.sv`` dead-then-live plant. The recorded system run
+       with ``iref`` late is later work, listed in ``signoff/pending``.
+   * - 8
+     - The bank ran from -25.6% to +24.8% around code 32, and the fast
+       passive corner at -40 C needs +25.0%, so the search clamps at 63.
+     - margin
+     - The bank is 7.56 pF plus 84 fF units (7.56 to 12.85 pF), so that tt
+       calibrates near code 28 with codes to spare at both crossings.
+     - Crossing runs outside CI, later work listed in ``signoff/pending``.
+   * - 9
+     - The corner budget left out OTA2's offset and R1 against R, and came
+       to 5.5% worst case.
+     - blocks
+     - OTA2 offset sigma is held to 0.5 mV and R1/R matching to 0.15%
+       sigma. The budget sums systematic terms in full and random terms at
+       3 sigma in quadrature, 3.0% of 4%.
+     - ``ac_high`` mismatch samples (row ``corner_high_mismatch``). The OTA
+       offset figure of the model bench is later work.
+   * - 10
+     - R1 was predistorted by 2% from a Q read at -90 deg, which leaves Q
+       1.49% low at 250 MHz of OTA bandwidth.
+     - blocks
+     - Predistortion is about 1.2%, set from a tt AC fit in place, and Q is
+       the pole Q of a second-order fit.
+     - Row ``q_high`` at every corner, and ``tests/test_measure.py`` on
+       synthetic responses of known Q.
+   * - 11
+     - The OTA current left no room for the trim units' load at the slow
+       corner.
+     - margin
+     - Removed by finding 2. The OTA budget is 1.5 mA (0.38 mA low range).
+     - ``stability`` bench, rows ``supply_high`` and ``supply_low``.
+   * - 12
+     - The check ramps at k and k + 1 repeat two decisions of the search, so
+       noise of about 0.3 mV rms sets ``cal_error`` on some 10% of correctly
+       calibrated parts.
+     - margin
+     - The check ramps test k - 1 (must pass) and k + 2 (must fail), and a
+       check code outside 0 to 63 is skipped.
+     - ``tb/cal_logic_tb.sv`` plant with random decisions next to the
+       threshold, which expects ``cal_error`` = 0.

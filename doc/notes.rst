@@ -1,0 +1,134 @@
+.. ----------------------------------------------------------------------------
+.. notes.rst   design failures met on the first cut
+.. ----------------------------------------------------------------------------
+
+============
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and
+fix. Figures are from the schematic.
+
+1. OTA and bias
+===============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The OTA latched with both outputs at vdd.
+     - The filter pulled the input common mode near 0.97 V, which cut off the
+       pair, and the fixed fold sink (150 uA) exceeded the PMOS load (100 uA).
+     - Fixed sink cut to 75 uA, with the CMFB-controlled sink (125 uA) able
+       to take away the rest.
+   * - Output common mode 7 to 9 mV off vcm.
+     - The CMFB diode sat at another Vds than the sinks it mirrors, and the
+       PMOS sources were short.
+     - Cascoded CMFB diode and L = 1 um PMOS sources. The error is now within
+       +-6.4 mV over corners.
+   * - A common-mode probe at the output pins measured -44 dB of loop gain.
+     - The CMFB sense resistors were inside the cell, ahead of the probe.
+     - ``ota`` has sense pins (``senp``, ``senn``) that ``core`` ties to the
+       outputs, so the stability bench breaks the output with its sense.
+   * - Common-mode margin of 37 to 48 deg in the low range.
+     - The vcmfb pole, loaded by the CMFB sink gates, sat too low.
+     - CMFB diodes at 2.5 times the current with a 2:1 mirror (58 deg at tt).
+   * - OTA2 differential margin of 56 deg in the low range.
+     - Nulling resistor too small for the low-range gm2.
+     - Nulling resistor raised from 520 to 800 ohm. At 1.2 kOhm a second
+       crossing appeared near 700 MHz.
+   * - The open-loop bench fell back to a transient operating point.
+     - Capacitor-only nodes floated, and the 1 GOhm DC servo dropped volts on
+       gate leakage.
+     - 1 MOhm to the capacitor nodes and a 10 kOhm, 1 F servo in the bench.
+
+2. Passive network
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ladder drew 100.6 uA at fast_hot with cal = 1, over 100 uA.
+     - A 1125 ohm unit.
+     - Unit raised to 1160 ohm (97.8 uA).
+   * - The loop selector's Ron runs from 8.7 to 748 ohm over 0.2 to 0.6 V at
+       slow_cold, against a 10 ohm flatness target.
+     - At 1.08 V and -40 C neither device of a transmission gate conducts
+       well between 0.5 and 0.6 V, whatever its width.
+     - None yet. At 100 kHz the OTA1 outputs swing about +-13 mV, so THD is
+       not at risk. During calibration R2 carries about 44 ohm (0.25%) more at
+       slow_cold than while filtering. Listed in ``signoff/pending``.
+   * - Every mismatch seed gave the same draw in a block testbench.
+     - The testbench's own ``.option seed`` line did not take effect.
+     - The seed line goes in the model header, as the sign-off tool writes it.
+
+3. Comparator and logic
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``dec`` was 1 even at -20 mV of input.
+     - The floating gate plates followed the StrongARM's channel charge
+       (about 0.18 V), and unequal switch resistance at 0.6 and 0.2 V turned
+       that into offset.
+     - A static PMOS preamplifier with rppd loads between the plates and the
+       core, and wider plate-side switches.
+   * - Up to 0.75 mV of trip hysteresis.
+     - The NOR latch loaded the core by its stored state.
+     - Equal inverters and a NAND latch. The worst common-mode shift is now
+       0.010 mV.
+   * - Offset sigma of 1.08 to 1.10 mV, near the 1.2 mV limit.
+     - The StrongARM core dominated at a preamplifier gain of 5.6.
+     - rppd loads of 35 to 45 kOhm (gain 7.1) and longer latch devices
+       (0.82 mV).
+   * - The preamplifier drew 23 uA while filtering.
+     - It had no enable.
+     - ``cal`` enables its bias, so it draws nothing outside calibration.
+   * - The logic outputs read 0 in every ``op``, ``ac`` or ``.noise`` run.
+     - ngspice's d_cosim runs its co-simulation once per session, and
+       XSPICE digital nodes read 0 at an operating point that follows a
+       transient.
+     - The small-signal benches run twice (``benches/calibrated.py``): a
+       calibration transient, then the small-signal run with the logic held
+       in reset by bench sources, at the same seed. The second run checks
+       three mismatch-dependent levels against the first.
+
+4. Biquad and benches
+=====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Q was 0.722 at tt with R1 predistorted by 1.2%.
+     - The OTAs in place lift Q by some 2.2%, more than the plan's estimate.
+     - R1 set 3.3% under 0.707 R from an AC fit at tt (Q 0.707).
+   * - The low-range corner sat 2.3% above a tenth of the high one.
+     - Finite OTA gain and bandwidth move the two ranges differently, and
+       the code is found in the high range.
+     - Every low-range resistor sits 2% above ten times its high value.
+   * - The operating point of the small-signal runs had no supply.
+     - A PWL source gives its value at t = 0 in an ``op``.
+     - Bench supplies and references carry a ``dc`` value as well.
+   * - The THD bench drove 1 Vpp differential.
+     - Its amplitude parameter was read as the differential peak.
+     - The fixture takes ``vpp_diff``, the differential peak-to-peak.
+   * - ngspice refused ``let x = a > b`` and the string test ``$mode eq dm``
+       was always false.
+     - ``>`` is an output redirect, and ``eq`` compares vectors.
+     - ``gt``, and numeric loop variables.

@@ -1,0 +1,53 @@
+# betony-biquad
+
+betony-biquad is a programmable second-order Butterworth low-pass filter (Q = 0.707, DC gain 1) that sits ahead of the SAR ADC of a microcontroller. One range pin sets the -3 dB corner to 1 MHz or 100 kHz. A start-up calibration trims both integrating capacitors against a bench reference voltage and the bench clock, so that the corner holds within 4% on IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim) from 1.08 to 1.32 V and -40 to 85 C.
+
+## 1. Design
+
+The filter is a fully differential Tow-Thomas loop of a lossy integrator (OTA1, C1, R1) and a lossless one (OTA2, C2). The crossed differential feedback through R3 replaces the inverting third amplifier. With C1 = C2 = C and R2 = R3 = R4 = R, the corner is 1/(2 pi R C), Q = R1/R and the gain is R3/R4. The range pin multiplies every resistor by 10 through transmission gates on the virtual-ground side and cuts the OTA bias by 4.
+
+```
+                 +-------------------- R3, crossed ----------------------+
+                 |                                                       |
+ inp/inn --R4----+--[OTA1]--+--bp--[sel]--R2--+--[OTA2]--+---------------+--> outp/outn
+                 |  C1+bank | R1              |  C2+bank | reset         |    2 pF each
+                 +----------+                 +----------+               |
+                                      ^ taps                             v
+          vref --> ladder ------------+----- threshold taps -----> comparator (4 inputs)
+          iref --> bias --> OTA1, OTA2                                   | decision
+   clk, rst_n, range, code_in, code_load --> cal_logic <----------------+
+```
+
+At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.1 V, so that OTA2 ramps from reset for 16 clock cycles. A four-input StrongARM comparator with a switched-capacitor front end decides whether the ramp passed vcm +- 0.2 V, and a successive-approximation search sets the 6-bit trim code of both capacitor banks in six decisions. Two check ramps at codes k - 1 and k + 2 flag a search that went wrong. The whole calibration takes 432 cycles (8.64 us at 50 MHz).
+
+## 2. Results
+
+The figures below come from the schematic (no layout is drawn yet), with junction areas and estimated wire loads. Each names the bench and the run that made it. Every locked row and its limit are in `signoff/betony.limits.toml`, and what is not met yet is listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## 3. Use
+
+The project needs these tools, all of which the machine image provides: ngspice 45 with d_cosim and XSPICE, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. `signoff` judges every row of the specification at each corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+The two commands below work on a fresh clone.
+
+| Command | What it does |
+|---|---|
+| `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
+| `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run signoff/betony.toml` and prints `signoff/pending`. |
+
+`.ci/run` installs what `make test` needs and calls it.
+
+## 4. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One hand-written SPICE subcircuit per block, and the compositions `core`, `biquad`, `betony`. `logic.sp` is the co-simulation view of the calibration logic. |
+| `rtl/` | `cal_logic` in SystemVerilog, and the wrapper that ngspice's d_cosim loads. |
+| `tb/` | Self-checking Icarus testbench of `cal_logic`. |
+| `benches/` | ngspice decks of every row, their fixture, and the two-run driver of the calibrated small-signal benches. |
+| `measure/` | Corner, gain and pole Q fit, THD over whole periods, Tian-probe phase margin. |
+| `tests/` | Tests of the measurements, with their inputs in `tests/cases/`. |
+| `signoff/` | Sign-off configuration, the locked limits and the pending list. |
+| `doc/` | Design review and design notes. |

@@ -60,7 +60,7 @@ def simulate(name, body, folder, header, netlist, params=""):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    failure = re.compile(r"^Error\b|\bfatal\b|no such vector|not converge|[Tt]imestep too small")
+    failure = re.compile(r"^Error\b|\bfatal\b|no such vector|not converge|[Tt]imestep too small|Transient op started")
     if done.returncode != 0 or any(failure.search(line) for line in text.splitlines()):
         bad = [line for line in text.splitlines() if failure.search(line)][:2]
         raise BenchError(f"{name} run failed: {' '.join(bad) or 'ngspice exit ' + str(done.returncode)}")

@@ -6,6 +6,9 @@
 * common-mode sense included.
 .include ../cells/network.sp
 .param held_code=32 held_hi=1
+
+* 1 TOhm from every node to ground, for the operating point at slow_cold
+.option rshunt=1e12
 .csparam calibrated={held_code}
 
 * supply, references, input at common mode

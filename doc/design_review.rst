@@ -9,10 +9,10 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases at the worst corners. A second reading of the plan
-added finding 12. Each finding below was fixed in the plan or in the design,
-and names the bench, test or run that covers it. Where that test belongs to
+The findings below come from a review of the plan held before design work,
+which worked concrete cases at the worst corners, and finding 12 from a second
+reading of the plan. Each was fixed in the plan or in the design, and names
+the bench, test or run that covers it. Where that test belongs to
 later work, it is listed in ``signoff/pending`` and the row says so.
 
 .. list-table::

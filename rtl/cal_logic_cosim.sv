@@ -1,7 +1,12 @@
 // ----------------------------------------------------------------------------
 // cal_logic_cosim.sv   cal_logic with one input and one output vector
 // ----------------------------------------------------------------------------
-`timescale 1ns / 1ps
+`timescale 10ns / 10ns
+
+// The co-simulation ticks at 10 ns, as coarse as the benches' largest analog
+// step. d_cosim cannot rewind Icarus when ngspice rejects a step, and it
+// reports an error for any rewind of more than one tick. The logic has no
+// delays, so its events still follow the analog clock edges.
 
 // Bit order, fixed for the logic cell:
 //

@@ -51,16 +51,20 @@ def inline(path, folder, seen=()):
     return lines
 
 
-def simulate(name, body, folder, header, netlist, params=""):
+def simulate(name, body, folder, header, netlist, params="", transient=False):
     deck = folder / f"{name}.sp"
     text = [f"* betony {name}", f".include {header}", f".include {netlist}",
             *inline(ROOT / "benches" / body, folder), params, ".end"]
     deck.write_text("\n".join(text) + "\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failure = re.compile(r"^Error\b|\bfatal\b|no such vector|not converge|[Tt]imestep too small|Transient op started")
+    # Messages go to their own file, so that none lands inside a printed figure
+    log, messages = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as out, open(messages, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    text = log.read_text(errors="replace") + messages.read_text(errors="replace")
+    # A transient starts from zero supply, so ngspice's transient fallback for
+    # its first point is harmless there. In a small-signal run it is not.
+    patterns = r"^Error\b|\bfatal\b|no such vector|not converge|[Tt]imestep too small"
+    failure = re.compile(patterns if transient else patterns + "|Transient op started")
     if done.returncode != 0 or any(failure.search(line) for line in text.splitlines()):
         bad = [line for line in text.splitlines() if failure.search(line)][:2]
         raise BenchError(f"{name} run failed: {' '.join(bad) or 'ngspice exit ' + str(done.returncode)}")
@@ -86,7 +90,7 @@ def main(argv=None):
         print(f"calibrated: {missing} is not set; run it from signoff", file=sys.stderr)
         return 2
     try:
-        first = simulate("calibrate", "calibrate.inc", folder, header, netlist)
+        first = simulate("calibrate", "calibrate.inc", folder, header, netlist, transient=True)
         if value(first, "cal_done") != 1:
             raise BenchError("calibration did not finish")
         code = int(value(first, "code"))

@@ -128,6 +128,29 @@ fix. Figures are from the schematic.
    * - The THD bench drove 1 Vpp differential.
      - Its amplitude parameter was read as the differential peak.
      - The fixture takes ``vpp_diff``, the differential peak-to-peak.
+   * - The calibration put tt at code 23 and slow_cold at code 3, close to
+       the bottom of the bank.
+     - The OTAs in place lower the pole frequency by some 3%, so the loop
+       needs less capacitance than 1/(w0 R) at R = 1/(w0 C).
+     - R set to 15.12 kOhm, 5% under, which puts tt near code 31.
+   * - The calibrated corner sat 2% high at tt (1.0197 MHz).
+     - The ladder's loading and the OTA2 and comparator lags.
+     - The two middle ladder units are 4.1% long, which lifts the ramp drive
+       against the threshold by 2% (994.8 kHz).
+   * - The system bench at slow_cold was voided by ``Error: time reversal in
+       Icarus Shim VPI``, although it ran to the end.
+     - ngspice rejected a step after the co-simulation had advanced, and
+       d_cosim cannot rewind Icarus. It reports any rewind longer than one
+       Verilog tick (1 ps).
+     - The co-simulation wrapper ticks at 10 ns, no finer than the benches'
+       largest analog step. The integration window stays exactly 320 ns.
+   * - The small-signal operating point failed at slow_cold, and ngspice's
+       transient fallback ramped the supplies from zero, so the AC ran on a
+       dead circuit. The mismatch check of the two-run driver caught it.
+     - The comparator's gate plates float while it holds, which leaves the
+       matrix nearly singular at -40 C.
+     - ``.option rshunt=1e12`` in the small-signal runs, and the driver
+       fails any run that falls back to a transient operating point.
    * - ngspice refused ``let x = a > b`` and the string test ``$mode eq dm``
        was always false.
      - ``>`` is an output redirect, and ``eq`` compares vectors.

@@ -5,10 +5,7 @@
 * between each OTA's output pins and everything they drive, its own
 * common-mode sense included.
 .include ../cells/network.sp
-.param held_code=32 held_hi=1
-
-* 1 TOhm from every node to ground, for the operating point at slow_cold
-.option rshunt=1e12
+.include hold.inc
 .csparam calibrated={held_code}
 
 * supply, references, input at common mode
@@ -23,18 +20,8 @@ rinp     inp_s   inp  50
 rinn     inn_s   inn  50
 
 * logic outputs held in reset with the code under test
-vt0      t0      0    {vdd*(floor(held_code/1)-2*floor(held_code/2))}
-vt1      t1      0    {vdd*(floor(held_code/2)-2*floor(held_code/4))}
-vt2      t2      0    {vdd*(floor(held_code/4)-2*floor(held_code/8))}
-vt3      t3      0    {vdd*(floor(held_code/8)-2*floor(held_code/16))}
-vt4      t4      0    {vdd*(floor(held_code/16)-2*floor(held_code/32))}
-vt5      t5      0    {vdd*(floor(held_code/32)-2*floor(held_code/64))}
-vrnd     rnd     0    {vdd}
-vhi      hi      0    {vdd*held_hi}
-vcal     cal     0    0
-vreset   reset   0    0
-vsample  sample  0    0
-vstrobe  strobe  0    0
+xhold    0 0 0 0 dec 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 rnd cal reset sample
++        strobe hi cal_done cal_error vdd 0                       logic
 
 * ============================================================================
 * Biquad with probes

@@ -17,9 +17,9 @@ let t_read = 11.9u
 * mismatch-dependent levels, compared with the small-signal run
 let out_diff = v(outp) - v(outn)
 let bp_diff = xdut.xbiquad.bpp - xdut.xbiquad.bpn
-meas tran out_end find out_diff at=11.9u
-meas tran bp_end find bp_diff at=11.9u
-meas tran vcm_end find xdut.xbiquad.vcm at=11.9u
+meas tran out_end find out_diff at=$&t_read
+meas tran bp_end find bp_diff at=$&t_read
+meas tran vcm_end find xdut.xbiquad.vcm at=$&t_read
 echo "code = $&code"
 echo "cal_done = $&done"
 echo "cal_error = $&error"

@@ -32,7 +32,7 @@ cw_v      v vss 10f
 * trim units
 * ============================================================================
 * The select switch has 2 um of NMOS per 84 fF, so every unit has the same
-* time constant, 84 ps at tt and 0.32 ns at slow_cold (tb_capbank, schematic).
+* time constant, 84 ps at tt and 0.32 ns at slow_cold (schematic, block run not kept).
 * With v near 0.40 V a PMOS would add only capacitance, so the select side is
 * NMOS alone. The release gate only tracks the plate's own junction
 * capacitance and stays small.

@@ -39,7 +39,7 @@ xru8 lower   foot    vss rppd w={wunit} l={lunit} b=0
 * foot switch
 * Its Ron lifts every tap by the same amount and scales rhi - rlo and
 * thi - tlo alike, so their ratio holds. It is 9 to 11 ohm, 0.1% of the
-* string, over corners (tb_ladder, schematic).
+* string, over corners (schematic, block run not kept).
 xmfoot foot calbuf vss vss sg13_lv_nmos w=64u l=0.13u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 
 * cal buffer

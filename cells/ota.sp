@@ -59,7 +59,7 @@ xmp3b p2   ib    vdd vdd  sg13_lv_pmos w=80u  l=1u   ng=8  as=18.2p ad=15.2p ps=
 * ============================================================================
 * Output stage and compensation
 * ============================================================================
-* second stage, 16 pmos units (330 uA at tt, schematic, idle bench)
+* second stage, 16 pmos units (330 uA at tt, schematic, block run not kept)
 xmn5a outp x1    vss vss  sg13_lv_nmos w=40u  l=0.2u ng=4  as=10.6p ad=7.6p  ps=42u   pd=1.52u
 xmn5b outn x2    vss vss  sg13_lv_nmos w=40u  l=0.2u ng=4  as=10.6p ad=7.6p  ps=42u   pd=1.52u
 xmp5a outp ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=46.1u pd=6.08u

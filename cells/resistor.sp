@@ -7,8 +7,8 @@
 * segment geometry
 * Lengths are solved from a fit to the tt model, 260 ohm/sq over w + 12 nm
 * plus 70e-6/w ohm of heads, which lands both segments within 0.01% at tt
-* (tb_resistor, schematic). The 3 um high segment gives 0.12% sigma of R1/R
-* over 30 seeds at tt and slow_cold (tb_resistor_mm, schematic).
+* (schematic, block run not kept). The 3 um high segment gives 0.12% sigma of R1/R
+* over 30 seeds at tt and slow_cold (schematic, block run not kept).
 .param whigh = 3u
 .param wlow  = 1u
 .param lhigh = {(rh - 70e-6/whigh)*(whigh + 0.012e-6)/260}
@@ -17,7 +17,7 @@
 * switch geometry
 * NMOS width scales with 1/rh, so Ron is the same fraction of every resistor
 * and Q does not move with the switch corner. At 40 um it is 136 ohm, 0.78%
-* of 17.3 kOhm, at slow_cold with the joint at 0.40 V (tb_resistor, schematic).
+* of 17.3 kOhm, at slow_cold with the joint at 0.40 V (schematic, block run not kept).
 .param wn    = {40u*15.92k/rh}
 .param fn    = {wn/8}
 .param wp    = {wn/4}

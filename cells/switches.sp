@@ -33,7 +33,7 @@ xibp calbuf calbar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=1
 * reset switch
 * ============================================================================
 * 364 ohm at slow_cold with both ends at 0.40 V, and 10 pF charged to 0.2 V
-* falls to 1 mV within 26 ns (tb_reset, schematic). Drains face the virtual
+* falls to 1 mV within 26 ns (schematic, block run not kept). Drains face the virtual
 * ground to keep its junction small.
 
 xmrpn vga resetbuf oa vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u

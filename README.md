@@ -22,7 +22,7 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below come from the schematic (no layout is drawn yet), with junction areas and estimated wire loads. They were made by `signoff run signoff/betony.toml` in `.ci/run` on a clean clone of commit 47e48f3 (18.7 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Each value is the worst over the corners and cases that its row names, and the bench that made it is given. Limits are the specification's, locked in `signoff/betony.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
+The figures below come from the schematic (no layout is drawn yet), with junction areas and estimated wire loads. They were made by `signoff run signoff/betony.toml` in `.ci/run` on a clean clone of commit 47e48f3 (18.7 minutes on 8 cores), and again with the same figures on commit 5c03ab3, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Each value is the worst over the corners and cases that its row names, and the bench that made it is given. Limits are the specification's, locked in `signoff/betony.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Worst value | Where | Bench |
 |---|---|---|---|---|

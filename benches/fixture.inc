@@ -2,18 +2,11 @@
 * fixture.inc   supplies, references, clock and loads around betony
 * ----------------------------------------------------------------------------
 .include ../cells/betony.sp
+.include sources.inc
 
 * bench defaults, which a deck overrides after this include
-.param t_ramp=1u t_release=2u fin=100k vpp_diff=0 t_sine=0 vcm_in=0.4
+.param t_release=2u fin=100k vpp_diff=0 t_sine=0 vcm_in=0.4
 .param range_a=1 range_b=1 t_range=1 code_load=0 code_in=32
-
-* supply and references, ramped in a transient and at full value in op
-vsupply  supply  0    dc {vdd} pwl(0 0 {t_ramp} {vdd})
-rsupply  supply  vdd  0.2
-vvref    vref_s  0    dc 0.8 pwl(0 0 {t_ramp} 0.8)
-rvref    vref_s  vref 100
-iiref    0       iref dc 10u pwl(0 0 {t_ramp} 10u)
-riref    iref    0    20meg
 
 * 50 MHz bench clock, 100 ps edges
 vclk     clk_s   0    pulse(0 {vdd} 0 100p 100p 9.9n 20n)
@@ -26,12 +19,7 @@ vrange   range_s 0    dc {vdd*range_a} pwl(0 {vdd*range_a} {t_range} {vdd*range_
 rrange   range_s range 1k
 vload    load_s  0    {vdd*code_load}
 rload    load_s  code_load 1k
-vci0     ci0_s   0    {vdd*(floor(code_in/1)-2*floor(code_in/2))}
-vci1     ci1_s   0    {vdd*(floor(code_in/2)-2*floor(code_in/4))}
-vci2     ci2_s   0    {vdd*(floor(code_in/4)-2*floor(code_in/8))}
-vci3     ci3_s   0    {vdd*(floor(code_in/8)-2*floor(code_in/16))}
-vci4     ci4_s   0    {vdd*(floor(code_in/16)-2*floor(code_in/32))}
-vci5     ci5_s   0    {vdd*(floor(code_in/32)-2*floor(code_in/64))}
+xcodein  ci0_s ci1_s ci2_s ci3_s ci4_s ci5_s 0 codebits value={code_in}
 rci0     ci0_s   ci0  1k
 rci1     ci1_s   ci1  1k
 rci2     ci2_s   ci2  1k
@@ -47,10 +35,6 @@ rinn     inn_s   inn  50
 
 xdut     inp inn outp outn vref iref clk rst_n range ci0 ci1 ci2 ci3 ci4 ci5
 +        code_load c0 c1 c2 c3 c4 c5 cal_done cal_error vdd 0     betony
-
-* ADC sampling capacitors, 2 pF per side
-xadcp    outp 0 cap_cmim w=36.51u l=36.51u
-xadcn    outn 0 cap_cmim w=36.51u l=36.51u
 
 * logic output loads, wire and next gate
 cc0      c0        0 10f

@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 * The state of cal_logic while rst_n is low and code_load is 1: loop closed,
 * rounding unit in, code = code_in (held_code) and hi = range (held_hi).
+* codebits comes from sources.inc.
 .param held_code=32 held_hi=1
 
 * 1 TOhm from every node to ground lets the operating point converge at
@@ -12,12 +13,7 @@
 
 .subckt logic clk rst_n range code_load dec ci0 ci1 ci2 ci3 ci4 ci5
 + c0 c1 c2 c3 c4 c5 rnd cal reset sample strobe hi cal_done cal_error vdd vss
-vc0      c0        vss {vdd*(floor(held_code/1)-2*floor(held_code/2))}
-vc1      c1        vss {vdd*(floor(held_code/2)-2*floor(held_code/4))}
-vc2      c2        vss {vdd*(floor(held_code/4)-2*floor(held_code/8))}
-vc3      c3        vss {vdd*(floor(held_code/8)-2*floor(held_code/16))}
-vc4      c4        vss {vdd*(floor(held_code/16)-2*floor(held_code/32))}
-vc5      c5        vss {vdd*(floor(held_code/32)-2*floor(held_code/64))}
+xcode    c0 c1 c2 c3 c4 c5 vss codebits value={held_code}
 vrnd     rnd       vss {vdd}
 vhi      hi        vss {vdd*held_hi}
 vcal     cal       vss 0

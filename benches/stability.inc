@@ -5,15 +5,11 @@
 * between each OTA's output pins and everything they drive, its own
 * common-mode sense included.
 .include ../cells/network.sp
+.include sources.inc
 .include hold.inc
 .csparam calibrated={held_code}
 
-* supply, references, input at common mode
-vsupply  vdd     0    {vdd}
-vvref    vref_s  0    0.8
-rvref    vref_s  vref 100
-iiref    0       iref 10u
-riref    iref    0    20meg
+* input at common mode
 vinp     inp_s   0    0.4
 vinn     inn_s   0    0.4
 rinp     inp_s   inp  50
@@ -41,10 +37,6 @@ ip1p     0     x1p  dc 0 ac 0
 ip1n     0     x1n  dc 0 ac 0
 ip2p     0     x2p  dc 0 ac 0
 ip2n     0     x2n  dc 0 ac 0
-
-* ADC sampling capacitors
-xadcp    outp 0 cap_cmim w=36.51u l=36.51u
-xadcn    outn 0 cap_cmim w=36.51u l=36.51u
 
 .control
 set num_threads=1

@@ -13,20 +13,21 @@ save vdd outp outn inp inn cal_done cal_error c0 c1 c2 c3 c4 c5
 + xdut.xbiquad.bpp xdut.xbiquad.bpn
 tran 2n 36u 0 10n
 
-* supply at 90 %
-meas tran vfull find v(vdd) at=1.9u
+* supply at 90 %, levels settled before rst_n rises
+let t_settled = 1.95u
+meas tran vfull find v(vdd) at=$&t_settled
 let v90 = 0.9 * vfull
 meas tran t_supply when v(vdd)=$&v90 rise=1
 
 * both common modes within 10 mV of their settled value
 let cm1 = (xdut.xbiquad.bpp + xdut.xbiquad.bpn) / 2
 let cm2 = (v(outp) + v(outn)) / 2
-meas tran cm1_final find cm1 at=1.95u
-meas tran cm2_final find cm2 at=1.95u
+meas tran cm1_final find cm1 at=$&t_settled
+meas tran cm2_final find cm2 at=$&t_settled
 let e1 = abs(cm1 - cm1_final)
 let e2 = abs(cm2 - cm2_final)
-meas tran t_cm1 when e1=0.01 fall=last from=0 to=1.95u
-meas tran t_cm2 when e2=0.01 fall=last from=0 to=1.95u
+meas tran t_cm1 when e1=0.01 fall=last from=0 to=$&t_settled
+meas tran t_cm2 when e2=0.01 fall=last from=0 to=$&t_settled
 let t_cm = t_cm1
 if t_cm2 gt t_cm1
   let t_cm = t_cm2

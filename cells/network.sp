@@ -8,8 +8,9 @@
 xladder  vref cal vcm rlo rhi tlo thi vdd vss                     ladder
 
 * lossy integrator, OTA1
-* R = 15.12 kOhm, 5 % under 1/(w0 C) at C = 10.2 pF, because the OTAs in place
-* lower the pole frequency; this puts the tt code near the centre of the bank.
+* R = 15.12 kOhm, 5 % under 1/(w0 C) at C = 10.2 pF. At 15.92 kOhm the loop
+* calibrated to code 23 at tt and 3 at slow_cold; at 15.12 kOhm the codes are
+* 31, 9 and 57 at tt, slow_cold and fast_hot (ac_high, schematic).
 xr4p     inp  sum1a hi vdd vss resistor rh=15.12k rl=154.3k
 xr4n     inn  sum1b hi vdd vss resistor rh=15.12k rl=154.3k
 * R1 sits 3.3 % under 0.707 R in the high range to cancel the Q rise of

@@ -92,7 +92,8 @@ fix. Figures are from the schematic.
    * - Offset sigma of 1.08 to 1.10 mV, near the 1.2 mV limit.
      - The StrongARM core dominated at a preamplifier gain of 5.6.
      - rppd loads of 35 to 45 kOhm (gain 7.1) and longer latch devices
-       (0.82 mV).
+       (0.82 mV in a block run, 1.00 mV in the sign-off run after the enable
+       below was added).
    * - The preamplifier drew 23 uA while filtering.
      - It had no enable.
      - ``cal`` enables its bias, so it draws nothing outside calibration.
@@ -130,8 +131,9 @@ fix. Figures are from the schematic.
      - The fixture takes ``vpp_diff``, the differential peak-to-peak.
    * - The calibration put tt at code 23 and slow_cold at code 3, close to
        the bottom of the bank.
-     - The OTAs in place lower the pole frequency by some 3%, so the loop
-       needs less capacitance than 1/(w0 R) at R = 1/(w0 C).
+     - The calibrated loop needs about 9.5 pF at tt, not the 10.2 pF of the
+       plan. The measured pole frequency sits some 3% under 1/(2 pi R C),
+       which points at the OTAs in place; the cause was not isolated.
      - R set to 15.12 kOhm, 5% under, which puts tt near code 31.
    * - The calibrated corner sat 2% high at tt (1.0197 MHz).
      - The ladder's loading and the OTA2 and comparator lags.
@@ -150,7 +152,25 @@ fix. Figures are from the schematic.
      - The comparator's gate plates float while it holds, which leaves the
        matrix nearly singular at -40 C.
      - ``.option rshunt=1e12`` in the small-signal runs, and the driver
-       fails any run that falls back to a transient operating point.
+       fails any run that falls back to a transient operating point. This
+       mends the benches only. Holding the plates while ``cal`` = 0 would
+       mend the cell, and is listed in ``signoff/pending``.
+   * - A mismatch sample of ``ac_high`` at slow_cold failed with no figure,
+       because a message from ngspice landed inside the printed line
+       ``check_bp = ...``.
+     - The two-run driver sent ngspice's messages and figures to one file.
+     - Messages go to a file of their own.
+   * - Two mismatch samples of ``ac_high`` at slow_cold failed in the
+       calibration run, which the driver rejected for a transient operating
+       point.
+     - The transient starts from zero supply, where the fallback is harmless,
+       but the driver applied the small-signal rule to both runs.
+     - The fallback fails only the small-signal run.
+   * - Loop variables of the stability and offset benches were lost.
+     - ngspice keeps a vector in the plot of its analysis, so each new
+       analysis hides the vectors made before it.
+     - Loop variables are shell variables (``set``, ``foreach``), or vectors
+       made before the first analysis.
    * - ngspice refused ``let x = a > b`` and the string test ``$mode eq dm``
        was always false.
      - ``>`` is an output redirect, and ``eq`` compares vectors.

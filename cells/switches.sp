@@ -7,8 +7,10 @@
 * ============================================================================
 * loop selector
 * ============================================================================
-* Both paths into R2 use the same gate, so the series Ron that calibration
-* measures is the one seen while filtering. The NMOS carries the switch near
+* Both paths into R2 use gates of the same size, so the series Ron that
+* calibration measures is close to the one seen while filtering: 2 ohm apart
+* at tt, but about 44 ohm (0.25 %) more on the taps at 0.3 and 0.5 V at
+* slow_cold (schematic, block run not kept). The NMOS carries the switch near
 * vcm, and at ss, 1.08 V and -40 C the PMOS only helps above about 0.6 V.
 
 * filter path, on at cal = 0
@@ -33,8 +35,8 @@ xibp calbuf calbar vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=1
 * reset switch
 * ============================================================================
 * 364 ohm at slow_cold with both ends at 0.40 V, and 10 pF charged to 0.2 V
-* falls to 1 mV within 26 ns (schematic, block run not kept). Drains face the virtual
-* ground to keep its junction small.
+* falls to 1 mV within 26 ns (schematic, block run not kept). Drains face the
+* virtual ground to keep its junction small.
 
 xmrpn vga resetbuf oa vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmrpp vga resetbar oa vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u

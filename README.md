@@ -22,12 +22,12 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below come from the schematic (no layout is drawn yet), with junction areas and estimated wire loads. They were made by `signoff run signoff/betony.toml` in `.ci/run` on a clean clone of commit 47e48f3 (18.7 minutes on 8 cores), and again with the same figures on commit 5c03ab3, at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Each value is the worst over the corners and cases that its row names, and the bench that made it is given. Limits are the specification's, locked in `signoff/betony.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
+The figures below come from the schematic (no layout is drawn yet), with junction areas and estimated wire loads. They were made by `signoff run signoff/betony.toml` in `.ci/run` on a clean clone of commit 305edae (18.5 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Each value is the worst over the corners and cases that its row names, and the bench that made it is given. Limits are the specification's, locked in `signoff/betony.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Worst value | Where | Bench |
 |---|---|---|---|---|
 | Corner, high range, calibrated | 0.96 to 1.04 MHz | 1.0079 MHz (0.9948 at tt) | slow_cold | `ac_high` |
-| Corner, high range, with mismatch (5 samples a corner) | 0.96 to 1.04 MHz | 0.9758 MHz (span 0.9758 to 1.0184) | fast_hot | `ac_high` |
+| Corner, high range, with mismatch (5 samples a corner) | 0.96 to 1.04 MHz | 0.9885 MHz (span 0.9885 to 1.0084) | fast_hot | `ac_high` |
 | Corner, low range, code from the high range | 96 to 104 kHz | 101.69 kHz (99.75 at tt) | slow_cold | `ac_low` |
 | DC gain, high range | 0 +- 0.3 dB | -0.021 dB | fast_hot | `ac_high` |
 | Pole Q, high range | 0.6964 to 0.7176 | 0.7048 | fast_hot | `ac_high` |
@@ -43,7 +43,7 @@ The figures below come from the schematic (no layout is drawn yet), with junctio
 | Whole IP, 100 kHz gain after power-up and calibration | 0 +- 0.3 dB | -0.025 dB (-0.010 at tt) | fast_hot | `system` |
 | Calibration finishes by itself | 1 | 1 | every corner | `system` |
 | Start-up, supply at 90% to both output common modes within 10 mV | at most 3 us | 0.59 us | slow_cold | `system` |
-| Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0079 MHz (with mismatch 0.9758 to 1.0184) | slow_cold | `ac_high` |
+| Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0079 MHz (with mismatch 0.9885 to 1.0084) | slow_cold | `ac_high` |
 | Stretch: THD | at most -70 dBc | -102.7 dBc | fast_hot | `thd_high` |
 
 The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The model agreement, the logic bench and reset test, the OpenROAD flow of the logic and the two layout-rule counts have no bench yet and are not measured.

@@ -2,14 +2,17 @@
 # Makefile   build and test of betony-biquad
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/betony.toml
+CONFIGS := signoff/betony.toml signoff/core.toml
 RTL     := rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 VVP     := build/rtl/cal_logic.vvp
 LOGICTB := build/rtl/cal_logic_tb.vvp
 PYTHON  ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+COREGDS := build/layout/core.gds
 
-.PHONY: all logic test test-measure test-logic signoff demo clean
+.PHONY: all logic layout test test-measure test-logic signoff demo crossings power-order clean
 
-all: logic
+all: logic layout
 
 # ============================================================================
 # Logic for ngspice co-simulation (Icarus)
@@ -23,6 +26,17 @@ $(VVP): $(RTL)
 $(LOGICTB): rtl/cal_logic.sv tb/cal_logic_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s cal_logic_tb -o $@ $^
+
+# ============================================================================
+# Core layout (Magic), with EXTBlock added over rppd
+# ============================================================================
+layout: $(COREGDS)
+
+$(COREGDS): layout/core.tcl layout/ota.tcl layout/bias.tcl layout/rppd_mark.py
+	mkdir -p $(dir $@)
+	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+	$(PYTHON) layout/rppd_mark.py $@
 
 # ============================================================================
 # Tests and sign-off
@@ -39,13 +53,28 @@ test-logic: $(LOGICTB)
 	vvp -n $(LOGICTB)
 
 signoff: all
-	signoff run $(CONFIG); status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # Whole IP at tt: power-up, calibration, code and 100 kHz gain, then the AC corner
 demo: all
 	signoff sim $(CONFIG) system --corner tt
 	signoff sim $(CONFIG) ac_high --corner tt --samples 0
+
+# ============================================================================
+# Recorded runs outside CI
+# ============================================================================
+# Shortest block benches at the crossings of the ranges, schematic core
+crossings: all
+	mkdir -p build/crossings
+	for bench in headroom offset ac_high stability; do \
+	    signoff sim sweeps/crossings.toml $$bench --samples 0 > build/crossings/$$bench.txt || exit 1; \
+	done
+	$(PYTHON) sweeps/crossings_table.py build/crossings/*.txt > doc/crossings.rst
+
+# iref 5 us late against rst_n, a broken power-up order
+power-order: all
+	signoff sim sweeps/power_order.toml system_iref_late --corner tt
 
 clean:
 	rm -rf build

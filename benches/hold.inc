@@ -6,11 +6,6 @@
 * codebits comes from sources.inc.
 .param held_code=32 held_hi=1
 
-* 1 TOhm from every node to ground lets the operating point converge at
-* slow_cold, where the comparator's floating gate plates leave the matrix
-* nearly singular. It adds 1 pA per volt.
-.option rshunt=1e12
-
 .subckt logic clk rst_n range code_load dec ci0 ci1 ci2 ci3 ci4 ci5
 + c0 c1 c2 c3 c4 c5 rnd cal reset sample strobe hi cal_done cal_error vdd vss
 xcode    c0 c1 c2 c3 c4 c5 vss codebits value={held_code}

@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * stability.inc   Tian probes at both OTA outputs, in place
 * ----------------------------------------------------------------------------
-* The biquad rebuilt from the OTAs, the bias and the network, with a probe
-* between each OTA's output pins and everything they drive, its own
-* common-mode sense included.
+* The biquad rebuilt from the core and the network, with a probe between
+* each OTA's output pins and everything they drive, its own common-mode
+* sense included.
 .include ../cells/network.sp
 .include sources.inc
 .include hold.inc
@@ -22,9 +22,8 @@ xhold    0 0 0 0 dec 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 rnd cal reset sample
 * ============================================================================
 * Biquad with probes
 * ============================================================================
-xota1    sum1b sum1a x1p x1n bpp bpn vcm ib1 hi vdd 0              ota
-xota2    sum2b sum2a x2p x2n outp outn vcm ib2 hi vdd 0            ota
-xbias    iref hi ib1 ib2 vdd 0                                     bias
+xcore    sum1b sum1a x1p x1n bpp bpn sum2b sum2a x2p x2n outp outn vcm
++        iref hi vdd 0                                             core
 xnet     inp inn sum1a sum1b bpp bpn sum2a sum2b outp outn vref vcm hi
 +        t0 t1 t2 t3 t4 t5 rnd cal reset sample strobe dec vdd 0   network
 
@@ -49,6 +48,7 @@ echo "check_bp = $&check_bp"
 echo "check_vcm = $&check_vcm"
 
 set calibrated = "$&calibrated"
+echo "held_code = $calibrated"
 foreach hi 1 0
   foreach code 0 63 $calibrated
     alterparam held_code = $code

@@ -3,6 +3,7 @@
 # stability_post.py   phase margins from the stability probe files
 # ----------------------------------------------------------------------------
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,9 +14,24 @@ from measure.loop import loop_gain, phase_margin  # noqa: E402
 RANGES = {"1": "high", "0": "low"}
 
 
+def held_code(folder):
+    """The calibrated code from the two-run driver, or the code a plain deck held."""
+    if "BETONY_CODE" in os.environ:
+        return os.environ["BETONY_CODE"]
+    log = folder / "run.log"
+    found = re.findall(r"(?m)^held_code = (\d+)\s*$", log.read_text(errors="replace")) if log.exists() else []
+    if not found:
+        raise MeasureError("no calibrated or held code: BETONY_CODE is unset and run.log has no held_code line")
+    return found[-1]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    calibrated = os.environ["BETONY_CODE"]
+    try:
+        calibrated = held_code(folder)
+    except MeasureError as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
     codes = {"0": "code 0", "63": "code 63", calibrated: f"calibrated code {calibrated}"}
     failed = 0
     for hi, range_name in RANGES.items():

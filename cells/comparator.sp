@@ -51,6 +51,14 @@ xc_n    bn  an  cap_cmim w=48u l=48u
 xm_bp   bp  sample_early  vcm  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_bn   bn  sample_early  vcm  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* gate plates held at vcm while cal is low
+* Without them the plates float through filtering, and a small-signal run
+* finds no operating point at slow_cold.
+xm_c1n  cal_n cal   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_c1p  cal_n cal   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_hbp  bp    cal_n vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_hbn  bn    cal_n vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * ============================================================================
 * Preamplifier
 * ============================================================================
@@ -115,13 +123,13 @@ xm_o2p   dec      dec_n  vdd   vdd sg13_lv_pmos w=2u   l=0.13u ng=1 as=0.68p ad=
 * ============================================================================
 * Wire loads
 * ============================================================================
-cw_ap    ap    0 40f   $ wire load estimate, bottom plate included
-cw_an    an    0 40f   $ wire load estimate, bottom plate included
-cw_bp    bp    0 10f   $ wire load estimate
-cw_bn    bn    0 10f   $ wire load estimate
-cw_latp  latp  0 2f    $ wire load estimate
-cw_latn  latn  0 2f    $ wire load estimate
-cw_prep  prep  0 5f    $ wire load estimate
-cw_pren  pren  0 5f    $ wire load estimate
+cw_ap    ap    vss 40f   $ wire load estimate, bottom plate included
+cw_an    an    vss 40f   $ wire load estimate, bottom plate included
+cw_bp    bp    vss 10f   $ wire load estimate
+cw_bn    bn    vss 10f   $ wire load estimate
+cw_latp  latp  vss 2f    $ wire load estimate
+cw_latn  latn  vss 2f    $ wire load estimate
+cw_prep  prep  vss 5f    $ wire load estimate
+cw_pren  pren  vss 5f    $ wire load estimate
 
 .ends comparator

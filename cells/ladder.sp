@@ -14,9 +14,13 @@
 .param runit  = 1160
 .param wunit  = 6u
 .param lunit  = {(runit - 70e-6/wunit)*(wunit + 0.012e-6)/260}
-* The two middle units are 4.1 % long. That lifts the ramp drive against the
-* threshold by 2 %, which lands the calibrated corner on 1.00 MHz at tt
-* (ac_high, schematic).
+* The two middle units are 4.1 % long, which lifts the unloaded ramp drive
+* against the threshold by 2.0 %. During a ramp R2 draws about 6.6 uA from
+* rhi into rlo against 85 uA in the string, which lowers that ratio by 3.9 %
+* (loaded string by hand). Both are ratios of rppd, so they track over
+* corners. The comparator's lag at the ramp rate adds its own share, and
+* the 4.1 % was set from the calibrated corner at tt (0.995 MHz, ac_high,
+* schematic) rather than from these terms alone.
 .param rmid   = {1.041*runit}
 .param lmid   = {(rmid - 70e-6/wunit)*(wunit + 0.012e-6)/260}
 .param s_dec  = {(sqrt(0.0256 + 6*2000) - 0.16)/3*1u}

@@ -2,10 +2,9 @@
 * ota.sp   two-stage fully differential OTA
 * ----------------------------------------------------------------------------
 * ib: the bias block sinks the OTA bias current out of this pin
-* hi: unused, the range cut arrives as a 4x smaller ib
 * senp, senn: common-mode sense inputs, tied to outp and outn outside the cell
 * so that a stability probe can break the output with its sense included
-.subckt ota inp inn outp outn senp senn vcm ib hi vdd vss
+.subckt ota inp inn outp outn senp senn vcm ib vdd vss
 
 * ============================================================================
 * Bias from ib
@@ -68,9 +67,13 @@ xmp5b outn ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=
 * nulling resistor near 800 ohm, above 1/gm2 in both ranges
 xrza  x1   za   vss  rppd w=1u l=3.1u b=0
 xrzb  x2   zb   vss  rppd w=1u l=3.1u b=0
-* 1.5 pF Miller capacitor
-xcca  outp za   cap_cmim w=31.6u l=31.6u
-xccb  outn zb   cap_cmim w=31.6u l=31.6u
+* 1.5 pF Miller capacitor, two units each: cap_cmim is drawn up to 30 um a
+* side, and 2 x 16.52u x 30u keeps the 31.6 um square's carea and cperi
+* capacitance within 0.1%
+xcca1 outp za   cap_cmim w=16.52u l=30u
+xcca2 outp za   cap_cmim w=16.52u l=30u
+xccb1 outn zb   cap_cmim w=16.52u l=30u
+xccb2 outn zb   cap_cmim w=16.52u l=30u
 
 * ============================================================================
 * Common-mode feedback

@@ -10,8 +10,9 @@ Design review
 ===========
 
 The findings below come from a review of the plan held before design work,
-which worked concrete cases at the worst corners, and finding 12 from a second
-reading of the plan. Each was fixed in the plan or in the design, and names
+which worked concrete cases at the worst corners, finding 12 from a second
+reading of the plan, and findings 13 to 17 from a review of the drawn core,
+the model, the logic and the flow. Each was fixed in the plan or in the design, and names
 the bench, test or run that covers it. Where that test belongs to
 later work, it is listed in ``signoff/pending`` and the row says so.
 
@@ -81,15 +82,17 @@ later work, it is listed in ``signoff/pending`` and the row says so.
      - The power-up order is stated (vdd, vref, iref and clk valid before
        ``rst_n`` rises). Check ramps set ``cal_error`` when they disagree
        with the search.
-     - ``tb/cal_logic_tb.sv`` dead-then-live plant. The recorded system run
-       with ``iref`` late is later work, listed in ``signoff/pending``.
+     - ``tb/cal_logic_tb.sv`` dead-then-live plant, and the recorded run
+       ``make power-order`` (``benches/system_iref_late.sp``, ``iref`` 5 us
+       late), whose result is in ``doc/notes.rst`` section 5.
    * - 8
      - The bank ran from -25.6% to +24.8% around code 32, and the fast
        passive corner at -40 C needs +25.0%, so the search clamps at 63.
      - margin
      - The bank is 7.56 pF plus 84 fF units (7.56 to 12.85 pF), so that tt
        calibrates near code 28 with codes to spare at both crossings.
-     - Crossing runs outside CI, later work listed in ``signoff/pending``.
+     - Crossing runs outside CI (``make crossings``, ``doc/crossings.rst``):
+       codes 8 to 59 over the six crossings, schematic core.
    * - 9
      - The corner budget left out OTA2's offset and R1 against R, and came
        to 5.5% worst case.
@@ -122,3 +125,53 @@ later work, it is listed in ``signoff/pending`` and the row says so.
        check code outside 0 to 63 is skipped.
      - ``tb/cal_logic_tb.sv`` plant with random decisions next to the
        threshold, which expects ``cal_error`` = 0.
+   * - 13
+     - ``core.sp`` instantiated ``ota`` and ``bias`` without including them,
+       so LVS had no subcircuits. The CMFB pair's bulk is on ``ctail``, not
+       vdd. A configuration listing only ``core`` meets unknown network
+       cells in its bench.
+     - time
+     - ``core.sp`` includes ``ota.sp`` and ``bias.sp``. The CMFB pair gets a
+       tail-tied well of its own in the layout. ``signoff/core.toml`` lists
+       the network's cells with ``layout = ""``.
+     - ``signoff run signoff/core.toml`` (drc, lvs, pex, ``pm_differential``
+       on the extracted core). ``core.toml`` takes the network's cells from
+       its bench deck instead of listing them with ``layout = ""``, because
+       signoff holds a row open while a cell of its bench has no layout.
+   * - 14
+     - cap_cmim lies between Metal5 and TopMetal1, so top plates are out of
+       reach of Metal1 to Metal4 wiring, a Metal5 strap across an OTA shorts
+       a bottom plate, and a strap beside a 31.6 um plate needs 0.6 um.
+     - time
+     - The MIMs sit in their own column per OTA, top plates on TopMetal1,
+       bottom plates on Metal5, supplies clear of the column.
+     - ``tests/test_own_rules.py`` (Metal5 strap beside a 31.6 um plate at
+       0.3 um counts, at 0.7 um does not), and the drc and lvs checks of
+       ``signoff/core.toml``.
+   * - 15
+     - The logic bench counted ``cal_error`` at the ends of the bank as a
+       failure, and the gate-level reset test needs a netlist that no bench
+       shares.
+     - blocks
+     - A pass is a code within one step of ideal for ideal codes 1 to 62
+       less the offset's reach, with ``cal_error`` expected outside that
+       band. The gate-level netlist is a build product.
+     - ``logic`` bench, later work listed in ``signoff/pending``.
+   * - 16
+     - The stability bench runs a 12 us calibration transient before its 48
+       AC sweeps, so a fault aimed at it costs some 18 CPU-minutes.
+     - time
+     - Circuit faults aim at ``core.toml``'s AC-only stability bench
+       (``benches/core_stability.sp``, codes 0, 63 and 32 held), about one
+       CPU-minute a corner, or at the offset bench.
+     - ``signoff run signoff/core.toml``. CI wall time is given with each
+       sign-off run in the README.
+   * - 17
+     - A single-pole OTA model moves the pole by -1.0% and Q by +1.0%
+       against -3.5% and +3.4% on the transistors, and the two errors cancel
+       in the -3 dB corner.
+     - margin
+     - The model bench also prints the pole-frequency and Q errors of the
+       same fit, each with a project row, and the OTA's second pole, input
+       capacitance and output impedance go into the model.
+     - ``model`` bench, later work listed in ``signoff/pending``.

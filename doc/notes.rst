@@ -137,8 +137,13 @@ fix. Figures are from the schematic.
      - R set to 15.12 kOhm, 5% under, which puts tt near code 31.
    * - The calibrated corner sat 2% high at tt (1.0197 MHz).
      - The ladder's loading and the OTA2 and comparator lags.
-     - The two middle ladder units are 4.1% long, which lifts the ramp drive
-       against the threshold by 2% (994.8 kHz).
+     - The two middle ladder units are 4.1% long, which lifts the unloaded
+       ramp drive against the threshold by 2.0% (994.8 kHz). By hand, R2
+       draws about 6.6 uA from rhi into rlo against 85 uA in the string,
+       which lowers that ratio by 3.9%. The loading is a ratio of rppd, so
+       it tracks over corners. The comparator's lag at the ramp rate adds
+       to it. The 4.1% was set from the calibrated corner, not summed from
+       these terms.
    * - The system bench at slow_cold was voided by ``Error: time reversal in
        Icarus Shim VPI``, although it ran to the end.
      - ngspice rejected a step after the co-simulation had advanced, and
@@ -151,10 +156,11 @@ fix. Figures are from the schematic.
        dead circuit. The mismatch check of the two-run driver caught it.
      - The comparator's gate plates float while it holds, which leaves the
        matrix nearly singular at -40 C.
-     - ``.option rshunt=1e12`` in the small-signal runs, and the driver
-       fails any run that falls back to a transient operating point. This
-       mends the benches only. Holding the plates while ``cal`` = 0 would
-       mend the cell, and is listed in ``signoff/pending``.
+     - The comparator holds both gate plates at vcm while ``cal`` = 0, so
+       every small-signal run finds its operating point with no shunt
+       option. The driver fails any run that falls back to a transient
+       operating point. (The first mend, ``.option rshunt=1e12`` in the
+       benches, is gone.)
    * - A mismatch sample of ``ac_high`` at slow_cold failed with no figure,
        because a message from ngspice landed inside the printed line
        ``check_bp = ...``.
@@ -175,3 +181,31 @@ fix. Figures are from the schematic.
        was always false.
      - ``>`` is an output redirect, and ``eq`` compares vectors.
      - ``gt``, and numeric loop variables.
+
+5. Start-up, power-up order and crossings
+=========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The start-up figure could not fail. A start-up slower than about
+       1 us, or a common mode stuck at a rail, still read under 3 us.
+     - The system bench compared each common mode with its own value at
+       1.95 us, and ``rst_n`` rose at 2 us.
+     - Each common mode is compared with the vcm tap over a window that
+       ends just before ``rst_n`` rises at 6 us. A common mode still more
+       than 10 mV away at the end of the window reads as the whole window.
+       At tt the start-up reads 0.066 us (``system``, schematic), because
+       the common modes follow the vcm tap as vref ramps.
+   * - With ``iref`` 5 us late (it ramps from 5 to 6 us, as ``rst_n``
+       rises), the filter must show a broken power-up order.
+     - A dead bias leaves both common modes far from the vcm tap.
+     - None needed. ``make power-order`` (``benches/system_iref_late.sp``,
+       tt, schematic) reads a start-up of 4.37 us, over the 3 us limit of
+       the row ``startup``. The calibration still ends with code 31 and
+       ``cal_error`` clear, because the 256 settle cycles after ``rst_n``
+       rises let the late bias arrive before the first ramp.

@@ -57,7 +57,14 @@ The two commands below work on a fresh clone.
 | Command | What it does |
 |---|---|
 | `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
-| `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run signoff/betony.toml` and prints `signoff/pending`. |
+| `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml` and `signoff/core.toml`, and prints `signoff/pending`. |
+
+Two recorded runs lie outside CI, and their results are kept in `doc/`.
+
+| Command | What it does |
+|---|---|
+| `make crossings` | Runs the headroom, offset, ac_high and stability benches at the crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst`. |
+| `make power-order` | Runs the system bench with iref 5 us late against rst_n (`benches/system_iref_late.sp`). Its result is in `doc/notes.rst`. |
 
 `.ci/run` installs what `make test` needs and calls it.
 
@@ -71,5 +78,7 @@ The two commands below work on a fresh clone.
 | `benches/` | ngspice decks of every row, their fixture, and the two-run driver of the calibrated small-signal benches. |
 | `measure/` | Corner, gain and pole Q fit, THD over whole periods, Tian-probe phase margin. |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`. |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list. |
-| `doc/` | Design review and design notes. |
+| `signoff/` | Sign-off configurations (`betony.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits and the pending list. |
+| `layout/` | Magic Tcl of the core, and `own_rules.py`, the project's own count of LU.b and wide-metal spacing markers on the core's GDS. |
+| `sweeps/` | Configurations and table generator of the recorded runs outside CI. |
+| `doc/` | Design review, design notes and the crossing results. |

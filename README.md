@@ -22,40 +22,49 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below come from the schematic (no layout is drawn yet), with junction areas and estimated wire loads. They were made by `signoff run signoff/betony.toml` in `.ci/run` on a clean clone of commit 305edae (18.5 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Each value is the worst over the corners and cases that its row names, and the bench that made it is given. Limits are the specification's, locked in `signoff/betony.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
+The figures below were made by `signoff run` on both configurations in `.ci/run` on a clean clone of commit e86f05c with an empty HOME (28.3 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The benches of `signoff/betony.toml` still simulate the schematic core, with junction areas and estimated wire loads, because the extracted core is not returned to them yet. The two layout-rule rows and the core's phase margin come from the drawn core (`signoff/core.toml`, extracted). Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
 
-| Figure | Limit | Worst value | Where | Bench |
-|---|---|---|---|---|
-| Corner, high range, calibrated | 0.96 to 1.04 MHz | 1.0079 MHz (0.9948 at tt) | slow_cold | `ac_high` |
-| Corner, high range, with mismatch (5 samples a corner) | 0.96 to 1.04 MHz | 0.9885 MHz (span 0.9885 to 1.0084) | fast_hot | `ac_high` |
-| Corner, low range, code from the high range | 96 to 104 kHz | 101.69 kHz (99.75 at tt) | slow_cold | `ac_low` |
-| DC gain, high range | 0 +- 0.3 dB | -0.021 dB | fast_hot | `ac_high` |
-| Pole Q, high range | 0.6964 to 0.7176 | 0.7048 | fast_hot | `ac_high` |
-| THD, 0.5 Vpp differential, 100 kHz | at most -60 dBc | -102.7 dBc | fast_hot | `thd_high` |
-| Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 84.1 uVrms | tt | `noise_high` |
-| Phase margin, differential, each OTA in place | at least 55 deg | 56.9 deg | fast_hot, OTA2, low range | `stability` |
-| Phase margin, common mode, each OTA in place | at least 50 deg | 54.6 deg | fast_hot, OTA2, low range | `stability` |
-| Supply current, high range | at most 4.4 mA | 2.49 mA | tt | `idd` |
-| Supply current, low range | at most 1.2 mA | 0.62 mA | tt | `idd` |
-| Comparator offset sigma, 30 samples | at most 1.2 mV | 1.00 mV | tt | `offset` |
-| Comparator trip move, OTA2 common mode +-10 mV | at most 1 mV | 0.028 mV | slow_cold | `offset` |
-| Input-pair tail headroom | at least 100 mV | 178.8 mV | slow_cold, OTA1, high range | `headroom` |
-| Whole IP, 100 kHz gain after power-up and calibration | 0 +- 0.3 dB | -0.025 dB (-0.010 at tt) | fast_hot | `system` |
-| Calibration finishes by itself | 1 | 1 | every corner | `system` |
-| Start-up, supply at 90% to both output common modes within 10 mV | at most 3 us | 0.59 us | slow_cold | `system` |
-| Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0079 MHz (with mismatch 0.9885 to 1.0084) | slow_cold | `ac_high` |
-| Stretch: THD | at most -70 dBc | -102.7 dBc | fast_hot | `thd_high` |
+| Figure | Limit | Worst value | Where | Netlist | Bench |
+|---|---|---|---|---|---|
+| Corner, high range, calibrated | 0.96 to 1.04 MHz | 1.0079 MHz (0.9948 at tt) | slow_cold | schematic | `ac_high` |
+| Corner, high range, with mismatch (5 samples a corner) | 0.96 to 1.04 MHz | 1.0168 MHz (span 0.9891 to 1.0168) | slow_cold | schematic | `ac_high` |
+| Corner, low range, code from the high range | 96 to 104 kHz | 101.69 kHz (99.75 at tt) | slow_cold | schematic | `ac_low` |
+| DC gain, high range | 0 +- 0.3 dB | -0.021 dB | fast_hot | schematic | `ac_high` |
+| Pole Q, high range | 0.6964 to 0.7176 | 0.7049 | fast_hot | schematic | `ac_high` |
+| THD, 0.5 Vpp differential, 100 kHz | at most -60 dBc | -102.7 dBc | fast_hot | schematic | `thd_high` |
+| Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 84.1 uVrms | tt | schematic | `noise_high` |
+| Phase margin, differential, each OTA in place | at least 55 deg | 60.6 deg | fast_hot | schematic | `stability` |
+| Phase margin, differential, drawn core, codes 0, 63 and 32 | at least 55 deg | 56.7 deg | fast_hot | extracted | `stability` (core.toml) |
+| Phase margin, common mode, each OTA in place | at least 50 deg | 59.5 deg | fast_hot | schematic | `stability` |
+| Supply current, high range | at most 4.4 mA | 2.49 mA | tt | schematic | `idd` |
+| Supply current, low range | at most 1.2 mA | 0.62 mA | tt | schematic | `idd` |
+| Comparator offset sigma, 30 samples | at most 1.2 mV | 0.76 mV | tt | schematic | `offset` |
+| Comparator trip move, OTA2 common mode +-10 mV | at most 1 mV | 0.028 mV | slow_cold | schematic | `offset` |
+| Input-pair tail headroom | at least 100 mV | 178.8 mV | slow_cold | schematic | `headroom` |
+| Whole IP, 100 kHz gain after power-up and calibration | 0 +- 0.3 dB | -0.025 dB (-0.010 at tt) | fast_hot | schematic | `system` |
+| Calibration finishes by itself | 1 | 1 | every corner | schematic | `system` |
+| Calibration ends with cal_error clear | 0 | 0 | every corner | schematic | `system` |
+| Start-up, supply at 90% to both output common modes within 10 mV of the vcm tap | at most 3 us | 0.32 us | slow_cold | schematic | `system` |
+| LU.b markers (own count) | 0 | 0 | no corner | drawn | `own_rules` |
+| Wide-metal spacing markers (own count) | 0 | 0 | no corner | drawn | `own_rules` |
+| Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0079 MHz (with mismatch 0.9891 to 1.0168) | slow_cold | schematic | `ac_high` |
+| Stretch: THD | at most -70 dBc | -102.7 dBc | fast_hot | schematic | `thd_high` |
 
-The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The model agreement, the logic bench and reset test, the OpenROAD flow of the logic and the two layout-rule counts have no bench yet and are not measured.
+The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The start-up reads below zero at some corner (least -0.17 us), because the common modes follow the vcm tap while vref ramps with the supply and settle before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex, and the planted layout fault (`tests/faults/missing_tie.patch`) was caught by the LU.b row. The model agreement, the logic bench and reset test, and the OpenROAD flow of the logic have no bench yet and are not measured.
+
+The core (26881 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
+
+![Core layout](doc/core_layout.png)
 
 ## 3. Use
 
-The project needs these tools, all of which the machine image provides: ngspice 45 with d_cosim and XSPICE, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command. `signoff` judges every row of the specification at each corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools, all of which the machine image provides: ngspice 45 with d_cosim and XSPICE, Icarus Verilog 13, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and klayout, and `signoff`, the sign-off command. `signoff` judges every row of the specification at each corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The two commands below work on a fresh clone.
 
 | Command | What it does |
 |---|---|
+| `make layout` | Builds `build/layout/core.gds` from `layout/core.tcl` in Magic and adds EXTBlock over the rppd resistors (`layout/rppd_mark.py`). |
 | `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
 | `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml` and `signoff/core.toml`, and prints `signoff/pending`. |
 

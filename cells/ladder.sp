@@ -17,7 +17,7 @@
 * The two middle units are 4.1 % long, which lifts the unloaded ramp drive
 * against the threshold by 2.0 %. During a ramp R2 draws about 6.6 uA from
 * rhi into rlo against 85 uA in the string, which lowers that ratio by 3.9 %
-* (loaded string by hand). Both are ratios of rppd, so they track over
+* (nodal solution of the loaded string). Both are ratios of rppd, so they track over
 * corners. The comparator's lag at the ramp rate adds its own share, and
 * the 4.1 % was set from the calibrated corner at tt (0.995 MHz, ac_high,
 * schematic) rather than from these terms alone.

@@ -162,8 +162,9 @@ later work, it is listed in ``signoff/pending`` and the row says so.
        AC sweeps, so a fault aimed at it costs some 18 CPU-minutes.
      - time
      - Circuit faults aim at ``core.toml``'s AC-only stability bench
-       (``benches/core_stability.sp``, codes 0, 63 and 32 held), about one
-       CPU-minute a corner, or at the offset bench.
+       (``benches/core_stability.sp``, codes 0, 63 and 32 held), about three
+       CPU-minutes a corner on the extracted core (176 s for the three
+       corners in parallel in the CI run of e86f05c), or at the offset bench.
      - ``signoff run signoff/core.toml``. CI wall time is given with each
        sign-off run in the README.
    * - 17

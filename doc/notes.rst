@@ -138,9 +138,10 @@ fix. Figures are from the schematic.
    * - The calibrated corner sat 2% high at tt (1.0197 MHz).
      - The ladder's loading and the OTA2 and comparator lags.
      - The two middle ladder units are 4.1% long, which lifts the unloaded
-       ramp drive against the threshold by 2.0% (994.8 kHz). By hand, R2
+       ramp drive against the threshold by 2.0% (994.8 kHz). R2
        draws about 6.6 uA from rhi into rlo against 85 uA in the string,
-       which lowers that ratio by 3.9%. The loading is a ratio of rppd, so
+       which lowers that ratio by 3.9% (nodal solution of the loaded
+       string). The loading is a ratio of rppd, so
        it tracks over corners. The comparator's lag at the ramp rate adds
        to it. The 4.1% was set from the calibrated corner, not summed from
        these terms.

@@ -22,7 +22,7 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below were made by `signoff run` on both configurations in `.ci/run` on a clean clone of commit e86f05c with an empty HOME (28.3 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The benches of `signoff/betony.toml` still simulate the schematic core, with junction areas and estimated wire loads, because the extracted core is not returned to them yet. The two layout-rule rows and the core's phase margin come from the drawn core (`signoff/core.toml`, extracted). Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
+The figures below were made by `signoff run` on both configurations in `.ci/run` on a clean clone of commit e86f05c with an empty HOME (28.3 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The benches of `signoff/betony.toml` still simulate the schematic core, with junction areas and estimated wire loads, because the extracted core is not returned to them yet. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`, and the core's phase margin comes from `signoff/core.toml` on the extracted core. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|

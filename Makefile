@@ -10,7 +10,7 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COREGDS := build/layout/core.gds
 
-.PHONY: all logic layout test test-measure test-logic signoff demo crossings power-order clean
+.PHONY: all logic layout test test-measure test-logic signoff demo crossings mismatch power-order clean
 
 all: logic layout
 
@@ -32,7 +32,7 @@ $(LOGICTB): rtl/cal_logic.sv tb/cal_logic_tb.sv
 # ============================================================================
 layout: $(COREGDS)
 
-$(COREGDS): layout/core.tcl layout/ota.tcl layout/bias.tcl layout/rppd_mark.py
+$(COREGDS): layout/core.tcl layout/rppd_mark.py
 	mkdir -p $(dir $@)
 	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@
@@ -64,13 +64,22 @@ demo: all
 # ============================================================================
 # Recorded runs outside CI
 # ============================================================================
-# Shortest block benches at the crossings of the ranges, schematic core
+# Shortest block benches at the crossings of the ranges, extracted core
+CROSSINGS := slow_cold_high,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 crossings: all
 	mkdir -p build/crossings
 	for bench in headroom offset ac_high stability; do \
-	    signoff sim sweeps/crossings.toml $$bench --samples 0 > build/crossings/$$bench.txt || exit 1; \
+	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        > build/crossings/$$bench.txt || exit 1; \
 	done
 	$(PYTHON) sweeps/crossings_table.py build/crossings/*.txt > doc/crossings.rst
+
+# 30 mismatch samples of the calibrated high range at tt and slow_cold
+mismatch: all
+	mkdir -p build/mismatch
+	signoff sim signoff/betony.toml ac_high --corner tt,slow_cold --samples 30 \
+	    --out build/signoff/mismatch > build/mismatch/ac_high.txt
+	$(PYTHON) sweeps/mismatch_table.py build/signoff/mismatch > doc/mismatch.rst
 
 # iref 5 us late against rst_n, a broken power-up order
 power-order: all

@@ -8,10 +8,12 @@
 
 .control
 set num_threads=1
-save vdd xdut.xbiquad.xcore.x1.tail xdut.xbiquad.xcore.x2.tail
+* Tail nodes by their names in the extracted core, which is flat (x1/tail
+* becomes x1_tail); run on the schematic core, these vectors do not exist.
+save vdd xdut.xbiquad.xcore.x1_tail xdut.xbiquad.xcore.x2_tail
 tran 2n 8u 0 10n
-let vsd1 = v(vdd) - xdut.xbiquad.xcore.x1.tail
-let vsd2 = v(vdd) - xdut.xbiquad.xcore.x2.tail
+let vsd1 = v(vdd) - xdut.xbiquad.xcore.x1_tail
+let vsd2 = v(vdd) - xdut.xbiquad.xcore.x2_tail
 meas tran ota1_high find vsd1 at=3.9u
 meas tran ota2_high find vsd2 at=3.9u
 meas tran ota1_low find vsd1 at=7.9u

@@ -25,7 +25,11 @@ let e1 = abs(cm1 - xdut.xbiquad.vcm)
 let e2 = abs(cm2 - xdut.xbiquad.vcm)
 meas tran e1_end find e1 at=$&t_window
 meas tran e2_end find e2 at=$&t_window
+* A common mode that never left the 10 mV band has no falling crossing; its
+* measure then fails and keeps the zero set here.
 let t_cm = t_window
+let t_cm1 = 0
+let t_cm2 = 0
 if e1_end lt 0.01
   if e2_end lt 0.01
     meas tran t_cm1 when e1=0.01 fall=last from=0 to=$&t_window
@@ -37,6 +41,11 @@ if e1_end lt 0.01
   end
 end
 let startup_us = 1e6 * (t_cm - t_supply)
+* Common modes already within 10 mV when the supply reaches 90% have no
+* start-up time left to wait: that reads as zero.
+if startup_us lt 0
+  let startup_us = 0
+end
 
 * gain at 100 kHz over two whole periods
 let vd = v(outp) - v(outn)

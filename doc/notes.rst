@@ -7,7 +7,8 @@ Design notes
 ============
 
 Each entry is a failure met while building the first cut, with its cause and
-fix. Figures are from the schematic.
+fix. Sections 1 to 5 give figures from the schematic core; section 6 names the
+netlist and run of each figure.
 
 1. OTA and bias
 ===============
@@ -210,3 +211,79 @@ fix. Figures are from the schematic.
        the row ``startup``. The calibration still ends with code 31 and
        ``cal_error`` clear, because the 256 settle cycles after ``rst_n``
        rises let the late bias arrive before the first ramp.
+   * - The start-up read -0.17 us at one corner of the CI run of e86f05c
+       (schematic).
+     - The common modes follow the vcm tap while vref ramps with the
+       supply, and came within 10 mV of it before the supply reached 90%.
+     - Common modes already within 10 mV when the supply reaches 90% read
+       as zero start-up. A common mode that never left the 10 mV band has
+       no falling crossing; its measure then fails and keeps a time of
+       zero, which also reads as zero.
+
+6. Drawn core in the benches
+============================
+
+Every bench of ``signoff/betony.toml`` simulates the core extracted by
+signoff from ``build/layout/core.gds``, with the network's cells as
+schematics. The figures below are from single-bench runs of ``signoff sim
+signoff/betony.toml BENCH --corner CORNER`` on that netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``headroom`` gave no figure on the extracted core (no such vector
+       as ``vsd1``).
+     - The extracted core is flat: the node ``x1/tail`` of the schematic
+       is ``x1_tail`` there.
+     - The bench probes ``xdut.xbiquad.xcore.x1_tail`` and ``x2_tail``. It
+       now needs the extracted core and gives no figure on the schematic.
+       At slow_cold it reads 180.4 mV (extracted) against 178.8 mV on the
+       schematic in the CI run of e86f05c.
+   * - At slow_cold on the extracted core, the operating point of
+       ``headroom`` and ``system`` failed gmin and source stepping, and
+       ngspice went on with its transient fallback.
+     - A transient's operating point is solved at the sources' time-zero
+       values, zero supply, where every device is off and the nodes are
+       held only by junctions and gmin. The extracted core has 419 MOS
+       instances, one for each drawn finger, against 89 in the schematic
+       (where a multi-finger device is one instance with ``ng``), and
+       Newton needed more than the default 100 iterations.
+     - ``itl1=500`` in the ``[spice]`` options of the configurations.
+       ``headroom`` at slow_cold then converges directly, and ``system``
+       and ``thd_high`` at slow_cold through dynamic gmin stepping, with
+       no fallback. ``system`` at slow_cold read the same start-up
+       (0.3131 us) and gain (-0.0086 dB) with and without the change.
+   * - At ff, 1.32 V, 85 C with wcs passives (a crossing of ``make
+       crossings``), the small-signal operating point of ``ac_high`` on the
+       extracted core met a singular matrix at the nodes between the sense
+       resistors' bars. Gmin and source stepping failed, and the transient
+       fallback left a dead circuit (vcm tap at -0.65 mV), which the
+       two-run driver rejected.
+     - The series bars add nodes held only by rppd, whose pivots fell under
+       ngspice's default relative threshold (``pivrel`` 1e-3).
+     - ``.option pivrel=1e-2`` in ``benches/hold.inc``, the held state of
+       every small-signal run. That operating point then converges through
+       dynamic gmin stepping (vcm tap 0.3999 V).
+   * - In the first ``make mismatch`` run, sample 14 of ``ac_high`` at
+       slow_cold (code 10) failed its small-signal operating point in the
+       same way, with and without ``pivrel``.
+     - Dynamic gmin stepping cut gmin by 10 at a time and lost the
+       solution on the way down.
+     - ``gminfactor=3`` in the same ``.option`` line: that sample then
+       converges through dynamic gmin stepping (vcm tap 0.3993 V). Both
+       options were tried on those two decks by hand, in copies of their run
+       folders. At slow_cold, the small-signal run of ``ac_high`` at code 9
+       gave the same printed figures with and without both options (largest
+       difference 5e-9 of the response).
+   * - The benches run longer on the extracted core.
+     - The 419 MOS instances above, and 1084 extracted capacitors.
+     - None: the CI time is given with each sign-off run in the README.
+       ``system`` at slow_cold took 16.4 minutes wall with six other
+       ngspice runs on the machine, and ``ac_high`` at slow_cold with its
+       five mismatch samples 6.8 minutes; in the CI run of e86f05c, on the
+       schematic core with up to eight runs at once, they took 7.9 and 3.0
+       minutes (file times of the run folders).

@@ -22,7 +22,7 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below were made by `signoff run` on both configurations in `.ci/run` on a clean clone of commit e86f05c with an empty HOME (28.3 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The benches of `signoff/betony.toml` still simulate the schematic core, with junction areas and estimated wire loads, because the extracted core is not returned to them yet. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`, and the core's phase margin comes from `signoff/core.toml` on the extracted core. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
+The figures below were made by `signoff run` on both configurations in `.ci/run` on a clean clone of commit e86f05c with an empty HOME (28.3 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). In that run the benches of `signoff/betony.toml` still simulated the schematic core, with junction areas and estimated wire loads; they now simulate the extracted core, and these figures are not yet remade on it. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`, and the core's phase margin comes from `signoff/core.toml` on the extracted core. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -68,11 +68,12 @@ The two commands below work on a fresh clone.
 | `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
 | `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml` and `signoff/core.toml`, and prints `signoff/pending`. |
 
-Two recorded runs lie outside CI, and their results are kept in `doc/`.
+Three recorded runs lie outside CI, and their results are kept in `doc/`.
 
 | Command | What it does |
 |---|---|
-| `make crossings` | Runs the headroom, offset, ac_high and stability benches at the crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst`. |
+| `make crossings` | Runs the headroom, offset, ac_high and stability benches on the extracted core at the six crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst` (`sweeps/crossings_table.py`). |
+| `make mismatch` | Runs ac_high with 30 mismatch samples at tt and slow_cold on the extracted core and writes the corner and Q spread to `doc/mismatch.rst` (`sweeps/mismatch_table.py`). |
 | `make power-order` | Runs the system bench with iref 5 us late against rst_n (`benches/system_iref_late.sp`). Its result is in `doc/notes.rst`. |
 
 `.ci/run` installs what `make test` needs and calls it.
@@ -88,6 +89,6 @@ Two recorded runs lie outside CI, and their results are kept in `doc/`.
 | `measure/` | Corner, gain and pole Q fit, THD over whole periods, Tian-probe phase margin. |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`. |
 | `signoff/` | Sign-off configurations (`betony.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits and the pending list. |
-| `layout/` | Magic Tcl of the core, and `own_rules.py`, the project's own count of LU.b and wide-metal spacing markers on the core's GDS. |
+| `layout/` | The Magic Tcl script of the core (`core.tcl`), `rppd_mark.py`, which adds EXTBlock over rppd, `render.py`, which draws `doc/core_layout.png`, and `own_rules.py`, the project's own count of LU.b and wide-metal spacing markers on the core's GDS. |
 | `sweeps/` | Configurations and table generator of the recorded runs outside CI. |
-| `doc/` | Design review, design notes and the crossing results. |
+| `doc/` | Design review, design notes, the crossing results and the mismatch spread. |

@@ -66,13 +66,16 @@ demo: all
 # ============================================================================
 # Shortest block benches at the crossings of the ranges, extracted core
 CROSSINGS := slow_cold_high,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+# signoff sim exits non-zero on a missed row too; every bench still runs, the
+# table marks the misses, and the target fails at the end.
 crossings: all
 	mkdir -p build/crossings
-	for bench in headroom offset ac_high stability; do \
+	status=0; for bench in headroom offset ac_high stability; do \
 	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
-	        > build/crossings/$$bench.txt || exit 1; \
-	done
-	$(PYTHON) sweeps/crossings_table.py build/crossings/*.txt > doc/crossings.rst
+	        > build/crossings/$$bench.txt || { echo "crossings: $$bench exited non-zero"; status=1; }; \
+	done; \
+	$(PYTHON) sweeps/crossings_table.py build/crossings/*.txt > doc/crossings.rst || status=1; \
+	exit $$status
 
 # 30 mismatch samples of the calibrated high range at tt and slow_cold
 mismatch: all

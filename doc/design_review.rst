@@ -92,7 +92,7 @@ later work, it is listed in ``signoff/pending`` and the row says so.
      - The bank is 7.56 pF plus 84 fF units (7.56 to 12.85 pF), so that tt
        calibrates near code 28 with codes to spare at both crossings.
      - Crossing runs outside CI (``make crossings``, ``doc/crossings.rst``):
-       codes 8 to 59 over the six crossings, schematic core.
+       codes 8 to 59 over the six crossings, extracted core.
    * - 9
      - The corner budget left out OTA2's offset and R1 against R, and came
        to 5.5% worst case.
@@ -100,8 +100,10 @@ later work, it is listed in ``signoff/pending`` and the row says so.
      - OTA2 offset sigma is held to 0.5 mV and R1/R matching to 0.15%
        sigma. The budget sums systematic terms in full and random terms at
        3 sigma in quadrature, 3.0% of 4%.
-     - ``ac_high`` mismatch samples (row ``corner_high_mismatch``). The OTA
-       offset figure of the model bench is later work.
+     - ``ac_high`` mismatch samples (row ``corner_high_mismatch``), and
+       ``make mismatch`` (30 samples at tt and slow_cold on the extracted
+       core, ``doc/mismatch.rst``). The OTA offset figure of the model
+       bench is later work.
    * - 10
      - R1 was predistorted by 2% from a Q read at -90 deg, which leaves Q
        1.49% low at 250 MHz of OTA bandwidth.

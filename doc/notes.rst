@@ -279,11 +279,40 @@ signoff/betony.toml BENCH --corner CORNER`` on that netlist.
        folders. At slow_cold, the small-signal run of ``ac_high`` at code 9
        gave the same printed figures with and without both options (largest
        difference 5e-9 of the response).
+   * - With both options, ``make mismatch`` still lost sample 15 at tt
+       (code 28) to a failed small-signal operating point, again with
+       singular pivots at nodes between sense-resistor bars. ``gminfactor``
+       2 or 1.5, or ``pivrel`` 5e-2, did not mend it.
+     - Each sense resistor is drawn as ten 19 um rppd bars in series, and
+       the extracted core keeps the nine nodes between them, each held by
+       two rppd only. In a copy of that sample's extracted netlist with
+       each chain merged into one rppd of the summed length (and the
+       capacitance of the inner nodes left out), the operating point
+       converged through dynamic gmin stepping (vcm tap 0.3995 V).
+     - Not mended yet: each sense resistor is to be drawn as one rppd
+       device. Listed in ``signoff/pending`` as ``op_sense_bars``.
+   * - ``make crossings`` on the extracted core: ``pm_differential`` reads
+       54.58 deg at ss, 1.08 V, 85 C and 54.64 deg at ss, 1.08 V, -40 C,
+       both with bcs passives, under the 55 deg of the row
+       (``doc/crossings.rst``).
+     - The extracted core's wiring (2054 fF in all, signoff's pex figure)
+       costs about 4 deg of differential margin wherever it was compared:
+       60.6 to 56.7 deg at fast_hot in the CI runs of e86f05c (schematic)
+       and 7866f91 (extracted), and 57.8 and 58.9 to 54.6 deg at these two
+       crossings, which pair the slow OTAs with codes 57 and 59. Which
+       part of the wiring costs the margin was not traced.
+     - Not mended yet; listed in ``signoff/pending`` as ``crossing_pm``.
    * - The benches run longer on the extracted core.
      - The 419 MOS instances above, and 1084 extracted capacitors.
-     - None: the CI time is given with each sign-off run in the README.
-       ``system`` at slow_cold took 16.4 minutes wall with six other
-       ngspice runs on the machine, and ``ac_high`` at slow_cold with its
-       five mismatch samples 6.8 minutes; in the CI run of e86f05c, on the
-       schematic core with up to eight runs at once, they took 7.9 and 3.0
-       minutes (file times of the run folders).
+     - Not mended yet. ``system`` at slow_cold took 16.4 minutes wall with
+       six other ngspice runs on the machine, and ``ac_high`` at slow_cold
+       with its five mismatch samples 6.8 minutes; in the CI run of e86f05c,
+       on the schematic core with up to eight runs at once, they took 7.9
+       and 3.0 minutes (file times of the run folders). The CI run of
+       7866f91 took 48.4 minutes wall against 28.3 for e86f05c. Its runs
+       of ``signoff/betony.toml`` add up to 283 minutes (file times), 35
+       minutes on 8 cores, but the three ``system`` runs (16 minutes each)
+       started 28 minutes in, since signoff takes the rows in the order of
+       the locked limits, where the system rows come last. Fewer, wider
+       fingers in the core's layout, or a shorter gain window in
+       ``system``, would shorten the run; neither is tried yet.

@@ -10,7 +10,8 @@
 * passed over: with the default 0.1%, the operating point at ff, 1.32 V, 85 C,
 * passives wcs met a singular matrix at the nodes between the sense-resistor
 * bars. Gmin is stepped down by 3 at a time, not 10: one mismatch sample at
-* slow_cold failed gmin and source stepping with the default.
+* slow_cold failed gmin and source stepping with the default. With both, one
+* tt sample of make mismatch still fails (doc/notes.rst, section 6).
 .option pivrel=1e-2 gminfactor=3
 
 .subckt logic clk rst_n range code_load dec ci0 ci1 ci2 ci3 ci4 ci5

@@ -226,7 +226,8 @@ netlist and run of each figure.
 Every bench of ``signoff/betony.toml`` simulates the core extracted by
 signoff from ``build/layout/core.gds``, with the network's cells as
 schematics. The figures below are from single-bench runs of ``signoff sim
-signoff/betony.toml BENCH --corner CORNER`` on that netlist.
+signoff/betony.toml BENCH --corner CORNER`` on that netlist, or from hand runs
+of copied run folders, except where a row names a CI run or a make target.
 
 .. list-table::
    :header-rows: 1

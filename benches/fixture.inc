@@ -8,8 +8,10 @@
 .param t_release=2u fin=100k vpp_diff=0 t_sine=0 vcm_in=0.4
 .param range_a=1 range_b=1 t_range=1 code_load=0 code_in=32
 
-* 50 MHz bench clock, 100 ps edges
-vclk     clk_s   0    pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+* 50 MHz bench clock, 1 ns edges
+* The clock reaches only the logic's input bridge, and 1 ns edges spare the
+* analog solver the short steps that 100 ps edges force at every edge.
+vclk     clk_s   0    pulse(0 {vdd} 0 1n 1n 9n 20n)
 rclk     clk_s   clk  50
 vrst     rst_s   0    pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rrst     rst_s   rst_n 1k

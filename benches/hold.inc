@@ -7,11 +7,11 @@
 .param held_code=32 held_hi=1
 
 * Operating point of the extracted core. Pivots under 1% of their column are
-* passed over: with the default 0.1%, the operating point at ff, 1.32 V, 85 C,
-* passives wcs met a singular matrix at the nodes between the sense-resistor
-* bars. Gmin is stepped down by 3 at a time, not 10: one mismatch sample at
-* slow_cold failed gmin and source stepping with the default. With both, one
-* tt sample of make mismatch still fails (doc/notes.rst, section 6).
+* passed over, and gmin is stepped down by 3 at a time, not 10. With the
+* defaults, the operating point failed at ff, 1.32 V, 85 C, passives wcs and
+* for one slow_cold mismatch sample, when each sense resistor was still drawn
+* as ten series bars (Design notes, section 6). The options were kept when
+* the sense resistors became single devices.
 .option pivrel=1e-2 gminfactor=3
 
 .subckt logic clk rst_n range code_load dec ci0 ci1 ci2 ci3 ci4 ci5

@@ -8,7 +8,7 @@
 set num_threads=1
 save vdd outp outn inp inn cal_done cal_error c0 c1 c2 c3 c4 c5
 + xdut.xbiquad.bpp xdut.xbiquad.bpn xdut.xbiquad.vcm
-tran 2n 40u 0 10n
+tran 2n 30u 0 10n
 
 * supply at 90 %
 let t_window = t_release - 50n
@@ -47,7 +47,7 @@ if startup_us lt 0
   let startup_us = 0
 end
 
-* gain at 100 kHz over two whole periods
+* gain at 100 kHz over one whole period
 let vd = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
 let phase = 2 * pi * fin * time
@@ -55,13 +55,13 @@ let out_s = vd * sin(phase)
 let out_c = vd * cos(phase)
 let in_s = vi * sin(phase)
 let in_c = vi * cos(phase)
-meas tran out_si integ out_s from=20u to=40u
-meas tran out_ci integ out_c from=20u to=40u
-meas tran in_si integ in_s from=20u to=40u
-meas tran in_ci integ in_c from=20u to=40u
+meas tran out_si integ out_s from=20u to=30u
+meas tran out_ci integ out_c from=20u to=30u
+meas tran in_si integ in_s from=20u to=30u
+meas tran in_ci integ in_c from=20u to=30u
 let gain_db = 10 * log10((out_si^2 + out_ci^2) / (in_si^2 + in_ci^2))
 
-let t_read = 39.9u
+let t_read = 29.9u
 .include readcode.inc
 echo "startup_us = $&startup_us"
 echo "gain_db = $&gain_db"

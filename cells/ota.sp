@@ -64,9 +64,11 @@ xmn5b outn x2    vss vss  sg13_lv_nmos w=40u  l=0.2u ng=4  as=10.6p ad=7.6p  ps=
 xmp5a outp ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=46.1u pd=6.08u
 xmp5b outn ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=46.1u pd=6.08u
 
-* nulling resistor near 800 ohm, above 1/gm2 in both ranges
-xrza  x1   za   vss  rppd w=1u l=3.1u b=0
-xrzb  x2   zb   vss  rppd w=1u l=3.1u b=0
+* nulling resistor near 1.1 kOhm, above 1/gm2 in both ranges. At 800 ohm
+* the extracted core lost about 4 deg of differential margin to its wiring,
+* mostly at the fold nodes.
+xrza  x1   za   vss  rppd w=1u l=4.1u b=0
+xrzb  x2   zb   vss  rppd w=1u l=4.1u b=0
 * 1.5 pF Miller capacitor, two units each: cap_cmim is drawn up to 30 um a
 * side, and 2 x 16.52u x 30u keeps the 31.6 um square's carea and cperi
 * capacitance within 0.1%

@@ -290,8 +290,13 @@ of copied run folders, except where a row names a CI run or a make target.
        each chain merged into one rppd of the summed length (and the
        capacitance of the inner nodes left out), the operating point
        converged through dynamic gmin stepping (vcm tap 0.3995 V).
-     - Not mended yet: each sense resistor is to be drawn as one rppd
-       device. Listed in ``signoff/pending`` as ``op_sense_bars``.
+     - Each sense resistor is now one straight 190 um rppd. The four lie in
+       rows under the core, each starting at its own OTA's pins and running
+       toward the other OTA, and their far ends return to ``scm`` on Metal3.
+       A straight 190 um device is longer than one OTA, so the core grew
+       from 26881 to 29511 um2. The command of ``make mismatch``, run with
+       -j 7, then found the operating point of all 60 samples at tt and
+       slow_cold, and of both nominal runs (Mismatch spread).
    * - ``make crossings`` on the extracted core: ``pm_differential`` reads
        54.58 deg at ss, 1.08 V, 85 C and 54.64 deg at ss, 1.08 V, -40 C,
        both with bcs passives, under the 55 deg of the row
@@ -299,21 +304,39 @@ of copied run folders, except where a row names a CI run or a make target.
      - The extracted core's wiring (2054 fF in all, signoff's pex figure)
        costs about 4 deg of differential margin wherever it was compared:
        60.6 to 56.7 deg at fast_hot in the CI runs of e86f05c (schematic)
-       and 7866f91 (extracted), and 57.8 and 58.9 to 54.6 deg at these two
-       crossings, which pair the slow OTAs with codes 57 and 59. Which
-       part of the wiring costs the margin was not traced.
-     - Not mended yet; listed in ``signoff/pending`` as ``crossing_pm``.
+       and 7866f91 (extracted). The worst loop is OTA2's, differential, low
+       range. In hand runs on copies of the ss, 85 C, bcs netlist at code
+       63, leaving out the extracted capacitance of one group of nodes at a
+       time gave back 2.3 deg for the fold nodes f1 and f2 (1.2 deg of it
+       their coupling to each other), 1.1 deg for x1 and x2, 0.8 deg for the
+       outputs and 0.6 deg for the tail.
+     - Nulling resistor raised from about 800 ohm to about 1.1 kOhm (rppd
+       1 um wide, 3.1 um to 4.1 um long). The same hand runs read 54.6,
+       56.4, 58.1 and 59.9 deg for 3.1, 3.6, 4.1 and 4.6 um. A larger Miller
+       capacitor also restores the margin, but lowers the OTA bandwidth that
+       sets the pole Q. ``make crossings`` then reads 58.12 deg at ss, 85 C
+       and 58.95 deg at ss, -40 C. Beyond three times each crossover, the
+       loop gain of every probe there stays below -2.5 dB (OTA2's common
+       mode loop, high range, ff, wcs, -40 C), so no second crossing
+       appears.
    * - The benches run longer on the extracted core.
      - The 419 MOS instances above, and 1084 extracted capacitors.
-     - Not mended yet. ``system`` at slow_cold took 16.4 minutes wall with
-       six other ngspice runs on the machine, and ``ac_high`` at slow_cold
-       with its five mismatch samples 6.8 minutes; in the CI run of e86f05c,
-       on the schematic core with up to eight runs at once, they took 7.9
-       and 3.0 minutes (file times of the run folders). The CI run of
-       7866f91 took 48.4 minutes wall against 28.3 for e86f05c. Its runs
-       of ``signoff/betony.toml`` add up to 283 minutes (file times), 35
-       minutes on 8 cores, but the three ``system`` runs (16 minutes each)
-       started 28 minutes in, since signoff takes the rows in the order of
-       the locked limits, where the system rows come last. Fewer, wider
-       fingers in the core's layout, or a shorter gain window in
-       ``system``, would shorten the run; neither is tried yet.
+     - ``system`` at slow_cold took 16.4 minutes wall with six other
+       ngspice runs on the machine, and ``ac_high`` at slow_cold with its
+       five mismatch samples 6.8 minutes; in the CI run of e86f05c, on the
+       schematic core with up to eight runs at once, they took 7.9 and 3.0
+       minutes (file times of the run folders). The CI run of 7866f91 took
+       48.4 minutes wall against 28.3 for e86f05c, and the three ``system``
+       runs (16 minutes each) started 28 minutes in, since signoff takes the
+       rows in the order of the locked limits, where the system rows come
+       last. Three changes were made, each checked by hand at tt on the
+       extracted core: ``system`` and ``thd_high`` now measure over one
+       whole period of their 100 kHz sine instead of two (gain and THD
+       within their rows, 10 us less of transient each); the calibration
+       transient before each small-signal run uses reltol 1e-3 (code and DC
+       levels within 2e-10 V of the 1e-4 run; one calibration run took 243 s
+       against 286 s); and the bench clock has 1 ns edges instead of 100 ps
+       (the same run, 264 s against 286 s). ``system`` at
+       slow_cold then took 8.5 minutes wall (``signoff sim``, six other
+       ngspice runs on the machine). CI_RESULT Fewer, wider fingers in the
+       core's layout are not tried.

@@ -220,6 +220,8 @@ proc ota_bottom_plate {x y dx dy} {
 #   outn  Metal4         x 31.0, top edge
 #   senp  Metal4         x 6.0, bottom edge
 #   senn  Metal4         x 33.6, bottom edge
+#   scm   Metal4         x 19.8, bottom edge (label only, for the sense
+#                        resistors drawn in the core)
 proc draw_ota {} {
     global ota_unit
     set ota_unit 0
@@ -372,29 +374,6 @@ proc draw_ota {} {
     ota_rect m3 0.4 0.5 1.0 1.3
 
     # ------------------------------------------------------------------------
-    # Sense resistors, series bars
-    # ------------------------------------------------------------------------
-    # Each 190 um sense resistor is ten 19 um bars in series, joined on
-    # Metal1 so that both ends sit at the bottom.
-    foreach {side x0} {a 6.0 b 21.0} {
-        for {set k 0} {$k < 10} {incr k} {
-            set x [expr {$x0 + 1.4 * $k}]
-            ota_part xrs${side}_$k rppd $x 14.11 w 0.5 l 19 bar 0 guard 0 \
-                vias 0 doports 0
-            if {$k == 9} continue
-            set y [expr {$k % 2 ? 4.33 : 23.89}]
-            ota_rect m1 [expr {$x - 0.23}] [expr {$y - 0.15}] \
-                [expr {$x + 1.63}] [expr {$y + 0.15}]
-        }
-    }
-    # ends to the bottom channel: senp 2.0, senn 2.7, scm 3.4
-    foreach {x y} {6.0 2.0 18.6 3.4 21.0 3.4 33.6 2.7} {
-        ota_rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] \
-            [expr {$x + 0.2}] 4.41
-        ota_stack $x $y 1 3
-    }
-
-    # ------------------------------------------------------------------------
     # Nulling resistors and MIM capacitors
     # ------------------------------------------------------------------------
     # cap_cmim stops at 30 um, so each Miller capacitor is two 16.52 by
@@ -414,8 +393,8 @@ proc draw_ota {} {
     foreach {cap x} {xcsa 100.65 xcsb 117.65} {
         ota_part $cap cap_cmim $x 14.65 w 14.1 l 14.1 doports 0
     }
-    ota_part xrza rppd 92.0 31.0 w 1 l 3.1 bar 0 guard 0 vias 0 doports 0
-    ota_part xrzb rppd 92.0 63.0 w 1 l 3.1 bar 0 guard 0 vias 0 doports 0
+    ota_part xrza rppd 92.0 31.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
+    ota_part xrzb rppd 92.0 63.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
 
     # plate connections
     ota_top_plate    89.1 45.0 4.9 0
@@ -428,10 +407,10 @@ proc draw_ota {} {
     ota_bottom_plate 121.0 5.6 0 1.4
 
     # nulling resistors: x side below, plate side above
-    foreach {y top} {31.0 36.0 63.0 66.0} {
-        ota_stack 92.0 [expr {$y + 1.83}] 1 4
-        ota_m4 92.0 [expr {$y + 1.83}] $top
-        ota_stack 92.0 [expr {$y - 1.83}] 1 3
+    foreach {y top} {31.5 36.0 63.5 66.0} {
+        ota_stack 92.0 [expr {$y + 2.33}] 1 4
+        ota_m4 92.0 [expr {$y + 2.33}] $top {} 0.4
+        ota_stack 92.0 [expr {$y - 2.33}] 1 3
     }
     ota_m3 29.17 90.35 92.2
     ota_m3 61.17 91.05 92.2
@@ -446,7 +425,9 @@ proc draw_ota {} {
     ota_m4 113.0 2.7 3.6 {2.7}
     ota_m4 104.0 3.4 5.6 {3.4}
     ota_m4 121.0 3.4 5.6 {3.4}
-    ota_m4 19.8 3.4 24.15 {3.4 24.15}
+    ota_m4 19.8 0 24.15 {3.4 24.15}
+    ota_rect m4 19.65 0 19.95 0.5
+    label scm c m4
 
     # ------------------------------------------------------------------------
     # Top channel
@@ -907,6 +888,19 @@ proc core_level {cell name} {
     return $level
 }
 
+# rppd bar along x, centred on x y
+proc core_bar {name x y length} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $length bar 0 guard 0 \
+        vias 0 doports 0
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    getcell $def 90 child 0 0 parent $x $y
+    identify $name
+    select clear
+}
+
 proc core_port {name index level x0 y0 x1 y1} {
     core_rect m$level $x0 $y0 $x1 $y1
     label $name c m$level
@@ -1029,6 +1023,49 @@ proc draw_core {} {
                          [expr {$column($net) + $half}] $high
         }
         set columns($ota) [array get column]
+    }
+
+    # --------------------------------------------------------------------
+    # Sense resistors
+    # --------------------------------------------------------------------
+    # Each 190 um sense resistor is one straight rppd in a row under the
+    # core, since the nodes between series bars made the small-signal
+    # operating point singular. Each OTA's pair runs from its own senp and
+    # senn pins toward the other OTA, and the far ends return to scm on a
+    # metal3 track of their own. The senp bar starts 11.2 um in from its
+    # pin so that it ends inside the core's outline.
+    set middle [expr {$biasx + $biasw / 2.0}]
+    set half   95.28
+    set row    0
+    foreach {ota track} {x1 -7.4 x2 -8.4} {
+        lassign [core_find $ota/scm] x0 y0 x1 y1
+        set xs   [expr {($x0 + $x1) / 2.0}]
+        set ys   $y0
+        set dir  [expr {$xs < $middle ? 1 : -1}]
+        set far [list $xs]
+        foreach {pin jog} {senp 11.2 senn 0} {
+            lassign [core_find $ota/$pin] x0 y0 x1 y1
+            set xp [expr {($x0 + $x1) / 2.0}]
+            set xn [expr {$xp - $dir * $jog}]
+            set xf [expr {$xn + 2.0 * $dir * $half}]
+            set y  [expr {-2.0 - 1.4 * $row}]
+            core_bar ${ota}_rs$pin [expr {$xn + $dir * $half}] $y 190
+            core_rect m4 [expr {$xp - 0.15}] $y [expr {$xp + 0.15}] $y0
+            core_via $xp $y 3 4
+            core_rect m3 $xp [expr {$y - 0.2}] $xn [expr {$y + 0.2}]
+            core_via $xn $y 1 3
+            core_via $xf $y 1 4
+            core_rect m4 [expr {$xf - 0.15}] $track [expr {$xf + 0.15}] $y
+            core_via $xf $track 3 4
+            lappend far $xf
+            incr row
+        }
+        core_rect m4 [expr {$xs - 0.15}] $track [expr {$xs + 0.15}] $ys
+        core_via $xs $track 3 4
+        core_rect m3 [expr {[tcl::mathfunc::min {*}$far] - 0.25}] \
+                     [expr {$track - 0.2}] \
+                     [expr {[tcl::mathfunc::max {*}$far] + 0.25}] \
+                     [expr {$track + 0.2}]
     }
 
     # vcm under the bias, shared by both OTAs

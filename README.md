@@ -52,7 +52,7 @@ The figures below were made by `signoff run` on both configurations in `.ci/run`
 
 The stretch row on the corner judges the three nominal runs only; of the 15 mismatch samples, one (tt, sample 5, 0.9783 MHz) lies outside 2%. The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, which ended SIGNOFF PASS, and the planted layout fault (`tests/faults/missing_tie.patch`) was caught by the LU.b row. `signoff/betony.toml` ended SIGNOFF OPEN, open only on the six rows whose benches are not built: the model agreement, the logic bench and reset test, and the three rows of the logic's OpenROAD flow. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (`make mismatch` at 7866f91, extracted core) is in `doc/mismatch.rst`: corner sigma 11.2 kHz at tt and 9.7 kHz at slow_cold, worst 0.9783 and 1.0193 MHz, with one tt sample lost to a failed operating point. The crossings of the ranges (`make crossings` at 7866f91, extracted core) are in `doc/crossings.rst`: every figure met its row except the differential phase margin at ss with bcs passives, 54.58 deg at 85 C and 54.64 deg at -40 C against 55. Both misses are listed in `signoff/pending`.
 
-The core (26881 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
+The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
 
 ![Core layout](doc/core_layout.png)
 

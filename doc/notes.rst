@@ -258,6 +258,17 @@ of copied run folders, except where a row names a CI run or a make target.
        and ``thd_high`` at slow_cold through dynamic gmin stepping, with
        no fallback. ``system`` at slow_cold read the same start-up
        (0.3131 us) and gain (-0.0086 dB) with and without the change.
+   * - In the CI run of 3fa1e3a, the time-zero operating point of
+       ``system`` and ``thd_high`` at slow_cold again fell back to ngspice's
+       transient operating point (gmin and source stepping failed), after
+       each sense resistor became one device and the nulling resistors grew.
+     - The same zero-supply solve as the row above; with the changed
+       netlist, 500 Newton iterations no longer did for gmin stepping.
+       Which of the two changes tipped it was not traced.
+     - ``itl1=1000``. In copies of both run folders, stopped after 4 ns,
+       the operating point then converged through dynamic gmin stepping,
+       and the initial transient solution matched the fallback's within
+       10 uV (outputs 0.30781 V, supply 0).
    * - At ff, 1.32 V, 85 C with wcs passives (a crossing of ``make
        crossings``), the small-signal operating point of ``ac_high`` on the
        extracted core met a singular matrix at the nodes between the sense
@@ -338,5 +349,6 @@ of copied run folders, except where a row names a CI run or a make target.
        against 286 s); and the bench clock has 1 ns edges instead of 100 ps
        (the same run, 264 s against 286 s). ``system`` at
        slow_cold then took 8.5 minutes wall (``signoff sim``, six other
-       ngspice runs on the machine). CI_RESULT Fewer, wider fingers in the
+       ngspice runs on the machine). The CI run of 3fa1e3a took 32.0 minutes
+       wall on 8 cores. Fewer, wider fingers in the
        core's layout are not tried.

@@ -349,6 +349,6 @@ of copied run folders, except where a row names a CI run or a make target.
        against 286 s); and the bench clock has 1 ns edges instead of 100 ps
        (the same run, 264 s against 286 s). ``system`` at
        slow_cold then took 8.5 minutes wall (``signoff sim``, six other
-       ngspice runs on the machine). The CI run of 3fa1e3a took 32.0 minutes
-       wall on 8 cores. Fewer, wider fingers in the
+       ngspice runs on the machine). The CI runs of 3fa1e3a and a41dde7 took
+       32.0 and 32.5 minutes wall on 8 cores. Fewer, wider fingers in the
        core's layout are not tried.

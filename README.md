@@ -22,20 +22,20 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below were made by `signoff run` on both configurations in `.ci/run` on a clean clone of commit 7866f91 with an empty HOME (48.4 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
+The figures below were made by `signoff run` on both configurations in `.ci/run` on a clean clone of commit a41dde7 with an empty HOME (32.5 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| Corner, high range, calibrated | 0.96 to 1.04 MHz | 1.0082 MHz (0.9949 at tt) | slow_cold | extracted core | `ac_high` |
-| Corner, high range, with mismatch (5 samples a corner) | 0.96 to 1.04 MHz | 0.9783 MHz (span 0.9783 to 1.0081) | tt, sample 5 | extracted core | `ac_high` |
+| Corner, high range, calibrated | 0.96 to 1.04 MHz | 1.0081 MHz (0.9948 at tt) | slow_cold | extracted core | `ac_high` |
+| Corner, high range, with mismatch (5 samples a corner) | 0.96 to 1.04 MHz | 0.9905 MHz (span 0.9905 to 1.0084) | fast_hot, sample 1 | extracted core | `ac_high` |
 | Corner, low range, code from the high range | 96 to 104 kHz | 101.60 kHz (99.65 at tt) | slow_cold | extracted core | `ac_low` |
 | DC gain, high range | 0 +- 0.3 dB | -0.015 dB | fast_hot | extracted core | `ac_high` |
 | Pole Q, high range | 0.6964 to 0.7176 | 0.7077 | fast_hot | extracted core | `ac_high` |
 | THD, 0.5 Vpp differential, 100 kHz | at most -60 dBc | -103.9 dBc | fast_hot | extracted core | `thd_high` |
 | Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 84.1 uVrms | tt | extracted core | `noise_high` |
-| Phase margin, differential, each OTA in place | at least 55 deg | 56.7 deg | fast_hot | extracted core | `stability` |
-| Phase margin, differential, drawn core, codes 0, 63 and 32 | at least 55 deg | 56.7 deg | fast_hot | extracted core | `stability` (core.toml) |
-| Phase margin, common mode, each OTA in place | at least 50 deg | 57.2 deg | fast_hot | extracted core | `stability` |
+| Phase margin, differential, each OTA in place | at least 55 deg | 60.1 deg | fast_hot | extracted core | `stability` |
+| Phase margin, differential, drawn core, codes 0, 63 and 32 | at least 55 deg | 60.1 deg | fast_hot | extracted core | `stability` (core.toml) |
+| Phase margin, common mode, each OTA in place | at least 50 deg | 59.1 deg | fast_hot | extracted core | `stability` |
 | Supply current, high range | at most 4.4 mA | 2.49 mA | tt | extracted core | `idd` |
 | Supply current, low range | at most 1.2 mA | 0.62 mA | tt | extracted core | `idd` |
 | Comparator offset sigma, 30 samples | at most 1.2 mV | 0.76 mV | tt | schematic | `offset` |
@@ -47,10 +47,10 @@ The figures below were made by `signoff run` on both configurations in `.ci/run`
 | Start-up, supply at 90% to both output common modes within 10 mV of the vcm tap | at most 3 us | 0.31 us | slow_cold | extracted core | `system` |
 | LU.b markers (own count) | 0 | 0 | no corner | drawn | `own_rules` |
 | Wide-metal spacing markers (own count) | 0 | 0 | no corner | drawn | `own_rules` |
-| Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0082 MHz | slow_cold | extracted core | `ac_high` |
+| Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0081 MHz | slow_cold | extracted core | `ac_high` |
 | Stretch: THD | at most -70 dBc | -103.9 dBc | fast_hot | extracted core | `thd_high` |
 
-The stretch row on the corner judges the three nominal runs only; of the 15 mismatch samples, one (tt, sample 5, 0.9783 MHz) lies outside 2%. The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, which ended SIGNOFF PASS, and the planted layout fault (`tests/faults/missing_tie.patch`) was caught by the LU.b row. `signoff/betony.toml` ended SIGNOFF OPEN, open only on the six rows whose benches are not built: the model agreement, the logic bench and reset test, and the three rows of the logic's OpenROAD flow. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (`make mismatch` at 7866f91, extracted core) is in `doc/mismatch.rst`: corner sigma 11.2 kHz at tt and 9.7 kHz at slow_cold, worst 0.9783 and 1.0193 MHz, with one tt sample lost to a failed operating point. The crossings of the ranges (`make crossings` at 7866f91, extracted core) are in `doc/crossings.rst`: every figure met its row except the differential phase margin at ss with bcs passives, 54.58 deg at 85 C and 54.64 deg at -40 C against 55. Both misses are listed in `signoff/pending`.
+The stretch row on the corner judges the three nominal runs only; all 15 mismatch samples lie within 2% (0.9905 to 1.0084 MHz). The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, which ended SIGNOFF PASS, and the planted layout fault (`tests/faults/missing_tie.patch`) was caught by the LU.b row (25 markers). `signoff/betony.toml` ended SIGNOFF OPEN, open only on the six rows whose benches are not built: the model agreement, the logic bench and reset test, and the three rows of the logic's OpenROAD flow. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (the command of `make mismatch` with -j 7, on the sources of 3fa1e3a, extracted core) is in `doc/mismatch.rst`: corner sigma 7.4 kHz at tt and 6.9 kHz at slow_cold, worst 1.0178 and 1.0179 MHz, with every sample's operating point found. The crossings of the ranges (`make crossings` at a41dde7, extracted core) are in `doc/crossings.rst`: every figure met its row, and the least differential phase margin is 58.12 deg at ss, 1.08 V, 85 C with bcs passives.
 
 The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
 

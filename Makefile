@@ -10,7 +10,8 @@ PYTHON  ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COREGDS := build/layout/core.gds
 
-.PHONY: all logic layout test test-measure test-logic signoff demo crossings mismatch power-order clean
+.PHONY: all logic layout test test-measure test-logic signoff demo crossings mismatch power-order \
+        calibration-sweep drift datasheet-plots clean
 
 all: logic layout
 
@@ -83,6 +84,26 @@ mismatch: all
 	signoff sim signoff/betony.toml ac_high --corner tt,slow_cold --samples 30 \
 	    --out build/signoff/mismatch > build/mismatch/ac_high.txt
 	$(PYTHON) sweeps/mismatch_table.py build/signoff/mismatch > doc/mismatch.rst
+
+# Model calibrated over RC, beyond the bank at both ends, both ranges
+calibration-sweep:
+	$(PYTHON) sweeps/calibration_sweep.py --jobs 4 > doc/calibration_sweep.rst
+
+# Corner drift over temperature with the tt code held, extracted core
+drift: all
+	mkdir -p build/drift
+	signoff sim sweeps/drift.toml held_high --corner tt,tt_cold,tt_hot > build/drift/held_high.txt
+	signoff sim sweeps/drift.toml held_low --corner tt,tt_cold,tt_hot > build/drift/held_low.txt
+	$(PYTHON) sweeps/drift_table.py build/signoff/drift.sim.held_high build/signoff/drift.sim.held_low \
+	    > doc/drift.rst
+
+# AC responses at the three corners and the calibration transient (needs matplotlib)
+datasheet-plots: all
+	mkdir -p build/datasheet
+	signoff sim $(CONFIG) ac_high --corner tt,slow_cold,fast_hot --samples 0 > build/datasheet/ac_high.txt
+	signoff sim $(CONFIG) ac_low --corner tt,slow_cold,fast_hot --samples 0 > build/datasheet/ac_low.txt
+	signoff sim sweeps/datasheet.toml calibration_trace --corner tt > build/datasheet/trace.txt
+	$(PYTHON) sweeps/datasheet_plots.py
 
 # iref 5 us late against rst_n, a broken power-up order
 power-order: all

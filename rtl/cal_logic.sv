@@ -50,19 +50,40 @@ module cal_logic (
   // ==========================================================================
   // Clock gate
   // ==========================================================================
-  // The enable latch is set while rst_n is low, so the gated clock runs after
-  // every reset even if clk was stopped high.
-  logic enable_latched;
+  // The stop latch is cleared while rst_n is low, so the gated clock runs
+  // after every reset even if clk was stopped high. Synthesis takes the kit's
+  // latch and AND gate, since Yosys would rebuild a latch with reset from a
+  // plain latch and a gate in its enable.
+  logic enable;
   logic gated_clk;
+
+`ifdef BETONY_CELLS
+  sg13g2_dllr_1 stop_latch (
+    .D       (done_q),
+    .GATE_N  (clk),
+    .RESET_B (rst_n),
+    .Q       (),
+    .Q_N     (enable)
+  );
+
+  sg13g2_and2_1 clock_and (
+    .A (clk),
+    .B (enable),
+    .X (gated_clk)
+  );
+`else
+  logic stop;
 
   always_latch begin
     if (!rst_n)
-      enable_latched = 1'b1;
+      stop = 1'b0;
     else if (!clk)
-      enable_latched = !done_q;
+      stop = done_q;
   end
 
-  assign gated_clk = clk & enable_latched;
+  assign enable    = !stop;
+  assign gated_clk = clk & enable;
+`endif
 
   // ==========================================================================
   // Reset release synchroniser

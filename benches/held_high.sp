@@ -1,0 +1,7 @@
+* betony AC response, high range, code held
+* ----------------------------------------------------------------------------
+* held_high.sp   AC at a held code, no calibration transient
+* ----------------------------------------------------------------------------
+.include ac_high.inc
+.param held_code=31
+.end

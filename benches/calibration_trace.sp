@@ -8,7 +8,7 @@
 
 .control
 set num_threads=1
-save vdd outp outn c0 c1 c2 c3 c4 c5 cal_done xdut.strobe
+save vdd outp outn c0 c1 c2 c3 c4 c5 cal_done cal_error
 tran 2n 9.8u 0 10n
 meas tran vfull find v(vdd) at=0.4u
 let t_read = 9.7u

@@ -13,8 +13,7 @@ The findings below come from a review of the plan held before design work,
 which worked concrete cases at the worst corners, finding 12 from a second
 reading of the plan, and findings 13 to 17 from a review of the drawn core,
 the model, the logic and the flow. Each was fixed in the plan or in the design, and names
-the bench, test or run that covers it. Where that test belongs to
-later work, it is listed in ``signoff/pending`` and the row says so.
+the bench, test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -57,24 +56,31 @@ later work, it is listed in ``signoff/pending`` and the row says so.
      - margin
      - A 42 fF rounding unit is in circuit while filtering and out during the
        trials, for a residual of +-0.5 LSB.
-     - ``ac_high`` spread over corners. The calibration sweep over RC with the
-       model is later work, listed in ``signoff/pending``.
+     - ``make calibration-sweep`` (``doc/calibration_sweep.rst``): the
+       model calibrated by ``cal_logic`` over RC from 0.74 to 1.46 of
+       nominal, both ranges. Inside the bank the residual moves within a
+       band about one LSB wide around the model's own offset. The
+       ``ac_high`` spread over corners on the extracted core.
    * - 5
      - A reset during calibration was deferred, so the state stayed unknown
        in Icarus and a corrupted code could be kept with ``cal_done`` = 1.
      - blocks
      - ``rst_n`` is asynchronous and unconditional, and each rising edge
        starts a full calibration.
-     - ``tb/cal_logic_tb.sv`` cases with reset in every step (``make
-       test-logic``). The reset test of the logic row is later work.
+     - ``logic`` bench (``tb/logic_bench.sv``, RTL and gate level): 25
+       resets placed in the synchroniser, the settle count, each phase of
+       the ramps and after the end, each followed by a full calibration;
+       rows ``logic_bench`` and ``logic_reset``. Also ``tb/cal_logic_tb.sv``
+       (``make test-logic``).
    * - 6
      - Range and ``code_load`` changes during calibration were held until
        the next reset, so the range pin could be ignored indefinitely.
      - blocks
      - During calibration both are read but not applied. Once it ends they
        apply at once.
-     - ``tb/cal_logic_tb.sv`` cases toggling both before, during and after
-       calibration.
+     - ``logic`` bench cases that move both pins before, at six points
+       during, and after calibration (row ``logic_bench``), and
+       ``tb/cal_logic_tb.sv``.
    * - 7
      - With ``iref`` late, the first decisions see a dead OTA2 and the code
        ends 15.7% high with no flag. A clock gap does the same.
@@ -82,7 +88,9 @@ later work, it is listed in ``signoff/pending`` and the row says so.
      - The power-up order is stated (vdd, vref, iref and clk valid before
        ``rst_n`` rises). Check ramps set ``cal_error`` when they disagree
        with the search.
-     - ``tb/cal_logic_tb.sv`` dead-then-live plant, and the recorded run
+     - ``logic`` bench cases with the model's bias off for 0, 2, 4, 6 and
+       all 8 ramps (a dead plant must end with ``cal_error``),
+       ``tb/cal_logic_tb.sv`` dead-then-live plant, and the recorded run
        ``make power-order`` (``benches/system_iref_late.sp``, ``iref`` 5 us
        late), whose result is in ``doc/notes.rst`` section 5.
    * - 8
@@ -102,8 +110,9 @@ later work, it is listed in ``signoff/pending`` and the row says so.
        3 sigma in quadrature, 3.0% of 4%.
      - ``ac_high`` mismatch samples (row ``corner_high_mismatch``), and
        ``make mismatch`` (30 samples at tt and slow_cold on the extracted
-       core, ``doc/mismatch.rst``). The OTA offset figure of the model
-       bench is later work.
+       core, ``doc/mismatch.rst``). The model bench runs without mismatch
+       and prints no OTA offset. OTA2's offset sigma from block runs,
+       0.77 mV against 0.5 mV, is listed in ``signoff/pending``.
    * - 10
      - R1 was predistorted by 2% from a Q read at -90 deg, which leaves Q
        1.49% low at 250 MHz of OTA bandwidth.
@@ -158,7 +167,11 @@ later work, it is listed in ``signoff/pending`` and the row says so.
      - A pass is a code within one step of ideal for ideal codes 1 to 62
        less the offset's reach, with ``cal_error`` expected outside that
        band. The gate-level netlist is a build product.
-     - ``logic`` bench, later work listed in ``signoff/pending``.
+     - ``logic`` bench: a code within one step of the plant's own threshold
+       code for ideal codes 1 to 62 less the offset's reach, and
+       ``cal_error`` set beyond the bank by more than that reach. The bench
+       synthesises its own gate-level netlist with Yosys on the kit's cells.
+       Planted fault ``tests/faults/trial_bit_shift.patch``.
    * - 16
      - The stability bench runs a 12 us calibration transient before its 48
        AC sweeps, so a fault aimed at it costs some 18 CPU-minutes.
@@ -167,7 +180,12 @@ later work, it is listed in ``signoff/pending`` and the row says so.
        (``benches/core_stability.sp``, codes 0, 63 and 32 held), about three
        CPU-minutes a corner on the extracted core (176 s for the three
        corners in parallel in the CI run of e86f05c), or at the offset bench.
-     - ``signoff run signoff/core.toml``. CI wall time is given with each
+     - Two planted circuit faults aimed at ``core.toml``'s stability bench
+       (a 40 pF output load, R3 not crossed) left ``pm_differential`` at
+       65.7 and 63.4 deg at tt, and one aimed at the offset bench stopped
+       two samples with no figure (Design notes, section 7). Both circuit
+       faults now aim at the ``model`` bench (about 45 s a corner), and the
+       logic fault at the ``logic`` bench. CI wall time is given with each
        sign-off run in the README.
    * - 17
      - A single-pole OTA model moves the pole by -1.0% and Q by +1.0%
@@ -177,4 +195,10 @@ later work, it is listed in ``signoff/pending`` and the row says so.
      - The model bench also prints the pole-frequency and Q errors of the
        same fit, each with a project row, and the OTA's second pole, input
        capacitance and output impedance go into the model.
-     - ``model`` bench, later work listed in ``signoff/pending``.
+     - ``model`` bench, rows ``model_pole_frequency`` and ``model_pole_q``
+       beside ``model_agreement``. With the OTAs' gain and bandwidth taken in
+       place, a single-pole OTA already lands within 0.1% on f0 and 0.25% on
+       Q at tt, and the second pole and input capacitance move them by
+       0.2% or less. Planted fault ``tests/faults/c1_bus_reversed.patch``
+       moves f0 by -6.4% and Q by +7.9% but the corner by only 1.2%, and is
+       caught by ``model_pole_frequency``.

@@ -352,3 +352,82 @@ of copied run folders, except where a row names a CI run or a make target.
        ngspice runs on the machine). The CI runs of 3fa1e3a and a41dde7 took
        32.0 and 32.5 minutes wall on 8 cores. Fewer, wider fingers in the
        core's layout are not tried.
+
+7. Model, logic and flow
+========================
+
+The figures below come from single-bench runs (``signoff sim``) at tt, or
+from runs of the benches' scripts in copied folders, except where a row
+names a make target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first OpenROAD flow of ``cal_logic`` stopped in clock-tree
+       synthesis with RSZ-0060 (buffer limit) after inserting 102 hold
+       buffers against a -4.9 ns hold violation.
+     - Yosys rebuilt the clock gate's latch with asynchronous set as a plain
+       latch enabled by NAND(``rst_n``, ``clk``), so ``rst_n`` became a
+       clock-gating enable with its 5 ns input delay.
+     - The clock gate is the kit's ``sg13g2_dllr_1`` (cleared by ``rst_n``,
+       open while ``clk`` is low) and ``sg13g2_and2_1``, instantiated when
+       ``BETONY_CELLS`` is defined for synthesis; simulation keeps the
+       behavioural latch. ``rst_n`` is a false path in the SDC, since the
+       release synchroniser holds the sequencer for two cycles. The flow
+       then closed with 8.2 ns of setup and 0.09 ns of hold slack and no
+       routing violation.
+   * - The model bench's block run read 0 V on the supply.
+     - The block deck took ``sources.inc`` for the code levels, and with it
+       the ADC capacitors on ``outp`` and ``outn``, which floated with no
+       filter. The operating point failed and ngspice fell back to its
+       transient one, at zero supply.
+     - The code-level subcircuit is now ``benches/codebits.inc``, included by
+       ``sources.inc`` and by the block deck, which has its own supply.
+   * - Icarus refused the model's node-equation task ("Subroutine ports
+       with unpacked dimensions are not yet supported").
+     - Icarus 13 passes no unpacked arrays through task ports.
+     - The matrices are module variables, written by the task.
+   * - In the logic bench, ``$isunknown`` on the concatenated outputs read 1
+       at every sample while each bit printed as 0 or 1.
+     - Icarus 13 with hierarchical and forced nets in the concatenation.
+     - The XOR reduction of the outputs is compared with ``1'bx``.
+   * - The logic bench flagged ``cal_error`` as clear outside the bank at
+       an RC of 1.3249, where the logic found codes 1 to 3.
+     - The bench's threshold search used a negative continuous code to mean
+       "trim bits", so every trial below code 0 ramped at the held code 32
+       and the search ran to its lower end.
+     - The model has a separate ``trim_continuous`` flag for the bench's
+       continuous code.
+   * - The circuit fault first planted for ``core.toml``'s stability bench,
+       a 40 pF wire load on ``outp`` (pF typed for fF), left
+       ``pm_differential`` at 65.7 deg at tt; a second, R3 not crossed, at
+       63.4 deg.
+     - Each margin is taken at its OTA's own crossover (58 to 206 MHz),
+       which the core sets, and ``core.toml`` simulates the core from its
+       layout. The heavy load lowered OTA2's crossover to 58 MHz and raised
+       its margin to 85.9 deg, and the uncrossed loop acts near 1 MHz.
+     - None for that bench. A slip of the comparator's preamplifier pair
+       (3.2 um for 32 um) aimed at the offset bench stopped 2 of 30 tt
+       samples with "timestep too small", which is no catch. The second
+       circuit fault copies R4's values into the negative-side R1
+       (``tests/faults/r1_copied.patch``): the model bench reads a corner
+       error of 14.7% and a Q error of 18.0% at tt.
+   * - The reversed trim bus of one C1 bank
+       (``tests/faults/c1_bus_reversed.patch``) moved the model bench's
+       corner error to only 1.2%.
+     - The pole frequency (-6.4%) and Q (+7.9%) move in opposite senses and
+       cancel in the -3 dB corner, the case of design review finding 17.
+     - The fault is aimed at ``model_pole_frequency``, which reads 6.5%.
+   * - The model calibrates to code 32 at tt where the transistors find 31,
+       and its calibrated corner sits 1.3 to 2.1% under 1 MHz over the bank
+       (``make calibration-sweep``), against 0.5% under for the transistors
+       at tt.
+     - The model's tap and threshold ratios and the comparator lag are
+       design estimates (a nodal solution of the loaded ladder, and the
+       3.3 mV trip move), not block-bench figures. The model bench's rows
+       do not use the calibration path.
+     - Not mended. Listed in ``signoff/pending`` as ``model_calibration``.

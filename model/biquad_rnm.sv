@@ -90,7 +90,6 @@ module biquad_rnm #(
   real drive_old [N];
 
   real seen;
-  real input_old;
 
   // ==========================================================================
   // Element values at the present range and code
@@ -114,7 +113,6 @@ module biquad_rnm #(
   // with A0 p1 = 2 pi ft: dw/dt = -p1 w - 2 pi ft x, dy/dt = p2 (w - y).
   task automatic equations();
     real r, r1, c, a0_1, ft_1, fp2_1, cin_1, a0_2, ft_2, fp2_2, cin_2;
-    real r_drive;
 
     r  = (hi ? R_HIGH  : R_LOW);
     r1 = (hi ? R1_HIGH : R1_LOW);

@@ -24,18 +24,26 @@ RUNS = ROOT / "build/signoff"
 
 
 def ac_plot():
-    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
-    for axis, bench, title in zip(axes, ("ac_high", "ac_low"), ("High range", "Low range")):
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.2))
+    for column, bench, title, design_hz in ((0, "ac_high", "High range", 1e6), (1, "ac_low", "Low range", 1e5)):
+        full, zoom = axes[0][column], axes[1][column]
         for corner, label in CORNERS.items():
             frequency, (gain,) = complex_columns(RUNS / f"betony.sim.{bench}/spec/{bench}/{corner}/response.txt", 1)
             corner_hz = measure(frequency, gain)["fc_hz"]
-            axis.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=f"{label}: {corner_hz / 1e3:.1f} kHz")
-        axis.set_title(title, fontsize=10)
-        axis.set_xlabel("Frequency (Hz)")
-        axis.set_ylim(-60, 5)
-        axis.grid(True, which="both", linewidth=0.3)
-        axis.legend(fontsize=7, loc="lower left")
-    axes[0].set_ylabel("Gain (dB)")
+            magnitude = 20 * np.log10(np.abs(gain))
+            full.semilogx(frequency, magnitude, label=f"{label}: {corner_hz / 1e3:.1f} kHz")
+            zoom.semilogx(frequency, magnitude)
+        full.set_title(title, fontsize=10)
+        full.set_ylim(-60, 5)
+        full.legend(fontsize=7, loc="lower left")
+        zoom.set_xlim(design_hz / 2, design_hz * 2)
+        zoom.set_ylim(-8, 1)
+        zoom.axhline(-3.0103, color="gray", linewidth=0.5, linestyle="--")
+        zoom.set_xlabel("Frequency (Hz)")
+        for axis in (full, zoom):
+            axis.grid(True, which="both", linewidth=0.3)
+    axes[0][0].set_ylabel("Gain (dB)")
+    axes[1][0].set_ylabel("Gain near the corner (dB)")
     figure.tight_layout()
     figure.savefig(ROOT / "doc/ac_response.png", dpi=90)
 

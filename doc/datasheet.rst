@@ -1,0 +1,266 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   betony-biquad datasheet
+.. ----------------------------------------------------------------------------
+
+=====================================================
+betony-biquad: calibrated second-order low-pass filter
+=====================================================
+
+1. Description
+==============
+
+betony-biquad is a fully differential second-order Butterworth low-pass filter
+(Q = 0.707, DC gain 1) for the input of a SAR ADC. One range pin sets the
+-3 dB corner to 1 MHz or 100 kHz. A start-up calibration trims both
+integrating capacitors against the bench reference voltage and the bench
+clock, so that the corner holds within 4% from 1.08 to 1.32 V and from -40 to
+85 C. The IP is built on IHP SG13G2 with sg13_lv MOS devices, rppd resistors
+and cap_cmim capacitors, and draws 2.5 mA in the high range.
+
+The filter is a Tow-Thomas loop of a lossy integrator (OTA1, C1, R1) and a
+lossless one (OTA2, C2). Crossed differential feedback through R3 takes the
+place of the inverting third amplifier, and the output is taken from OTA2.
+With C1 = C2 = C and R2 = R3 = R4 = R, the pole frequency is 1/(2 pi R C), the
+pole Q is R1/R and the DC gain is R3/R4. Each OTA is a two-stage
+Miller-compensated amplifier with a PMOS-input folded-cascode first stage and
+resistive-sense common-mode feedback.
+
+.. code-block:: text
+
+                    +-------------------- R3, crossed ----------------------+
+                    |                                                       |
+    inp/inn --R4----+--[OTA1]--+--bp--[sel]--R2--+--[OTA2]--+---------------+--> outp/outn
+                    |  C1+bank | R1              |  C2+bank | reset         |    2 pF each
+                    +----------+                 +----------+               |
+                                         ^ taps                             v
+             vref --> ladder ------------+----- threshold taps -----> comparator (4 inputs)
+             iref --> bias --> OTA1, OTA2                                   | decision
+      clk, rst_n, range, code_in, code_load --> cal_logic <----------------+
+
+During calibration the loop is opened and R2 is driven from two ladder taps
+near vcm -+ 0.1 V, so that OTA2 ramps from reset for 16 clock cycles. A
+four-input StrongARM comparator with a switched-capacitor front end decides
+whether the ramp passed vcm +- 0.2 V, and a successive-approximation search
+sets the 6-bit trim code of both banks.
+
+2. Pins
+=======
+
+The pins of the top cell ``betony`` are listed below. Logic levels are vdd
+and vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, one supply for the analog blocks and the logic
+   * - inp, inn
+     - input
+     - differential input at vcm +- 50 mV, 0.5 Vpp differential nominal
+   * - outp, outn
+     - output
+     - low-pass output at vcm, drives the ADC's 2 pF per side
+   * - vref
+     - input
+     - 0.80 V bench reference, sets vcm (0.40 V) and the calibration
+   * - iref
+     - input
+     - 10 uA bench reference current into the bias block
+   * - clk
+     - input
+     - 50 MHz bench clock
+   * - rst_n
+     - input
+     - asynchronous active-low reset; calibration starts when it rises
+   * - range
+     - input
+     - 1 selects 1 MHz, 0 selects 100 kHz; applied whenever no calibration runs
+   * - code_in[5:0], code_load
+     - input
+     - while code_load is 1 and no calibration runs, code_in replaces the
+       calibrated code
+   * - code[5:0]
+     - output
+     - trim code in use
+   * - cal_done
+     - output
+     - calibration finished since the last reset
+   * - cal_error
+     - output
+     - the search ended at code 0 or 63, or a check ramp disagreed with it
+
+3. Ranges
+=========
+
+The range pin switches every resistor between R and 10 R with transmission
+gates on the virtual-ground side, and cuts the OTA bias by 4. The code found
+in the high range serves both ranges, so the low-range resistors sit 2% above
+ten times their high-range values. The element values per side are given
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - High range
+     - Low range
+   * - Corner
+     - 1.00 MHz
+     - 100 kHz
+   * - R2, R3, R4
+     - 15.12 kOhm
+     - 154.3 kOhm
+   * - R1 (predistorted for the OTA bandwidth)
+     - 10.33 kOhm
+     - 107.7 kOhm
+   * - C1, C2
+     - 7.56 pF + code x 84 fF, plus 42 fF while filtering
+     - same
+   * - OTA current, each
+     - 1.5 mA
+     - 0.38 mA
+
+4. Electrical characteristics
+=============================
+
+@@ELECTRICAL@@
+
+5. Calibration
+==============
+
+5.1 Sequence and time
+---------------------
+
+Calibration starts on every rising edge of ``rst_n``. The clock is gated off
+once it ends. The steps are counted in cycles of the bench clock as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Action
+   * - synchronise
+     - 2 to 3
+     - ``rst_n`` release passes a two-stage synchroniser
+   * - settle
+     - 256
+     - bias, common-mode feedback and ladder settle at code 32
+   * - search
+     - 6 ramps of 22
+     - C2 reset for 4 cycles, ramp for 16, decide in 2; one bit a ramp, MSB
+       first
+   * - check
+     - 2 ramps of 22
+     - code k - 1 must pass and k + 2 must not, else ``cal_error``
+   * - total
+     - 434 to 435
+     - 8.7 us at 50 MHz, then the loop closes and the range pin applies
+
+The corner scales with the clock period, so the clock must hold its
+frequency during calibration. The calibration transient at tt is shown
+below (``make datasheet-plots``, extracted core). The upper trace is the
+differential output, ramping once per trial against the 0.4 V threshold, and
+the lower one is the code on the trim bus.
+
+.. image:: calibration_transient.png
+
+5.2 Errors after calibration
+----------------------------
+
+@@CALIBRATED@@
+
+5.3 Mismatch
+------------
+
+The spread of the calibrated corner over 30 mismatch samples at tt and
+slow_cold is given in ``doc/mismatch.rst`` (``make mismatch``, extracted
+core). The sigma of the corner is 7.4 kHz at tt and 6.9 kHz at slow_cold,
+and the sample farthest from 1 MHz lies at 1.0179 MHz. Every sample
+calibrated with ``cal_error`` clear.
+
+5.4 Drift with the code held
+----------------------------
+
+The part below was calibrated at 27 C (code 31 at tt), and the code was then
+held while the temperature moved. The figures come from ``make drift``
+(``sweeps/drift.toml``, AC runs at tt process and 1.2 V on the extracted
+core). A part that stays in operation over a wide temperature swing should be
+calibrated again by a pulse on ``rst_n``.
+
+.. include:: drift.rst
+
+5.5 Residual over RC
+--------------------
+
+The model of section 8, calibrated by ``cal_logic`` over an RC spread from
+0.74 to 1.46 of nominal, gives the residual corner error of both ranges in
+``doc/calibration_sweep.rst`` (``make calibration-sweep``). Inside the bank
+(RC from 0.81 to 1.34 of nominal) the residual moves within a band about one
+LSB (0.8%) wide, which the rounding unit centres on the search's decision.
+The model's own calibration path sits some 1.2% lower than the transistors'
+at tt, so the sweep shows the shape of the residual rather than its absolute
+value. Beyond the bank the search ends at code 0 or 63 and ``cal_error`` is
+set.
+
+6. Trim procedure
+=================
+
+6.1 Power-up order
+------------------
+
+vdd, vref, iref and clk must be valid before ``rst_n`` rises. With ``iref``
+5 us late against ``rst_n`` (``make power-order``, schematic core), the
+calibration still ended with code 31 and ``cal_error`` clear, because the
+256 settle cycles let the bias arrive before the first ramp, but the start-up
+read 4.37 us against 3 us. A bias that is still dead at the first ramps gives
+a wrong code, and the check ramps then set ``cal_error`` (``logic`` bench
+cases with the bias off for 2 to 8 ramps).
+
+6.2 Using the code pins
+-----------------------
+
+While ``rst_n`` is low the loop is closed, the code is 32 and ``cal_done`` is
+0, and ``range`` and ``code_load`` act at once. During calibration both pins
+are read but not applied; the high range is forced and the trial codes drive
+the banks. Once ``cal_done`` is set, ``range`` selects the corner at once,
+and ``code_load`` = 1 replaces the calibrated code by ``code_in``. Clearing
+``code_load`` brings the calibrated code back. A code found once can thus be
+stored by the microcontroller and loaded after later power-ups, at the cost
+of the drift of section 5.4.
+
+6.3 On cal_error
+----------------
+
+``cal_error`` means that the search ended at code 0 or 63, or that a check
+ramp disagreed with the search. The first points to an RC outside the bank's
+reach, the second to a disturbed calibration (a bias, reference or clock not
+yet valid). Pulse ``rst_n`` low once to calibrate again after checking the
+power-up order. If the flag returns, use ``code_load`` with a stored code or
+with code 32, which gives the uncalibrated spread of section 5.2.
+
+7. Calibration logic
+====================
+
+@@LOGIC@@
+
+8. Model
+========
+
+@@MODEL@@
+
+9. Layout
+=========
+
+The drawn core holds the two OTAs with their common-mode feedback and Miller
+networks and the bias block, 29511 um2 in all. It is drawn by
+``layout/core.tcl`` from the kit's device generators, with each input pair a
+common-centroid quad in its own tail-tied n-well and OTA1 and OTA2 mirrored
+about the bias column. The picture is made by ``layout/render.py``.
+
+.. image:: core_layout.png

@@ -58,7 +58,7 @@ The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generat
 
 ## 3. Use
 
-The project needs these tools, all of which the machine image provides: ngspice 45 with d_cosim and XSPICE, Icarus Verilog 13, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and klayout, and `signoff`, the sign-off command. `signoff` judges every row of the specification at each corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools, all of which the machine image provides: ngspice 45 with d_cosim and XSPICE, Icarus Verilog 13, Yosys with read_slang, OpenROAD with the stock OpenROAD flow under `$FLOW_HOME` (platform ihp-sg13g2), Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and klayout, and `signoff`, the sign-off command. `make datasheet-plots` also needs matplotlib, which CI does not install. `signoff` judges every row of the specification at each corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The two commands below work on a fresh clone.
 
@@ -68,13 +68,16 @@ The two commands below work on a fresh clone.
 | `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
 | `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml` and `signoff/core.toml`, and prints `signoff/pending`. |
 
-Three recorded runs lie outside CI, and their results are kept in `doc/`.
+The datasheet is `doc/datasheet.rst`. The recorded runs below lie outside CI, and their results are kept in `doc/`.
 
 | Command | What it does |
 |---|---|
 | `make crossings` | Runs the headroom, offset, ac_high and stability benches on the extracted core at the six crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst` (`sweeps/crossings_table.py`). |
 | `make mismatch` | Runs ac_high with 30 mismatch samples at tt and slow_cold on the extracted core and writes the corner and Q spread to `doc/mismatch.rst` (`sweeps/mismatch_table.py`). |
 | `make power-order` | Runs the system bench with iref 5 us late against rst_n (`benches/system_iref_late.sp`). Its result is in `doc/notes.rst`. |
+| `make calibration-sweep` | Calibrates the real-number model with `cal_logic` over RC from 0.74 to 1.46 of nominal and writes the corner error of both ranges, calibrated and at code 32, to `doc/calibration_sweep.rst` (`sweeps/calibration_sweep.py`). |
+| `make drift` | Runs the AC response at tt with code 31 held at -40, 27 and 85 C on the extracted core (`sweeps/drift.toml`) and writes `doc/drift.rst` (`sweeps/drift_table.py`). |
+| `make datasheet-plots` | Runs ac_high and ac_low at the three corners and the calibration trace at tt (`sweeps/datasheet.toml`), and draws `doc/ac_response.png` and `doc/calibration_transient.png` (`sweeps/datasheet_plots.py`). |
 
 `.ci/run` installs what `make test` needs and calls it.
 
@@ -84,11 +87,13 @@ Three recorded runs lie outside CI, and their results are kept in `doc/`.
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit per block, and the compositions `core`, `biquad`, `betony`. `logic.sp` is the co-simulation view of the calibration logic. |
 | `rtl/` | `cal_logic` in SystemVerilog, and the wrapper that ngspice's d_cosim loads. |
-| `tb/` | Self-checking Icarus testbench of `cal_logic`. |
-| `benches/` | ngspice decks of every row, their fixture, and the two-run driver of the calibrated small-signal benches. |
+| `model/` | The real-number model: `biquad_rnm` (the analog part, two integrator states and two-pole OTAs advanced by the bilinear rule) and `betony_rnm` (the IP's ports, with `cal_logic`). |
+| `tb/` | Self-checking Icarus testbench of `cal_logic` with plant models of its own, the logic bench around the model (`logic_bench.sv`), and the calibration sweep's testbench. |
+| `flow/` | Configuration, SDC and tracks of the stock OpenROAD flow of `cal_logic`, and `run.sh`, the flow bench. |
+| `benches/` | ngspice decks of every row, their fixture, the two-run driver of the calibrated small-signal benches, the model bench (`model.py`, with its block decks and sine testbench) and the logic bench (`logic.py`). |
 | `measure/` | Corner, gain and pole Q fit, THD over whole periods, Tian-probe phase margin. |
 | `tests/` | Tests of the measurements, with their inputs in `tests/cases/`. |
 | `signoff/` | Sign-off configurations (`betony.toml` of kind models, `core.toml` of kind analog for the drawn core), the locked limits and the pending list. |
 | `layout/` | The Magic Tcl script of the core (`core.tcl`), `rppd_mark.py`, which adds EXTBlock over rppd, `render.py`, which draws `doc/core_layout.png`, and `own_rules.py`, the project's own count of LU.b and wide-metal spacing markers on the core's GDS. |
 | `sweeps/` | Configurations and table generator of the recorded runs outside CI. |
-| `doc/` | Design review, design notes, the crossing results and the mismatch spread. |
+| `doc/` | Datasheet, design review, design notes, and the recorded runs: crossings, mismatch spread, drift and calibration sweep. |

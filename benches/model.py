@@ -9,7 +9,8 @@ corner, pole frequency and pole Q with the transistor AC at the same code.
 OTA gain, bandwidth, second pole and input capacitance are taken in place,
 from the filter's own AC run: the ratio of each OTA's output to its summing
 node, and the current into its inputs. The OTA's output impedance acts
-through that ratio, since its load in the filter is the network itself.
+through that ratio, since its load in the filter is the network itself; it
+is printed from a second AC run that drives current into the outputs.
 """
 import argparse
 import os
@@ -62,6 +63,22 @@ def input_capacitance(frequency, admittance, corner_hz):
     index = int(np.argmin(np.abs(frequency - corner_hz)))
     # the wrdata vector is half the admittance of one side
     return 2 * admittance[index].imag / (2 * np.pi * frequency[index])
+
+
+def output_resistance(input_drive, output_drive):
+    """Each OTA's gain A and output impedance Z from v = A x - Z i under two
+    excitations (the filter input, and current into the outputs), taken at
+    the lowest frequency; returns the real part of Z per OTA."""
+    found = []
+    for first in (0, 3):
+        x_a, v_a, i_a = input_drive[first:first + 3]
+        x_b, v_b, i_b = output_drive[first:first + 3]
+        determinant = -x_a[0] * i_b[0] + x_b[0] * i_a[0]
+        if abs(determinant) <= 1e-9 * (abs(x_a[0] * i_b[0]) + abs(x_b[0] * i_a[0])):
+            raise BenchError("the two excitations of the output impedance are not independent")
+        impedance = (x_a[0] * v_b[0] - x_b[0] * v_a[0]) / determinant
+        found.append(float(impedance.real))
+    return found
 
 
 def worse_range(errors, key):
@@ -130,6 +147,10 @@ def main(argv=None):
                 label = f"ota{ota}_{RANGE_NAME[high]}"
                 figures |= {f"{label}_a0_db": 20 * np.log10(fit["a0"]), f"{label}_ft_mhz": fit["ft_hz"] / 1e6,
                             f"{label}_fp2_mhz": fit["fp2_hz"] / 1e6, f"{label}_cin_ff": cin * 1e15}
+            _, input_drive = complex_columns(folder / f"drive_{high}_input.txt", 6)
+            _, output_drive = complex_columns(folder / f"drive_{high}_output.txt", 6)
+            for ota, resistance in zip((1, 2), output_resistance(input_drive, output_drive)):
+                figures[f"ota{ota}_{RANGE_NAME[high]}_rout_kohm"] = resistance / 1e3
             parameters[f"R_{name}"] = figures[f"r_{RANGE_NAME[high]}_ohm"]
             parameters[f"R1_{name}"] = figures[f"r1_{RANGE_NAME[high]}_ohm"]
         c_held = figures["c_pf"] * 1e-12

@@ -85,3 +85,23 @@ def test_model_of_ideal_otas(tmp_path, high, resistance, quality):
 def test_model_run_fails_on_a_bad_parameter(tmp_path):
     with pytest.raises(BenchError):
         model.model_response(tmp_path, IDEAL | {"NO_SUCH_PARAMETER": 1.0}, 1)
+
+
+# ============================================================================
+# Output impedance from two excitations
+# ============================================================================
+def drive(gain, impedance, x, current):
+    values = [np.array([x]), np.array([gain * x - impedance * current]), np.array([current])]
+    return values + values
+
+
+def test_output_resistance_of_a_known_ota():
+    first = drive(1700, 3.2e3, 1e-3, 1e-6)
+    second = drive(1700, 3.2e3, 2e-4, 4e-5)
+    assert model.output_resistance(first, second) == pytest.approx([3.2e3, 3.2e3], rel=1e-9)
+
+
+def test_output_resistance_of_dependent_excitations_fails():
+    first = drive(1700, 3.2e3, 1e-3, 1e-6)
+    with pytest.raises(BenchError):
+        model.output_resistance(first, drive(1700, 3.2e3, 2e-3, 2e-6))

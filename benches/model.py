@@ -104,7 +104,7 @@ def model_response(folder, parameters, high):
     vvp = folder / f"model_sines_{high}.vvp"
     response = folder / f"model_{high}.txt"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-DMODEL_PARAMETER_FILE", "-I", str(folder),
+        ["iverilog", "-g2012", "-DMODEL_PARAMETER_FILE", "-I", str(folder), "-I", str(ROOT / "tb"),
          "-o", str(vvp), str(ROOT / "model/biquad_rnm.sv"), str(ROOT / "benches/model_sines.sv")],
         capture_output=True, text=True)
     if compile_run.returncode != 0:

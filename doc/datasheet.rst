@@ -247,12 +247,129 @@ with code 32, which gives the uncalibrated spread of section 5.2.
 7. Calibration logic
 ====================
 
-@@LOGIC@@
+``cal_logic`` (``rtl/cal_logic.sv``) holds 46 flip-flops with asynchronous
+reset, a two-stage release synchroniser and a clock gate made of the kit's
+latch with reset (``sg13g2_dllr_1``) and AND gate, which stops the clock once
+calibration ends. Synthesis with Yosys onto the kit's typical cells gives 257
+cells and 4365 um2.
+
+7.1 Timing and routing
+----------------------
+
+The logic goes through the kit's stock OpenROAD flow by ``flow/run.sh``
+(``flow/config.mk``, ``flow/cal_logic.sdc``) at a 50 MHz clock. Inputs and
+outputs are given 5 ns each on the analog side, ``rst_n`` is asynchronous,
+and both corners of the flow (slow, 1.08 V, 125 C and fast, 1.32 V, -40 C)
+carry a 5% derate. The results are given below.
+
+@@FLOW@@
+
+7.2 Verification
+----------------
+
+The logic bench (``benches/logic.py``, ``tb/logic_bench.sv``) runs
+``cal_logic`` against the model in Icarus, on the RTL and on a gate-level
+netlist that it synthesises with Yosys onto the kit's cells. Its cases are an
+RC sweep of 30 points from 0.74 to 1.46 of nominal at comparator offsets of
+-3.6, 0 and +3.6 mV (three sigma), a reset placed at 25 points of the
+sequence, range and ``code_load`` moved at six points of a calibration, and
+the bias held off for 0 to 8 ramps. A result must lie within one code of the
+plant's own threshold code, found by a bisection of single ramps, with
+``cal_error`` clear for ideal codes 1 to 62 less the offset's reach and set
+beyond the bank by more than that reach. Every output is checked for x and z
+every 2.5 ns after ``rst_n`` first falls.
+
+@@LOGICBENCH@@
 
 8. Model
 ========
 
-@@MODEL@@
+The real-number model states the biquad in SystemVerilog reals and is used
+for records too long for transistors (the calibration sweep) and in system
+testbenches of the microcontroller. ``model/betony_rnm.sv`` has the IP's
+ports, with reals on the analog pins (``inp``, ``inn``, ``outp``, ``outn``,
+``vref``, ``iref``), and holds ``cal_logic`` and ``model/biquad_rnm.sv``, the
+analog part.
+
+8.1 Equations
+-------------
+
+One side of the differential circuit is solved, and the outputs are vcm plus
+and minus that side's voltage. The state holds each integrator's summing node
+x, each OTA's first-stage state w and each OTA's output y. Each OTA is
+
+.. code-block:: text
+
+   y = -A0 / ((1 + s/p1) (1 + s/p2)) x,   A0 p1 = 2 pi ft,
+
+with its input capacitance on x. The summing nodes obey
+
+.. code-block:: text
+
+   (C + Cin1) dx1/dt - C dy1/dt = (u - x1)/R - (y2 + x1)/R + (y1 - x1)/R1
+   (C + Cin2) dx2/dt - C dy2/dt = (d - x2)/R
+
+where u is the input of the side and d is y1 while filtering or the tap drive
+during calibration, with the reset switch across C2 while ``reset`` is high.
+The system M dv/dt = -G v + D e is advanced by a fixed step h with the
+bilinear rule, v' = (2M/h + G)^-1 ((2M/h - G) v + D (e' + e)), whose matrices
+are rebuilt on every change of range, code, ``cal`` or ``reset``. The
+comparator sees the differential output through a first-order lag and
+decides at the rising ``strobe`` with its offset. An ``iref`` under 5 uA
+leaves both OTAs without gain.
+
+8.2 Parameters
+--------------
+
+The parameters and their defaults, which are the model bench's figures at tt
+on the extracted core, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``A0_k_HIGH``, ``A0_k_LOW``
+     - 1695, 2065; 894, 960
+     - DC gain of OTA k in place
+   * - ``FT_k_HIGH``, ``FT_k_LOW``
+     - 137.2, 139.2; 44.9, 44.6 MHz
+     - gain-bandwidth of OTA k in place (A0 p1 / 2 pi)
+   * - ``FP2_k_HIGH``, ``FP2_k_LOW``
+     - 99.0, 65.4; 21.3, 15.2 MHz
+     - second pole of OTA k in place
+   * - ``CIN_k_HIGH``, ``CIN_k_LOW``
+     - 629, 630; 536, 533 fF
+     - input capacitance of OTA k, per side
+   * - ``R_HIGH``, ``R1_HIGH``, ``R_LOW``, ``R1_LOW``
+     - 15160, 10356, 154311, 107703 ohm
+     - resistor cells with their range gates
+   * - ``C_FIXED``, ``C_UNIT``, ``C_ROUND``
+     - 7.560 pF, 84 fF, 42 fF
+     - bank capacitance, C = C_FIXED + code C_UNIT + rnd C_ROUND
+   * - ``DRIVE_RATIO``, ``THRESHOLD_RATIO``
+     - 0.24297, 0.49495
+     - differential tap drive and threshold over vref, ladder loaded by R2
+   * - ``OFFSET``, ``LAG``, ``DECIDE``
+     - 0, 2.6 ns, 2 ns
+     - comparator offset, input lag and decision delay
+   * - ``OTA2_OFFSET``, ``R_RESET``
+     - 0, 400 ohm
+     - OTA2 input offset, reset switch
+   * - ``STEP``
+     - 0.5 ns
+     - time step; the model bench uses 2 ns in the high range and 20 ns in
+       the low range
+
+A testbench may write ``analog.rc_scale`` (the capacitance times a process
+factor) and ``analog.offset`` between calibrations and then call
+``analog.retune()``, as the logic bench and the calibration sweep do.
+
+8.3 Agreement with the transistors
+----------------------------------
+
+@@AGREEMENT@@
 
 9. Layout
 =========

@@ -49,7 +49,7 @@ def main(argv=None):
     folder = (ROOT / args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "calibration_sweep.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "calibration_sweep", "-o", str(vvp),
+    subprocess.run(["iverilog", "-g2012", "-s", "calibration_sweep", "-I", str(ROOT / "tb"), "-o", str(vvp),
                     *[str(ROOT / source) for source in SOURCES]], check=True)
     scales = 0.74 * (1.46 / 0.74) ** (np.arange(args.points) / (args.points - 1))
     jobs = [(scale, held) for scale in scales for held in (-1, 32)]

@@ -5,8 +5,6 @@
 
 module calibration_sweep;
 
-  localparam real AMPLITUDE = 0.05;
-  localparam real PI        = 3.14159265358979;
   localparam real STEP      = 5e-9;
 
   real        inp = 0.4, inn = 0.4, outp, outn;
@@ -20,43 +18,24 @@ module calibration_sweep;
 
   always #10 clk = !clk;
 
-  real scale, frequency, period, phase, in_phase, quadrature, output_diff;
-  int  points, samples, settle_steps, file, held;
+  real scale, frequency, gain_re, gain_im;
+  int  points, file, held;
   string path;
 
-  // One range, sines from a thirtieth to three times its design corner. The
-  // bench wakes on whole steps, half a step before each model step, since
-  // calibration ends on a clock edge.
+  `include "sine_point.svh"
+
+  // one range, sines from a thirtieth to three times its design corner
   task automatic sweep(input bit high, input string name);
     real corner;
     corner = high ? 1e6 : 1e5;
-    range = high;
-    file = $fopen(name, "w");
+    range  = high;
+    file   = $fopen(name, "w");
     for (int point = 0; point < points; point++) begin
-      frequency  = corner / 30.0 * 90.0 ** (real'(point) / (points - 1));
-      samples    = $rtoi(1.0 / frequency / STEP + 0.5);
-      period     = samples * STEP;
-      frequency  = 1.0 / period;
-      settle_steps = $rtoi(3.0 / corner / period + 1.0) * samples;
-      in_phase   = 0.0;
-      quadrature = 0.0;
-      for (int index = 0; index < settle_steps + samples; index++) begin
-        if (index >= settle_steps) begin
-          phase       = 2.0 * PI * frequency * (index - 0.5) * STEP;
-          output_diff = outp - outn;
-          in_phase   += output_diff * $sin(phase);
-          quadrature += output_diff * $cos(phase);
-        end
-        inp = 0.4 + AMPLITUDE * $sin(2.0 * PI * frequency * (index + 0.5) * STEP);
-        inn = 0.4 - AMPLITUDE * $sin(2.0 * PI * frequency * (index + 0.5) * STEP);
-        #(STEP * 1e9);
-      end
-      $fdisplay(file, "%.9e %.9e %.9e", frequency, in_phase / samples / AMPLITUDE,
-                quadrature / samples / AMPLITUDE);
+      sine_point(corner / 30.0 * 90.0 ** (real'(point) / (points - 1)), 3.0 / corner, STEP,
+                 frequency, gain_re, gain_im);
+      $fdisplay(file, "%.9e %.9e %.9e", frequency, gain_re, gain_im);
     end
     $fclose(file);
-    inp = 0.4;
-    inn = 0.4;
   endtask
 
   initial begin
@@ -72,6 +51,8 @@ module calibration_sweep;
     code_load = held >= 0;
     code_in   = held >= 0 ? held[5:0] : 6'd0;
     #100 rst_n = 1'b1;
+    // Calibration ends on a clock edge, a whole number of steps, so the
+    // bench keeps waking half a step before each model step.
     wait (cal_done === 1'b1);
     #100;
     $display("code = %0d", code);

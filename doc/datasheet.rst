@@ -2,9 +2,9 @@
 .. datasheet.rst   betony-biquad datasheet
 .. ----------------------------------------------------------------------------
 
-=====================================================
+======================================================
 betony-biquad: calibrated second-order low-pass filter
-=====================================================
+======================================================
 
 1. Description
 ==============
@@ -128,7 +128,134 @@ below.
 4. Electrical characteristics
 =============================
 
-@@ELECTRICAL@@
+The figures below come from the sign-off run of commit c9b274d (``.ci/run``
+on a clean clone, ``signoff run`` on both configurations). Every filter figure
+is simulated with the core extracted from its layout (capacitance only) and
+the network's cells as schematics with junction areas and estimated wire
+loads; the comparator figures come from its schematic alone. The corners are
+tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs)
+and fast_hot (ff, 1.32 V, 85 C, bcs). The output is loaded by 2 pF per side,
+and the input is driven through 50 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 12 12 10
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Corner, high range, calibrated (``ac_high``)
+     - 960 to 1040
+     - 994.8
+     - 1008.1
+     - 998.9
+     - kHz
+   * - Corner, low range, code of the high range (``ac_low``)
+     - 96 to 104
+     - 99.65
+     - 101.60
+     - 100.07
+     - kHz
+   * - Code found by calibration
+     -
+     - 31
+     - 9
+     - 57
+     -
+   * - DC gain, high range (``ac_high``)
+     - -0.3 to 0.3
+     - -0.006
+     - -0.004
+     - -0.015
+     - dB
+   * - Pole Q, high range, second-order fit (``ac_high``)
+     - 0.6964 to 0.7176
+     - 0.7067
+     - 0.7072
+     - 0.7077
+     -
+   * - THD, 0.5 Vpp differential at 100 kHz (``thd_high``)
+     - at most -60
+     - -113.6
+     - -108.1
+     - -103.9
+     - dBc
+   * - Output noise, 1 kHz to 1 MHz, high range (``noise_high``)
+     - at most 100
+     - 84.1
+     -
+     -
+     - uVrms
+   * - Phase margin, differential, each OTA in place, both ranges, codes 0,
+       63 and the calibrated one (``stability``)
+     - at least 55
+     - 63.4
+     - 66.1
+     - 60.1
+     - deg
+   * - Phase margin, common mode, same cases (``stability``)
+     - at least 50
+     - 63.9
+     - 68.0
+     - 59.1
+     - deg
+   * - Supply current, high range (``idd``)
+     - at most 4.4
+     - 2.49
+     -
+     -
+     - mA
+   * - Supply current, low range (``idd``)
+     - at most 1.2
+     - 0.62
+     -
+     -
+     - mA
+   * - Input-pair tail source-drain voltage, input common mode vcm + 50 mV
+       (``headroom``)
+     - at least 100
+     -
+     - 180.4
+     -
+     - mV
+   * - 100 kHz gain after power-up and calibration (``system``)
+     - -0.3 to 0.3
+     - -0.010
+     - -0.009
+     - -0.020
+     - dB
+   * - Start-up, supply at 90% to both common modes within 10 mV of the vcm
+       tap (``system``)
+     - at most 3
+     - 0.07
+     - 0.31
+     - 0
+     - us
+   * - Comparator offset sigma, 30 samples (``offset``, schematic)
+     - at most 1.2
+     - 0.76
+     -
+     -
+     - mV
+   * - Comparator trip move, OTA2 output common mode +-10 mV (``offset``,
+       schematic)
+     - at most 1
+     -
+     - 0.028
+     -
+     - mV
+
+The worst phase margin of the drawn core alone (``signoff/core.toml``, codes
+0, 63 and 32 held) is 60.1 deg at fast_hot in the same run. With mismatch
+(five samples a corner, ``ac_high``), the calibrated corner lies between
+990.5 and 1008.4 kHz. The calibrated responses of both ranges are plotted
+below (``make datasheet-plots`` on the sources of f84ad4d, whose circuits
+and benches equal those of c9b274d, extracted core, with the same figures).
+
+.. image:: ac_response.png
 
 5. Calibration
 ==============
@@ -173,7 +300,35 @@ the lower one is the code on the trim bus.
 5.2 Errors after calibration
 ----------------------------
 
-@@CALIBRATED@@
+The corner error after calibration is given below beside the error that
+an uncalibrated part shows with code 32 held. The calibrated figures are those
+of section 4. The code-32 figures are the transistor AC runs of the model
+bench in the same sign-off run (extracted core, code 32 with the rounding
+unit in).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High range, calibrated
+     - High range, code 32
+     - Low range, calibrated
+     - Low range, code 32
+   * - tt
+     - -0.52%
+     - -1.45%
+     - -0.35%
+     - -1.27%
+   * - slow_cold
+     - +0.81%
+     - -18.39%
+     - +1.60%
+     - -17.70%
+   * - fast_hot
+     - -0.11%
+     - +20.04%
+     - +0.07%
+     - +20.17%
 
 5.3 Mismatch
 ------------
@@ -262,7 +417,31 @@ outputs are given 5 ns each on the analog side, ``rst_n`` is asynchronous,
 and both corners of the flow (slow, 1.08 V, 125 C and fast, 1.32 V, -40 C)
 carry a 5% derate. The results are given below.
 
-@@FLOW@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Worst setup slack, slow and fast
+     - at least 0
+     - 8.22 ns
+   * - Worst hold slack, slow and fast
+     - at least 0
+     - 0.092 ns
+   * - Violations left by the detailed router
+     - 0
+     - 0
+   * - Nets with antenna violations
+     -
+     - 0
+   * - Cells after the flow (128 of them hold buffers), cell area
+     -
+     - 449, 6728 um2
+
+These are the ``flow`` bench's figures in the sign-off run of c9b274d. The
+setup slack is taken at the latch of the clock gate, which opens half a
+cycle after the rising edge.
 
 7.2 Verification
 ----------------
@@ -279,7 +458,11 @@ plant's own threshold code, found by a bisection of single ramps, with
 beyond the bank by more than that reach. Every output is checked for x and z
 every 2.5 ns after ``rst_n`` first falls.
 
-@@LOGICBENCH@@
+In the sign-off run of c9b274d the bench made 515 checks on each netlist
+with no failure and no unknown output. Its planted fault
+(``tests/faults/trial_bit_shift.patch``, a trial bit shifted one place) gave
+22 failures. ``tb/cal_logic_tb.sv``, a faster testbench with plant models of
+its own, passed its 427 checks in the same run (``make test-logic``).
 
 8. Model
 ========
@@ -369,7 +552,67 @@ factor) and ``analog.offset`` between calibrations and then call
 8.3 Agreement with the transistors
 ----------------------------------
 
-@@AGREEMENT@@
+The ``model`` bench measures the parameters at each corner and compares
+the model with the transistor AC of the filter at code 32 in both ranges. The
+model's corner, pole frequency and Q come from its own sine response, and the
+transistors' from their AC response, both through ``measure.response``. The
+worse range of each figure is given below, from the sign-off run of c9b274d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Corner error (``fc_error_pct``)
+     - at most 2%
+     - 0.11%
+     - 0.14%
+     - 0.21%
+   * - Pole frequency error (``f0_error_pct``)
+     - at most 2%
+     - 0.08%
+     - 0.08%
+     - 0.09%
+   * - Pole Q error (``q_error_pct``)
+     - at most 2%
+     - 0.23%
+     - 0.32%
+     - 0.25%
+   * - OTA gain-bandwidth in place, high range
+     -
+     - 137, 139 MHz
+     - 141, 143 MHz
+     - 136, 138 MHz
+   * - OTA second pole in place, high range
+     -
+     - 99, 65 MHz
+     - 118, 88 MHz
+     - 96, 57 MHz
+   * - OTA output resistance in place, high range
+     -
+     - 3.23 kOhm
+     - 3.42 kOhm
+     - 3.20 kOhm
+
+At tt the transistors' pole sits 2.2% under 1/(2 pi R C), and their Q 3.3%
+over R1/R, with R (15.16 kOhm, gate included) and C (10.29 pF at code 32)
+measured on the blocks. The OTAs' gain and bandwidth taken in place explain
+both. The same model with single-pole OTAs and no input capacitance, which
+the bench also runs, stays within 0.12% on f0 and 0.36% on Q at every corner.
+The second pole and the input capacitance change f0 by 0.03% and Q by 0.33%
+at most, and do not improve Q at every corner.
+The output resistance acts through the gain measured in place, since each
+OTA's load in the filter is the network itself, and is printed for reference
+from a second AC run that drives current into the outputs.
+
+A reversed trim bus on one C1 bank (``tests/faults/c1_bus_reversed.patch``)
+moves f0 by 6.5% and Q by 7.9% in opposite senses, and the corner by only
+1.2% (a run of the bench at tt on a patched copy), which is why f0 and Q have
+rows of their own. An R1 with the values
+of R (``tests/faults/r1_copied.patch``) moves the corner by 14.7 to 14.8%.
 
 9. Layout
 =========

@@ -197,8 +197,8 @@ the bench, test or run that covers it.
        capacitance and output impedance go into the model.
      - ``model`` bench, rows ``model_pole_frequency`` and ``model_pole_q``
        beside ``model_agreement``. With the OTAs' gain and bandwidth taken in
-       place, a single-pole OTA already lands within 0.1% on f0 and 0.25% on
-       Q at tt, and the second pole and input capacitance move them by
-       0.2% or less. Planted fault ``tests/faults/c1_bus_reversed.patch``
+       place, a single-pole OTA already lands within 0.1% on f0 and 0.27% on
+       Q at tt, and over the corners the second pole and input capacitance
+       change Q by 0.33% at most (CI run of c9b274d). Planted fault ``tests/faults/c1_bus_reversed.patch``
        moves f0 by -6.4% and Q by +7.9% but the corner by only 1.2%, and is
        caught by ``model_pole_frequency``.

@@ -406,7 +406,8 @@ names a make target.
        a 40 pF wire load on ``outp`` (pF typed for fF), left
        ``pm_differential`` at 65.7 deg at tt; a second, R3 not crossed, at
        63.4 deg.
-     - Each margin is taken at its OTA's own crossover (58 to 206 MHz),
+     - Each margin is taken at its OTA's own crossover (20 to 206 MHz in
+       that run),
        which the core sets, and ``core.toml`` simulates the core from its
        layout. The heavy load lowered OTA2's crossover to 58 MHz and raised
        its margin to 85.9 deg, and the uncrossed loop acts near 1 MHz.

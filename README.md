@@ -22,7 +22,7 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below were made by `signoff run` on both configurations in `.ci/run` on a clean clone of commit a41dde7 with an empty HOME (32.5 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Rows not met yet, and parts not built, are listed in `signoff/pending`.
+The figures below were made by `signoff run` on both configurations in `.ci/run` on a clean clone of commit c9b274d with an empty HOME (29.6 minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Every locked row is met. `signoff/pending` lists only the project's own items with no locked row: block targets of the plan that are missed, and the offset of the model's calibration path.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -47,10 +47,18 @@ The figures below were made by `signoff run` on both configurations in `.ci/run`
 | Start-up, supply at 90% to both output common modes within 10 mV of the vcm tap | at most 3 us | 0.31 us | slow_cold | extracted core | `system` |
 | LU.b markers (own count) | 0 | 0 | no corner | drawn | `own_rules` |
 | Wide-metal spacing markers (own count) | 0 | 0 | no corner | drawn | `own_rules` |
+| Model corner against the transistors, worse range | at most 2% | 0.21% | fast_hot | model and extracted core | `model` |
+| Model pole frequency against the transistors (own row) | at most 2% | 0.09% | fast_hot | model and extracted core | `model` |
+| Model pole Q against the transistors (own row) | at most 2% | 0.32% | slow_cold | model and extracted core | `model` |
+| Logic bench failures, 515 checks on each netlist | 0 | 0 | no corner | RTL and gates | `logic` |
+| Logic outputs unknown after reset | 0 | 0 | no corner | RTL and gates | `logic` |
+| Setup slack of `cal_logic`, slow and fast, 5% derate | at least 0 ns | 8.22 ns | slow and fast | routed | `flow` |
+| Hold slack of `cal_logic`, slow and fast, 5% derate | at least 0 ns | 0.092 ns | slow and fast | routed | `flow` |
+| Routing violations of `cal_logic` | 0 | 0 | no corner | routed | `flow` |
 | Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0081 MHz | slow_cold | extracted core | `ac_high` |
 | Stretch: THD | at most -70 dBc | -103.9 dBc | fast_hot | extracted core | `thd_high` |
 
-The stretch row on the corner judges the three nominal runs only; all 15 mismatch samples lie within 2% (0.9905 to 1.0084 MHz). The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, which ended SIGNOFF PASS, and the planted layout fault (`tests/faults/missing_tie.patch`) was caught by the LU.b row (25 markers). `signoff/betony.toml` ended SIGNOFF OPEN, open only on the six rows whose benches are not built: the model agreement, the logic bench and reset test, and the three rows of the logic's OpenROAD flow. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (the command of `make mismatch` with -j 7, on the sources of 3fa1e3a, extracted core) is in `doc/mismatch.rst`: corner sigma 7.4 kHz at tt and 6.9 kHz at slow_cold, worst 1.0178 and 1.0179 MHz, with every sample's operating point found. The crossings of the ranges (`make crossings` at a41dde7, extracted core) are in `doc/crossings.rst`: every figure met its row, and the least differential phase margin is 58.12 deg at ss, 1.08 V, 85 C with bcs passives.
+The stretch row on the corner judges the three nominal runs only; all 15 mismatch samples lie within 2% (0.9905 to 1.0084 MHz). The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The four planted faults were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.49 to 6.54%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (14.7 to 14.8%), and the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (22 failures). The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (the command of `make mismatch` with -j 7, on the sources of 3fa1e3a, extracted core) is in `doc/mismatch.rst`: corner sigma 7.4 kHz at tt and 6.9 kHz at slow_cold, worst 1.0178 and 1.0179 MHz, with every sample's operating point found. The crossings of the ranges (`make crossings` at a41dde7, extracted core) are in `doc/crossings.rst`: every figure met its row, and the least differential phase margin is 58.12 deg at ss, 1.08 V, 85 C with bcs passives.
 
 The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
 

@@ -98,11 +98,11 @@ def blocks(folder):
     return figures
 
 
-def model_response(folder, parameters, high):
-    overrides = ", ".join(f".{name}({value:.9g})" for name, value in parameters.items())
+def model_response(folder, parameters, high, name="model"):
+    overrides = ", ".join(f".{key}({value:.9g})" for key, value in parameters.items())
     (folder / "model_parameters.svh").write_text(f"`define MODEL_PARAMETERS {overrides}\n")
-    vvp = folder / f"model_sines_{high}.vvp"
-    response = folder / f"model_{high}.txt"
+    vvp = folder / f"{name}_sines_{high}.vvp"
+    response = folder / f"{name}_{high}.txt"
     compile_run = subprocess.run(
         ["iverilog", "-g2012", "-DMODEL_PARAMETER_FILE", "-I", str(folder), "-I", str(ROOT / "tb"),
          "-o", str(vvp), str(ROOT / "model/biquad_rnm.sv"), str(ROOT / "benches/model_sines.sv")],
@@ -174,7 +174,7 @@ def main(argv=None):
             # the same model with single-pole OTAs and no input capacitance
             single = {key: (1e15 if key.startswith("FP2") else 0.0) if key[:3] in ("FP2", "CIN") else value
                       for key, value in parameters.items()}
-            plain = model_response(folder, single | {"STEP": SINE_STEP[high]}, high)
+            plain = model_response(folder, single | {"STEP": SINE_STEP[high]}, high, "single_pole")
             figures[f"f0_single_pole_{label}_error_pct"] = 100 * (plain["f0_hz"] / reference["f0_hz"] - 1)
             figures[f"q_single_pole_{label}_error_pct"] = 100 * (plain["q"] / reference["q"] - 1)
         for key, value in errors.items():

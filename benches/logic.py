@@ -18,8 +18,6 @@ LIBERTY = KIT / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELLS = [KIT / "verilog/sg13g2_stdcell.v", KIT / "verilog/sg13g2_udp.v"]
 MODEL = [ROOT / "tb/logic_bench.sv", ROOT / "model/betony_rnm.sv", ROOT / "model/biquad_rnm.sv"]
 FIGURES = ("checks", "failures", "unknown_outputs")
-# Icarus's own notes on the kit's specify blocks
-NOISE = re.compile(r"sorry: ifnone with an edge-sensitive path|Timing checks are not supported|^\s*$")
 
 
 class BenchError(Exception):

@@ -358,7 +358,7 @@ The model of section 8, calibrated by ``cal_logic`` over an RC spread from
 ``doc/calibration_sweep.rst`` (``make calibration-sweep``). Inside the bank
 (RC from 0.81 to 1.34 of nominal) the residual moves within a band about one
 LSB (0.8%) wide, which the rounding unit centres on the search's decision.
-The model's own calibration path sits some 1.2% lower than the transistors'
+The model's own calibration path sits some 1.3% lower than the transistors'
 at tt, so the sweep shows the shape of the residual rather than its absolute
 value. Beyond the bank the search ends at code 0 or 63 and ``cal_error`` is
 set.
@@ -374,8 +374,10 @@ vdd, vref, iref and clk must be valid before ``rst_n`` rises. With ``iref``
 calibration still ended with code 31 and ``cal_error`` clear, because the
 256 settle cycles let the bias arrive before the first ramp, but the start-up
 read 4.37 us against 3 us. A bias that is still dead at the first ramps gives
-a wrong code, and the check ramps then set ``cal_error`` (``logic`` bench
-cases with the bias off for 2 to 8 ramps).
+a wrong code. In the ``logic`` bench's cases with the bias off for 2, 4, 6
+and 8 ramps, the check ramps set ``cal_error`` (a hand run of the RTL bench
+with its verbose output); the bench itself requires the flag only when the
+bias stays off for all 8.
 
 6.2 Using the code pins
 -----------------------
@@ -405,8 +407,9 @@ with code 32, which gives the uncalibrated spread of section 5.2.
 ``cal_logic`` (``rtl/cal_logic.sv``) holds 46 flip-flops with asynchronous
 reset, a two-stage release synchroniser and a clock gate made of the kit's
 latch with reset (``sg13g2_dllr_1``) and AND gate, which stops the clock once
-calibration ends. Synthesis with Yosys onto the kit's typical cells gives 257
-cells and 4365 um2.
+calibration ends. The logic bench's synthesis with Yosys onto the kit's
+typical cells gives 257 cells, 4365 um2 by Yosys's cell statistics in a
+hand run of the same script.
 
 7.1 Timing and routing
 ----------------------
@@ -440,8 +443,8 @@ carry a 5% derate. The results are given below.
      - 449, 6728 um2
 
 These are the ``flow`` bench's figures in the sign-off run of c9b274d. The
-setup slack is taken at the latch of the clock gate, which opens half a
-cycle after the rising edge.
+worst setup path runs from the clock gate's latch, which opens on the falling
+edge, to the gating check at its AND gate.
 
 7.2 Verification
 ----------------

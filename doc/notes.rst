@@ -387,6 +387,12 @@ names a make target.
        transient one, at zero supply.
      - The code-level subcircuit is now ``benches/codebits.inc``, included by
        ``sources.inc`` and by the block deck, which has its own supply.
+   * - The first calibration trace for the datasheet's plot
+       (``make datasheet-plots``) stopped with "no such vector as
+       v(cal_error)".
+     - The trace deck's ``save`` line left out ``cal_error``, which
+       ``readcode.inc`` measures.
+     - ``cal_error`` is saved; the trace then ran at tt and read code 31.
    * - Icarus refused the model's node-equation task ("Subroutine ports
        with unpacked dimensions are not yet supported").
      - Icarus 13 passes no unpacked arrays through task ports.

@@ -9,8 +9,8 @@ set_clock_uncertainty 0.25 [get_clocks clk]
 set_clock_transition 0.2 [get_clocks clk]
 
 # analog side
-# dec settles within 5 ns of the strobe edge that the logic launched; the
-# pins from the microcontroller are given the same budget.
+# dec is given 5 ns after the clock edge that launched the strobe, and the
+# pins from the microcontroller the same budget.
 set_input_delay  5.0 -clock clk [all_inputs -no_clocks]
 set_input_transition 0.3 [all_inputs -no_clocks]
 

@@ -195,7 +195,6 @@ module logic_bench;
 
   // rst_n pulled low at a given cycle of a calibration, then a full one
   task automatic reset_at(input int cycle);
-    bit done;
     label = $sformatf("reset at cycle %0d", cycle);
     release_reset();
     repeat (cycle) @(posedge clk);

@@ -626,4 +626,10 @@ networks and the bias block, 29511 um2 in all. It is drawn by
 common-centroid quad in its own tail-tied n-well and OTA1 and OTA2 mirrored
 about the bias column. The picture is made by ``layout/render.py``.
 
+Two planted faults of the drawn core are run by each sign-off: the bias
+block's substrate ties left out (``tests/faults/missing_tie.patch``), caught
+by the LU.b count, and each Miller capacitor drawn as one cmim unit where it
+needs two (``tests/faults/miller_single_unit.patch``), caught by the
+differential phase margin of ``signoff/core.toml``.
+
 .. image:: core_layout.png

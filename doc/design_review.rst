@@ -183,10 +183,13 @@ the bench, test or run that covers it.
      - Two planted circuit faults aimed at ``core.toml``'s stability bench
        (a 40 pF output load, R3 not crossed) left ``pm_differential`` at
        65.7 and 63.4 deg at tt, and one aimed at the offset bench stopped
-       two samples with no figure (Design notes, section 7). Both circuit
-       faults now aim at the ``model`` bench (about 45 s a corner), and the
-       logic fault at the ``logic`` bench. CI wall time is given with each
-       sign-off run in the README.
+       two samples with no figure (Design notes, section 7). Those two
+       circuit faults now aim at the ``model`` bench (about 45 s a corner),
+       and the logic fault at the ``logic`` bench. A third circuit fault,
+       each Miller capacitor of the drawn core drawn as one cmim unit
+       (``tests/faults/miller_single_unit.patch``), is caught by
+       ``core.toml``'s stability bench (42.5 deg at tt). CI wall time is
+       given with each sign-off run in the README.
    * - 17
      - A single-pole OTA model moves the pole by -1.0% and Q by +1.0%
        against -3.5% and +3.4% on the transistors, and the two errors cancel

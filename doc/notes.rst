@@ -422,7 +422,12 @@ names a make target.
        samples with "timestep too small", which is no catch. The second
        circuit fault copies R4's values into the negative-side R1
        (``tests/faults/r1_copied.patch``): the model bench reads a corner
-       error of 14.7% and a Q error of 18.0% at tt.
+       error of 14.7% and a Q error of 18.0% at tt. A third circuit fault
+       is planted where the stability bench sees it, in the drawn core:
+       each Miller capacitor drawn as one cmim unit where it needs two
+       (``tests/faults/miller_single_unit.patch``, ``core.toml``) gave
+       ``pm_differential`` 42.5 deg at tt (``signoff sim`` of the
+       stability bench on a patched copy).
    * - The reversed trim bus of one C1 bank
        (``tests/faults/c1_bus_reversed.patch``) moved the model bench's
        corner error to only 1.2%.

@@ -443,3 +443,13 @@ names a make target.
        3.3 mV trip move), not block-bench figures. The model bench's rows
        do not use the calibration path.
      - Not mended. Listed in ``signoff/pending`` as ``model_calibration``.
+   * - The logic bench's check that ``code_in`` is held off while
+       calibrating could not fail.
+     - It compared ``code`` with the model's trim input, which is the same
+       net.
+     - The bench now changes ``code_in`` (45 to 18) and ``code_load`` in the
+       middle of a cycle of the calibration and checks that ``code`` holds.
+       On a copy whose ``cal_logic`` gave ``code_in`` to ``code`` under
+       ``code_load`` while calibrating, the check failed at each of the six
+       pin cycles on the RTL and on the gates (``signoff sim`` of the logic
+       bench); on the product it passes, with 515 checks on each netlist.

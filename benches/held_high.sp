@@ -3,5 +3,5 @@
 * held_high.sp   AC at a held code, no calibration transient
 * ----------------------------------------------------------------------------
 .include ac_high.inc
-.param held_code=31
+.include held_code.inc
 .end

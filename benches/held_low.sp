@@ -3,5 +3,5 @@
 * held_low.sp   AC at a held code, no calibration transient
 * ----------------------------------------------------------------------------
 .include ac_low.inc
-.param held_code=31
+.include held_code.inc
 .end

@@ -34,6 +34,9 @@ CORNER_HZ = {1: 1e6, 0: 1e5}
 RANGE_NAME = {1: "high", 0: "low"}
 SINE_STEP = {1: 2e-9, 0: 20e-9}
 SINE_SETTLE = {1: 3e-6, 0: 30e-6}
+# capbank.sp's design values of the trim and rounding units, not measured;
+# every model run here is given them, so that C_FIXED below and the model
+# use the same ones
 C_UNIT = 84e-15
 C_ROUND = 42e-15
 
@@ -99,6 +102,7 @@ def blocks(folder):
 
 
 def model_response(folder, parameters, high, name="model"):
+    parameters = {"C_UNIT": C_UNIT, "C_ROUND": C_ROUND} | parameters
     overrides = ", ".join(f".{key}({value:.9g})" for key, value in parameters.items())
     (folder / "model_parameters.svh").write_text(f"`define MODEL_PARAMETERS {overrides}\n")
     vvp = folder / f"{name}_sines_{high}.vvp"

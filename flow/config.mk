@@ -28,6 +28,7 @@ export MAKE_TRACKS   = $(BETONY_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(BETONY_ROOT)/flow/fastroute.tcl
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# the SDC's 20 ns clock period, for Yosys-ABC's mapping
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # the kit's latch and AND gate for the clock gate

@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module biquad_rnm #(
-  // Defaults are the model bench's figures at tt on the extracted core.
+  // Defaults of the OTAs and the network are the model bench's figures at tt
+  // on the extracted core (sign-off run of c9b274d).
   // OTAs in place, high range then low range
   parameter real A0_1_HIGH   = 1695.0,
   parameter real FT_1_HIGH   = 137.2e6,
@@ -29,7 +30,8 @@ module biquad_rnm #(
   parameter real R_LOW       = 154311.0,
   parameter real R1_LOW      = 107703.0,
 
-  // capacitor bank, per side
+  // capacitor bank, per side: C_FIXED from the model bench, C_UNIT and
+  // C_ROUND the design values of capbank.sp
   parameter real C_FIXED     = 7.560e-12,
   parameter real C_UNIT      = 84.0e-15,
   parameter real C_ROUND     = 42.0e-15,

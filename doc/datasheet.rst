@@ -370,7 +370,7 @@ set.
 ------------------
 
 vdd, vref, iref and clk must be valid before ``rst_n`` rises. With ``iref``
-5 us late against ``rst_n`` (``make power-order``, schematic core), the
+5 us late against ``rst_n`` (``make power-order``, extracted core), the
 calibration still ended with code 31 and ``cal_error`` clear, because the
 256 settle cycles let the bias arrive before the first ramp, but the start-up
 read 4.37 us against 3 us. A bias that is still dead at the first ramps gives

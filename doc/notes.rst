@@ -207,7 +207,8 @@ netlist and run of each figure.
        rises), the filter must show a broken power-up order.
      - A dead bias leaves both common modes far from the vcm tap.
      - None needed. ``make power-order`` (``benches/system_iref_late.sp``,
-       tt, schematic) reads a start-up of 4.37 us, over the 3 us limit of
+       tt, extracted core, run on the sources of 05a4e7f) reads a start-up
+       of 4.37 us, as the schematic core did before, over the 3 us limit of
        the row ``startup``. The calibration still ends with code 31 and
        ``cal_error`` clear, because the 256 settle cycles after ``rst_n``
        rises let the late bias arrive before the first ramp.

@@ -18,7 +18,7 @@ The filter is a fully differential Tow-Thomas loop of a lossy integrator (OTA1, 
    clk, rst_n, range, code_in, code_load --> cal_logic <----------------+
 ```
 
-At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.1 V, so that OTA2 ramps from reset for 16 clock cycles. A four-input StrongARM comparator with a switched-capacitor front end decides whether the ramp passed vcm +- 0.2 V, and a successive-approximation search sets the 6-bit trim code of both capacitor banks in six decisions. Two check ramps at codes k - 1 and k + 2 flag a search that went wrong. The whole calibration takes 432 cycles (8.64 us at 50 MHz).
+At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.1 V, so that OTA2 ramps from reset for 16 clock cycles. A four-input StrongARM comparator with a switched-capacitor front end decides whether the ramp passed vcm +- 0.2 V, and a successive-approximation search sets the 6-bit trim code of both capacitor banks in six decisions. Two check ramps at codes k - 1 and k + 2 flag a search that went wrong. The sequence takes 432 cycles after a reset synchroniser of 2 to 3 cycles, so calibration ends 434 to 435 cycles (8.7 us at 50 MHz) after `rst_n` rises.
 
 ## 2. Results
 
@@ -68,7 +68,7 @@ The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generat
 
 The project needs these tools, all of which the machine image provides: ngspice 45 with d_cosim and XSPICE, Icarus Verilog 13, Yosys with read_slang, OpenROAD with the stock OpenROAD flow under `$FLOW_HOME` (platform ihp-sg13g2), Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest and klayout, and `signoff`, the sign-off command. `make datasheet-plots` also needs matplotlib, which CI does not install. `signoff` judges every row of the specification at each corner. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-The two commands below work on a fresh clone.
+The three commands below work on a fresh clone.
 
 | Command | What it does |
 |---|---|

@@ -57,10 +57,16 @@ signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-# Whole IP at tt: power-up, calibration, code and 100 kHz gain, then the AC corner
+# Whole IP at tt: power-up, calibration, code and 100 kHz gain, then the AC corner.
+# The system run took 10.7 minutes on one core with the extracted core.
 demo: all
-	signoff sim $(CONFIG) system --corner tt
-	signoff sim $(CONFIG) ac_high --corner tt --samples 0
+	@echo "demo: two runs at tt on the extracted core, about 15 minutes on one core"
+	@echo "demo: 1 of 2, system: power-up, calibration by cal_logic in Icarus, then a 100 kHz sine (30 us)"
+	@start=$$(date +%s); signoff sim $(CONFIG) system --corner tt; status=$$?; \
+	echo "demo: system took $$(( $$(date +%s) - start )) s"; exit $$status
+	@echo "demo: 2 of 2, ac_high: calibration transient (12 us), then AC at the code found"
+	@start=$$(date +%s); signoff sim $(CONFIG) ac_high --corner tt --samples 0; status=$$?; \
+	echo "demo: ac_high took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # ============================================================================
 # Recorded runs outside CI

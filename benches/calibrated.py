@@ -81,6 +81,7 @@ def value(text, name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("body", help="include file of the second run, under benches/")
+    parser.add_argument("--first", default="calibrate.inc", help="include file of the calibration run, under benches/")
     parser.add_argument("--post", default="", help="command run in the run folder after the second run")
     args = parser.parse_args(argv)
     try:
@@ -90,7 +91,7 @@ def main(argv=None):
         print(f"calibrated: {missing} is not set; run it from signoff", file=sys.stderr)
         return 2
     try:
-        first = simulate("calibrate", "calibrate.inc", folder, header, netlist, transient=True)
+        first = simulate("calibrate", args.first, folder, header, netlist, transient=True)
         if value(first, "cal_done") != 1:
             raise BenchError("calibration did not finish")
         code = int(value(first, "code"))

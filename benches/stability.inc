@@ -49,6 +49,7 @@ echo "check_vcm = $&check_vcm"
 
 set calibrated = "$&calibrated"
 echo "held_code = $calibrated"
+set fstart = 1k
 foreach hi 1 0
   foreach code 0 63 $calibrated
     alterparam held_code = $code
@@ -56,41 +57,8 @@ foreach hi 1 0
     reset
     foreach ota 1 2
       foreach phase 180 0
-        if $phase eq 180
-          set mode = dm
-        else
-          set mode = cm
-        end
-
-        * voltage injection, vp from driver side x to load side y
-        alter vp{$ota}p acmag=1
-        alter vp{$ota}n acmag=1
-        alter vp{$ota}n acphase=$phase
-        ac dec 20 1k 3g
-        if $phase eq 180
-          let vx = v(x{$ota}p) - v(x{$ota}n)
-        else
-          let vx = v(x{$ota}p) + v(x{$ota}n)
-        end
-        let vy = vx + 2
-        wrdata loop_{$hi}_{$code}_{$ota}_{$mode}_v.txt vx vy
-        alter vp{$ota}p acmag=0
-        alter vp{$ota}n acmag=0
-
-        * current injection into x, iy through vp towards the load
-        alter ip{$ota}p acmag=1
-        alter ip{$ota}n acmag=1
-        alter ip{$ota}n acphase=$phase
-        ac dec 20 1k 3g
-        if $phase eq 180
-          let iy = -(i(vp{$ota}p) - i(vp{$ota}n))
-        else
-          let iy = -(i(vp{$ota}p) + i(vp{$ota}n))
-        end
-        let ix = 2 - iy
-        wrdata loop_{$hi}_{$code}_{$ota}_{$mode}_i.txt ix iy
-        alter ip{$ota}p acmag=0
-        alter ip{$ota}n acmag=0
+        set stem = "{$hi}_{$code}_{$ota}"
+        .include probe.inc
       end
     end
   end

@@ -11,8 +11,8 @@ xhold    0 0 0 0 dec 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 rnd cal reset sample
 +        strobe hi cal_done cal_error vdd 0                       logic
 
 * each port at vcm, driven at a, b held by a current probe
-* R and R1 are typed with the values of their instances in network.sp, the
-* design's values, so that a slip in the network shows as a model error.
+* R and R1 are typed with the values of their instances in section.sp and
+* network.sp, the design's values, so that a slip there shows as a model error.
 .param vport=0.4
 xr       ra rb hi vdd 0 resistor rh=15.12k rl=154.3k
 xr1      qa qb hi vdd 0 resistor rh=10.33k rl=107.7k

@@ -1,49 +1,27 @@
 * ----------------------------------------------------------------------------
 * network.sp   biquad network around the two OTAs
 * ----------------------------------------------------------------------------
+.include section.sp
+.include frontend.sp
+
 .subckt network inp inn sum1a sum1b bpp bpn sum2a sum2b outp outn vref vcm hi
 + t0 t1 t2 t3 t4 t5 rnd cal reset sample strobe dec vdd vss
 
-* reference ladder
-xladder  vref cal vcm rlo rhi tlo thi vdd vss                     ladder
+* resistors, banks and switches
+xsec     inp inn sum1a sum1b bpp bpn sum2a sum2b outp outn rlo rhi hi
++        t0 t1 t2 t3 t4 t5 rnd cal reset vdd vss                  section
 
-* lossy integrator, OTA1
-* R = 15.12 kOhm, 5 % under 1/(w0 C) at C = 10.2 pF. At 15.92 kOhm the loop
-* calibrated to code 23 at tt and 3 at slow_cold; at 15.12 kOhm the codes are
-* 31, 9 and 57 at tt, slow_cold and fast_hot (ac_high, schematic).
-xr4p     inp  sum1a hi vdd vss resistor rh=15.12k rl=154.3k
-xr4n     inn  sum1b hi vdd vss resistor rh=15.12k rl=154.3k
+* Q resistor
 * R1 sits 3.3 % under 0.707 R in the high range to cancel the Q rise of
 * finite OTA bandwidth. In the low range R and R1 sit 2 % above 10 times
 * their high values, so that the code found in the high range centres the
 * low corner. Both from AC fits at tt (schematic).
+* R1 is placed here and not in the section because these values are
+* predistorted for the plain second-order fit that the Q row judges. A
+* programmable section predistorts its R1 for the dominant pole pair instead.
 xr1p     bpp  sum1a hi vdd vss resistor rh=10.33k rl=107.7k
 xr1n     bpn  sum1b hi vdd vss resistor rh=10.33k rl=107.7k
-xc1p     bpp  sum1a t0 t1 t2 t3 t4 t5 rnd vdd vss capbank
-xc1n     bpn  sum1b t0 t1 t2 t3 t4 t5 rnd vdd vss capbank
 
-* crossed feedback in place of the inverting stage
-xr3p     outn sum1a hi vdd vss resistor rh=15.12k rl=154.3k
-xr3n     outp sum1b hi vdd vss resistor rh=15.12k rl=154.3k
-
-* lossless integrator, OTA2
-xsel     bpp bpn rlo rhi drivep driven sum2a sum2b outp outn cal reset
-+        vdd vss                                                  switches
-xr2p     drivep sum2a hi vdd vss resistor rh=15.12k rl=154.3k
-xr2n     driven sum2b hi vdd vss resistor rh=15.12k rl=154.3k
-xc2p     outp sum2a t0 t1 t2 t3 t4 t5 rnd vdd vss capbank
-xc2n     outn sum2b t0 t1 t2 t3 t4 t5 rnd vdd vss capbank
-
-* calibration comparator, threshold vcm +- 0.2 V
-xcomp    outp outn thi tlo vcm sample strobe cal dec vdd vss      comparator
-
-* wire load estimates
-cwbpp    bpp    vss 30f
-cwbpn    bpn    vss 30f
-cwoutp   outp   vss 40f
-cwoutn   outn   vss 40f
-cws1a    sum1a  vss 15f
-cws1b    sum1b  vss 15f
-cws2a    sum2a  vss 15f
-cws2b    sum2b  vss 15f
+* ladder and comparator
+xfront   outp outn vref vcm rlo rhi cal sample strobe dec vdd vss frontend
 .ends network

@@ -27,6 +27,7 @@ LEAST_POINTS = 12
 LOWEST_SHARE = 1 / 20
 START_PHASE_DEG = 30.0
 PAIR_TOLERANCE = 1e-6
+NO_POLE_SHARE = 1e-6
 
 
 def quarter_cycle(frequency, response):
@@ -56,12 +57,17 @@ def fit_pair(frequency, response, pivot_hz):
     stacked = np.concatenate([basis.real, basis.imag])
     wanted = np.concatenate([target.real, target.imag])
     coefficients, *_ = np.linalg.lstsq(stacked, wanted, rcond=None)
-    if np.any(coefficients <= 0):
+    # Drop an s^3 term under 1e-6 of the s^2 term. A section with no pole in
+    # reach (an ideal one) leaves there only rounding, about 4e-10 from the
+    # nine digits of wrdata, and of either sign.
+    if abs(coefficients[3]) < NO_POLE_SHARE * coefficients[2]:
+        coefficients[3] = 0.0
+    if np.any(coefficients[:3] <= 0) or coefficients[3] < 0:
         listed = ", ".join(f"{value:g}" for value in coefficients)
         raise MeasureError(f"the fit is not a stable low-pass (coefficients {listed}, s^0 first)")
 
     # Roots and the pair
-    roots = np.roots(coefficients[::-1])
+    roots = np.roots(np.trim_zeros(coefficients[::-1], "f"))
     if np.any(roots.real >= 0):
         raise MeasureError("the fit has a root in the right half plane")
     roots = roots[np.argsort(np.abs(roots))]
@@ -69,7 +75,7 @@ def fit_pair(frequency, response, pivot_hz):
     if np.any(np.abs(pair.imag) > PAIR_TOLERANCE * np.abs(pair.real)):
         raise MeasureError("the two lowest roots are not a pair: an extra pole lies below the complex pair")
     _, linear, constant = pair.real
-    extra = abs(roots[2])
+    extra = abs(roots[2]) if roots.size > 2 else np.inf
     if extra < FIT_SPAN:
         raise MeasureError(f"the extra pole, {extra * pivot_hz:g} Hz, lies inside the fitted span")
 

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from measure import dominant, response
-from measure.columns import MeasureError
+from measure.columns import MeasureError, complex_columns
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -56,6 +56,16 @@ def test_dominant_known_pair(natural_hz, share, quality, poles_hz):
     assert found["f0_hz"] == pytest.approx(natural_hz, rel=2e-3)
     assert found["q"] == pytest.approx(quality, rel=2e-3)
     assert found["gain_db"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("quality", Q_CODES)
+def test_dominant_ideal_section_in_wrdata_digits(tmp_path, quality):
+    grid = sweep(1e6)
+    write_ac(tmp_path / "h.txt", grid, section(grid, 1e6, quality))
+    frequency, (value,) = complex_columns(tmp_path / "h.txt", 1)
+    found = dominant.dominant_pair(frequency, value)
+    assert found["f0_hz"] == pytest.approx(1e6, rel=2e-3)
+    assert found["q"] == pytest.approx(quality, rel=2e-3)
 
 
 def test_dominant_gain_below_one():

@@ -1,0 +1,59 @@
+* ----------------------------------------------------------------------------
+* betony4_ac.inc   every AC case of betony4 at the calibrated code
+* ----------------------------------------------------------------------------
+.include hold.inc
+.include fixture4.inc
+.param held_hi=1
+
+.control
+set num_threads=1
+op
+let check_out = v(outp) - v(outn)
+let check_bp = xdut.xbiquad.bpbp - xdut.xbiquad.bpbn
+let check_vcm = xdut.xbiquad.vcm
+echo "check_out = $&check_out"
+echo "check_bp = $&check_bp"
+echo "check_vcm = $&check_vcm"
+
+* Both sections at each Q code, then the Butterworth pair, in each range.
+* The mismatch of the run is kept across alterparam and reset.
+foreach hi 1 0
+  alterparam held_hi = $hi
+  foreach q 0 1 2 3
+    alterparam qa = $q
+    alterparam qb = $q
+    reset
+    if $hi eq 1
+      ac dec 40 1k 100meg
+    else
+      ac dec 40 100 10meg
+    end
+    let ha = (v(xdut.xbiquad.ap) - v(xdut.xbiquad.an)) / (v(inp) - v(inn))
+    let hb = (v(outp) - v(outn)) / (v(xdut.xbiquad.ap) - v(xdut.xbiquad.an))
+    wrdata section_{$hi}_{$q}.txt ha hb
+  end
+
+  alterparam qa = 3
+  alterparam qb = 1
+  reset
+  if $hi eq 1
+    ac dec 40 1k 100meg
+  else
+    ac dec 40 100 10meg
+  end
+  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+  wrdata cascade_{$hi}.txt h
+end
+
+* output noise, Butterworth pair, high range
+alterparam held_hi = 1
+alterparam qa = 3
+alterparam qb = 1
+reset
+* The trailing 1 keeps each device's integrated noise, for the split by block
+noise v(outp,outn) vinp dec 20 1k 1meg 1
+setplot noise2
+let vn_uvrms = 1e6 * onoise_total
+echo "vn_uvrms = $&vn_uvrms"
+print all > noise_split.txt
+.endc

@@ -27,7 +27,7 @@ LEAST_POINTS = 12
 LOWEST_SHARE = 1 / 20
 START_PHASE_DEG = 30.0
 PAIR_TOLERANCE = 1e-6
-NO_POLE_SHARE = 1e-6
+NO_POLE_SHARE = 1e-4
 
 
 def quarter_cycle(frequency, response):
@@ -57,9 +57,11 @@ def fit_pair(frequency, response, pivot_hz):
     stacked = np.concatenate([basis.real, basis.imag])
     wanted = np.concatenate([target.real, target.imag])
     coefficients, *_ = np.linalg.lstsq(stacked, wanted, rcond=None)
-    # Drop an s^3 term under 1e-6 of the s^2 term. A section with no pole in
-    # reach (an ideal one) leaves there only rounding, about 4e-10 from the
-    # nine digits of wrdata, and of either sign.
+    # Drop an s^3 term under 1e-4 of the s^2 term, a pole beyond 1e4 f0 that
+    # moves f0 and Q by under 0.01%. A section with no pole in reach leaves
+    # there a term of either sign: about 4e-10 from the nine digits of
+    # wrdata, and -3.5e-6 and -1.4e-5 from the model's bilinear integrators
+    # (its ideal-OTA responses in the model tests, high and low range).
     if abs(coefficients[3]) < NO_POLE_SHARE * coefficients[2]:
         coefficients[3] = 0.0
     if np.any(coefficients[:3] <= 0) or coefficients[3] < 0:

@@ -68,6 +68,17 @@ def test_dominant_ideal_section_in_wrdata_digits(tmp_path, quality):
     assert found["q"] == pytest.approx(quality, rel=2e-3)
 
 
+@pytest.mark.parametrize("quality", [0.6, 1.3066])
+def test_dominant_reads_bilinear_integrators(quality):
+    grid = sweep(1e6)
+    step = 2e-9
+    warped = 2 / step * np.tanh(1j * np.pi * grid * step)
+    w0 = 2 * np.pi * 1e6
+    found = dominant.dominant_pair(grid, w0**2 / (warped**2 + warped * w0 / quality + w0**2))
+    assert found["f0_hz"] == pytest.approx(1e6, rel=2e-3)
+    assert found["q"] == pytest.approx(quality, rel=2e-3)
+
+
 def test_dominant_gain_below_one():
     grid = sweep(1e6)
     found = dominant.dominant_pair(grid, section(grid, 1e6, 0.7071, [80e6], gain=0.9))

@@ -7,7 +7,9 @@ prints the -3 dB corner, the low-frequency gain and the pole Q.
 The corner is where |H| first falls 3.0103 dB below its low-frequency value,
 interpolated in log frequency. The pole Q and the natural frequency come from
 a least-squares fit of 1/H = a s^2 + b s + c up to twice the corner, so that
-Q = sqrt(a c) / b and w0 = sqrt(c / a); the OTA poles far above do not enter.
+Q = sqrt(a c) / b and w0 = sqrt(c / a). That fit reads the phase of the OTA
+poles as extra Q, so the Q and frequency of the dominant pole pair, from a fit
+that carries an extra pole, are printed beside it (q_dominant, f0_dominant_hz).
 """
 import argparse
 import sys
@@ -15,6 +17,7 @@ import sys
 import numpy as np
 
 from measure.columns import MeasureError, complex_columns
+from measure.dominant import dominant_pair
 
 FIT_SPAN = 2.0
 LOWEST_SHARE = 1 / 20
@@ -66,6 +69,8 @@ def main(argv=None):
     try:
         frequency, (response,) = complex_columns(args.file, 1)
         figures = measure(frequency, response)
+        pair = dominant_pair(frequency, response)
+        figures |= {"q_dominant": pair["q"], "f0_dominant_hz": pair["f0_hz"]}
     except MeasureError as error:
         print(f"response: {error}", file=sys.stderr)
         return 2

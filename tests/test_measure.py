@@ -90,6 +90,28 @@ def test_response_command(tmp_path):
     assert figures(done.stdout)["fc_hz"] == pytest.approx(corner_of(1.02e6, 0.707), rel=2e-3)
 
 
+def test_response_prints_dominant_pair_beside_plain_fit(tmp_path):
+    value = lowpass(GRID, 1e6, 1.3066, 1, extra_pole_hz=60e6) / (1 + 1j * GRID / 150e6)
+    write_ac(tmp_path / "h.txt", GRID, value)
+    done = run("response", tmp_path / "h.txt")
+    assert done.returncode == 0
+    names = [line.split("=")[0].strip() for line in done.stdout.splitlines()]
+    assert names == ["fc_hz", "gain_db", "q", "f0_hz", "q_dominant", "f0_dominant_hz"]
+    found = figures(done.stdout)
+    assert found["q"] / 1.3066 - 1 > 0.05
+    assert found["q_dominant"] == pytest.approx(1.3066, rel=2e-3)
+    assert found["f0_dominant_hz"] == pytest.approx(1e6, rel=2e-3)
+
+
+def test_response_plain_figures_kept(tmp_path):
+    value = lowpass(GRID, 95e3, 0.75, 1.05, extra_pole_hz=15e6)
+    assert list(response.measure(GRID, value)) == ["fc_hz", "gain_db", "q", "f0_hz"]
+    write_ac(tmp_path / "h.txt", GRID, value)
+    done = run("response", tmp_path / "h.txt")
+    # Printed by response.py of a9b8ce8, before the dominant pair was added
+    assert done.stdout.splitlines()[:4] == ["fc_hz = 100392", "gain_db = 0.423893", "q = 0.757957", "f0_hz = 94601.4"]
+
+
 @pytest.mark.parametrize("name", ["garbled_ac.txt", "absent.txt"])
 def test_response_bad_input_fails(name):
     done = run("response", CASES / name)

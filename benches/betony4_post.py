@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.columns import MeasureError, complex_columns  # noqa: E402
 from measure.dominant import dominant_pair  # noqa: E402
-from measure.response import corner  # noqa: E402
+from measure.response import corner, gain_at  # noqa: E402
 
 Q_CODES = (0.5000, 0.5412, 0.7071, 1.3066)
 RANGES = {"1": ("high", 1e6), "0": ("low", 100e3)}
@@ -20,14 +20,6 @@ STOPBAND_RATIO = 10
 BLOCKS = {"xcore": "OTAs and bias", "xsec": "R2, R3, R4, banks and switches", "xr1": "R1",
           "xfront": "ladder and comparator"}
 NOISE_LINE = re.compile(r"^onoise_total_(\S+?)(_1overf|_thermal)? = (\S+)$")
-
-
-def gain_at(frequency, response, target):
-    """|H| in dB at target, interpolated in log frequency."""
-    if not frequency[0] <= target <= frequency[-1]:
-        raise MeasureError(f"{target:g} Hz lies outside the sweep")
-    magnitude = 20 * np.log10(np.abs(response))
-    return float(np.interp(np.log(target), np.log(frequency), magnitude))
 
 
 def sections(folder, hi, nominal):

@@ -35,6 +35,14 @@ def corner(frequency, response):
     return float(np.exp(np.log(frequency[lower]) + share * np.log(frequency[upper] / frequency[lower])))
 
 
+def gain_at(frequency, response, target_hz):
+    """|H| in dB at target_hz, interpolated in log frequency."""
+    if not frequency[0] <= target_hz <= frequency[-1]:
+        raise MeasureError(f"{target_hz:g} Hz lies outside the sweep")
+    magnitude = 20 * np.log10(np.abs(response))
+    return float(np.interp(np.log(target_hz), np.log(frequency), magnitude))
+
+
 def pole_fit(frequency, response, corner_hz):
     span = frequency <= FIT_SPAN * corner_hz
     if np.count_nonzero(span) < 5:

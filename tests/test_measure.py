@@ -238,3 +238,22 @@ def test_loop_command(tmp_path):
 def test_loop_bad_input_fails(tmp_path):
     done = run("loop", CASES / "garbled_ac.txt", CASES / "garbled_ac.txt", "--name", "pm_dm_deg")
     assert done.returncode != 0 and "=" not in done.stdout
+
+
+# ============================================================================
+# Gain at a given frequency
+# ============================================================================
+def butterworth4(frequency, corner_hz):
+    return 1 / np.sqrt(1 + (frequency / corner_hz) ** 8)
+
+
+def test_gain_at_ten_times_the_corner():
+    grid = np.logspace(3, 8, 201)
+    assert response.gain_at(grid, butterworth4(grid, 1e6), 10e6) == pytest.approx(-80.0, abs=0.05)
+    assert response.gain_at(grid, butterworth4(grid, 1e6), 5e6) == pytest.approx(-55.9, abs=0.1)
+
+
+def test_gain_at_outside_the_sweep_fails():
+    grid = np.logspace(3, 7, 161)
+    with pytest.raises(MeasureError):
+        response.gain_at(grid, butterworth4(grid, 1e6), 2e7)

@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------
+# test_betony4_post.py   tests of the betony4 figures
+# ----------------------------------------------------------------------------
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.columns import MeasureError
+
+ROOT = Path(__file__).parent.parent
+SCRIPT = ROOT / "benches/betony4_post.py"
+spec = importlib.util.spec_from_file_location("betony4_post", SCRIPT)
+post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(post)
+
+Q_CODES = (0.5000, 0.5412, 0.7071, 1.3066)
+
+
+def section(frequency, natural_hz, quality, extra_hz):
+    s = 2j * np.pi * frequency
+    w0 = 2 * np.pi * natural_hz
+    return w0**2 / (s**2 + s * w0 / quality + w0**2) / (1 + s / (2 * np.pi * extra_hz))
+
+
+def write(path, frequency, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [frequency, vector.real, vector.imag]
+    np.savetxt(path, np.stack(columns, axis=1))
+
+
+def make_folder(folder, qualities=Q_CODES, noise=True):
+    """Section and cascade files of an ideal betony4 with OTA poles at 100 f0."""
+    for hi, natural_hz, start in (("1", 1e6, 3), ("0", 100e3, 2)):
+        grid = np.logspace(start, start + 5, 201)
+        for code, quality in enumerate(qualities):
+            write(folder / f"section_{hi}_{code}.txt", grid,
+                  section(grid, natural_hz, quality, 100 * natural_hz),
+                  section(grid, natural_hz * 1.01, quality, 100 * natural_hz))
+        cascade = section(grid, natural_hz, 1.3066, 100 * natural_hz) * section(grid, natural_hz, 0.5412, 100 * natural_hz)
+        write(folder / f"cascade_{hi}.txt", grid, cascade)
+    if noise:
+        (folder / "noise_split.txt").write_text(
+            "onoise_total = 1e-4\n"
+            "onoise_total_m.xdut.xbiquad.xcorea.xm1 = 6e-5\n"
+            "onoise_total_m.xdut.xbiquad.xcorea.xm1_1overf = 3e-5\n"
+            "onoise_total_m.xdut.xbiquad.xcorea.xm2 = 8e-5\n"
+            "onoise_total_n.xdut.xbiquad.xseca.xr2p.xrhigh.nr1 = 2e-5\n"
+            "onoise_total_m.xdut.xbiquad.xfront.xcomp.xm1 = 1e-6\n"
+            "onoise_total_rinp = 1e-6\n")
+
+
+def run(folder):
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+def values(text, name):
+    return [float(line.split("=")[1]) for line in text.splitlines() if line.startswith(f"{name} =")]
+
+
+def test_ideal_sections_read_their_codes(tmp_path):
+    make_folder(tmp_path)
+    done = run(tmp_path)
+    assert done.returncode == 0, done.stderr
+    q_errors = values(done.stdout, "q_error_pct")
+    f0_errors = values(done.stdout, "f0_error_pct")
+    assert len(q_errors) == len(f0_errors) == 16
+    assert max(abs(error) for error in q_errors) < 0.2
+    # section A sits on 1 MHz, section B 1% above
+    assert sorted(round(error) for error in f0_errors) == [0] * 8 + [1] * 8
+    assert values(done.stdout, "fc_high_hz")[0] == pytest.approx(1e6, rel=3e-3)
+    assert values(done.stdout, "fc_low_hz")[0] == pytest.approx(100e3, rel=3e-3)
+    assert all(abs(gain) < 0.01 for gain in values(done.stdout, "gain_db"))
+    assert all(stop == pytest.approx(-80, abs=1) for stop in values(done.stdout, "stop_db"))
+
+
+def test_swapped_q_codes_are_seen(tmp_path):
+    make_folder(tmp_path, qualities=(0.5000, 0.7071, 0.5412, 1.3066))
+    done = run(tmp_path)
+    q_errors = values(done.stdout, "q_error_pct")
+    assert max(q_errors) == pytest.approx(100 * (0.7071 / 0.5412 - 1), abs=0.3)
+    assert min(q_errors) == pytest.approx(100 * (0.5412 / 0.7071 - 1), abs=0.3)
+
+
+def test_noise_split_by_block(tmp_path, capsys):
+    make_folder(tmp_path)
+    post.noise_split(tmp_path)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "noise of section A, OTAs and bias: 100.0 uVrms, flicker 30.0 uVrms"
+    assert "noise of section A, R2, R3, R4, banks and switches: 20.0 uVrms, flicker 0.0 uVrms" in lines
+    assert "noise of ladder and comparator: 1.0 uVrms, flicker 0.0 uVrms" in lines
+    assert "noise of bench: 1.0 uVrms, flicker 0.0 uVrms" in lines
+    assert not any("=" in line for line in lines)
+
+
+def test_missing_noise_file_fails(tmp_path):
+    make_folder(tmp_path, noise=False)
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "noise_split.txt" in done.stderr
+
+
+def test_noise_file_without_devices_fails(tmp_path):
+    (tmp_path / "noise_split.txt").write_text("onoise_total = 1e-4\n")
+    with pytest.raises(MeasureError):
+        post.noise_split(tmp_path)
+
+
+def test_missing_section_file_fails(tmp_path):
+    make_folder(tmp_path)
+    (tmp_path / "section_0_2.txt").unlink()
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "section_0_2.txt" in done.stderr
+
+
+def test_q_error_has_its_sign(tmp_path):
+    make_folder(tmp_path, qualities=[1.02 * quality for quality in Q_CODES])
+    done = run(tmp_path)
+    assert all(error == pytest.approx(2.0, abs=0.1) for error in values(done.stdout, "q_error_pct"))

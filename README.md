@@ -93,7 +93,7 @@ The datasheet is `doc/datasheet.rst`. The recorded runs below lie outside CI, an
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit per block, and the compositions `core`, `section` (resistors, banks and switches of one section), `frontend` (ladder and comparator), `network`, `biquad` and `betony`. `logic.sp` is the co-simulation view of the calibration logic. |
+| `cells/` | One hand-written SPICE subcircuit per block, and the compositions `core`, `section` (resistors, banks and switches of one section), `frontend` (ladder and comparator), `network`, `biquad` and `betony`, and for the fourth-order top level `biquad4` and `betony4`. `qresistor` is the Q-programmable R1 of a betony4 section. `logic.sp` is the co-simulation view of the calibration logic. |
 | `rtl/` | `cal_logic` in SystemVerilog, and the wrapper that ngspice's d_cosim loads. |
 | `model/` | The real-number model: `biquad_rnm` (the analog part, two integrator states and two-pole OTAs advanced by the bilinear rule) and `betony_rnm` (the IP's ports, with `cal_logic`). |
 | `tb/` | Self-checking Icarus testbench of `cal_logic` with plant models of its own, the logic bench around the model (`logic_bench.sv`), and the calibration sweep's testbench. |

@@ -273,8 +273,11 @@ module cal_logic_tb;
     cycles(SYNC_CYCLES + CAL_CYCLES + 2);
     check(cal_done && !cal_error && code == 6'd27, "calibration after a short pulse");
 
+    // $finish(1) still exits 0 under vvp, so a failure ends in $fatal.
     $display("%0d passed, %0d failed", passed, failed);
-    $finish(0);
+    if (failed != 0 || passed == 0)
+      $fatal(1, "cal_logic_tb: %0d checks failed", failed);
+    $finish;
   end
 
 endmodule

@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------
 """Synthesises cal_logic onto the kit's cells with Yosys, then runs the
 self-checking bench tb/logic_bench.sv around the biquad model twice in
-Icarus: on the RTL and on that gate-level netlist. Prints the failures and
-the unknown outputs of both runs together, and of each."""
+Icarus: on the RTL and on that gate-level netlist. Prints the checks, the
+failures and the unknown outputs of both runs together, and of each, and the
+share of noisy calibrations that set cal_error in the worse run."""
 import os
 import re
 import subprocess
@@ -18,6 +19,7 @@ LIBERTY = KIT / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELLS = [KIT / "verilog/sg13g2_stdcell.v", KIT / "verilog/sg13g2_udp.v"]
 MODEL = [ROOT / "tb/logic_bench.sv", ROOT / "model/betony_rnm.sv", ROOT / "model/biquad_rnm.sv"]
 FIGURES = ("checks", "failures", "unknown_outputs")
+COUNTS = FIGURES + ("noisy_calibrations", "noisy_errors")
 
 
 class BenchError(Exception):
@@ -58,11 +60,14 @@ def figures(name, folder):
         raise BenchError(f"the {name} run left no log")
     text = log.read_text(errors="replace")
     found = {}
-    for figure in FIGURES:
+    for figure in COUNTS:
         match = re.findall(rf"(?m)^{figure} = (\d+)$", text)
         if len(match) != 1:
             raise BenchError(f"{name} run printed no single '{figure} = N'")
         found[figure] = int(match[0])
+    if found["noisy_calibrations"] == 0:
+        raise BenchError(f"the {name} run made no noisy calibration")
+    found["noisy_error_pct"] = 100.0 * found["noisy_errors"] / found["noisy_calibrations"]
     for line in text.splitlines():
         if line.startswith(("FAIL", "UNKNOWN")):
             print(f"{name}: {line}", file=sys.stderr)
@@ -88,9 +93,11 @@ def main():
         return 1
     for figure in FIGURES:
         print(f"{figure} = {sum(result[figure] for result in results.values())}")
+    print(f"noisy_error_pct = {max(result['noisy_error_pct'] for result in results.values()):.2f}")
     for name, result in results.items():
-        for figure in FIGURES:
+        for figure in COUNTS:
             print(f"{figure}_{name} = {result[figure]}")
+        print(f"noisy_error_pct_{name} = {result['noisy_error_pct']:.2f}")
     return 0
 
 

@@ -11,6 +11,8 @@ module logic_bench;
   localparam real PERIOD      = 20.0;
   localparam int  CAL_CYCLES  = 440;
   localparam real SIGMA       = 1.2e-3;
+  localparam real NOISE       = 0.76e-3;
+  localparam real NEAR        = 0.02;
 
   real        inp = 0.4, inn = 0.4, outp, outn;
   real        vref = 0.8, iref = 10e-6;
@@ -57,6 +59,51 @@ module logic_bench;
                cal_done, cal_error, dut.hi, dut.rnd, dut.cal);
     end
   endtask
+
+  // ==========================================================================
+  // Sample pulse in each ramp
+  // ==========================================================================
+  // Checked at the cycle after each strobe of the logic: sample high for the
+  // four reset cycles, then low through integration, strobe and decision.
+  // Forced strobes of the threshold search come with rst_n low and are left out.
+  localparam logic [21:0] SAMPLE_PATTERN = 22'b1111_0000000000000000_00;
+
+  logic [21:0] sample_history = '0;
+  bit          strobe_before  = 1'b0;
+
+  always @(negedge clk) begin
+    sample_history = {sample_history[20:0], dut.sample === 1'b1};
+    if (strobe_before)
+      check(sample_history == SAMPLE_PATTERN,
+            $sformatf("sample pulse %b around the strobe", sample_history));
+    strobe_before = rst_n && dut.strobe === 1'b1;
+  end
+
+  // ==========================================================================
+  // Gated clock edges
+  // ==========================================================================
+  int gated_edges = 0;
+
+  always @(posedge dut.logic_block.gated_clk)
+    gated_edges++;
+
+  // ==========================================================================
+  // Comparator noise
+  // ==========================================================================
+  // While noisy is set, every decision sees the plant's offset plus a fresh
+  // normal draw of the comparator's offset sigma (0.76 mV, offset bench at tt,
+  // schematic). A draw is made at each falling strobe for the next decision.
+  bit  noisy      = 1'b0;
+  int  noise_seed = 20231;
+  real base_offset;
+
+  task automatic draw_noise();
+    dut.analog.offset = base_offset + NOISE * $dist_normal(noise_seed, 0, 1000) / 1000.0;
+  endtask
+
+  always @(negedge dut.strobe)
+    if (noisy)
+      draw_noise();
 
   // ==========================================================================
   // Threshold of the plant
@@ -110,22 +157,14 @@ module logic_bench;
   // One calibration and its judgement
   // ==========================================================================
   real plant_code;
-  real plant_code_offset;
-  real reach;
 
-  // Offsets move the threshold by their share of it, times the capacitance
-  // in units of the LSB.
   task automatic set_plant(input real scale, input real offset);
-    real capacitance;
     rst_n = 1'b0;
     dut.analog.rc_scale = scale;
-    threshold_code(0.0, plant_code);
-    threshold_code(offset, plant_code_offset);
+    threshold_code(offset, plant_code);
+    base_offset = offset;
     dut.analog.offset = offset;
     dut.analog.retune();
-    capacitance = dut.analog.C_FIXED + dut.analog.C_UNIT * plant_code;
-    reach = (offset < 0 ? -offset : offset) / (dut.analog.THRESHOLD_RATIO * vref) *
-            capacitance / dut.analog.C_UNIT;
   endtask
 
   task automatic release_reset();
@@ -141,21 +180,52 @@ module logic_bench;
     end
   endtask
 
-  // A code within one step of the plant's own, with cal_error clear, for
-  // ideal codes 1 to 62 less the offset's reach; cal_error set beyond the
-  // bank by more than that reach; neither judged in between.
+  // The search keeps the largest code whose ramp passes, the floor of the
+  // plant's threshold code, limited to 0 to 63. A threshold within NEAR of an
+  // integer n accepts n - 1 or n, since the bisection resolves 0.011 code.
+  // cal_error must be set exactly when the code is 0 or 63, because a
+  // noiseless comparator passes the check at k - 1 and fails the one at k + 2.
+  task automatic expected_codes(input real threshold, output int low, output int high);
+    int nearest;
+    nearest = $rtoi($floor(threshold + 0.5));
+    if (threshold - nearest < NEAR && nearest - threshold < NEAR) begin
+      low  = nearest - 1;
+      high = nearest;
+    end else begin
+      low  = $rtoi($floor(threshold));
+      high = low;
+    end
+    low  = low < 0 ? 0 : low > 63 ? 63 : low;
+    high = high < 0 ? 0 : high > 63 ? 63 : high;
+  endtask
+
   task automatic judge_result();
-    int ideal;
-    ideal = $floor(plant_code_offset);
+    int low, high;
+    expected_codes(plant_code, low, high);
     if (verbose)
-      $display("%s: plant %.2f (%.2f with offset, reach %.2f) code %0d error %b", label, plant_code,
-               plant_code_offset, reach, code, cal_error);
-    if (plant_code >= 1.0 + reach && plant_code < 63.0 - reach) begin
-      check(code >= ideal - 1 && code <= ideal + 1,
-            $sformatf("code %0d against ideal %0d", code, ideal));
-      check(!cal_error, "cal_error set inside the bank");
-    end else if (plant_code < 1.0 - reach || plant_code >= 63.0 + reach)
-      check(cal_error, "cal_error clear outside the bank");
+      $display("%s: plant %.4f code %0d error %b", label, plant_code, code, cal_error);
+    check(code >= low && code <= high,
+          $sformatf("code %0d against %0d to %0d (plant %.4f)", code, low, high, plant_code));
+    check(cal_error == (code == 6'd0 || code == 6'd63),
+          $sformatf("cal_error %b with code %0d", cal_error, code));
+  endtask
+
+  // At rest after calibration: gated clock stopped, phase outputs low
+  task automatic check_at_rest();
+    int edges;
+    bit busy;
+    busy = 1'b0;
+    @(posedge clk);
+    edges = gated_edges;
+    repeat (8) begin
+      @(negedge clk);
+      if (dut.cal !== 1'b0 || dut.reset !== 1'b0 || dut.sample !== 1'b0 ||
+          dut.strobe !== 1'b0 || cal_done !== 1'b1)
+        busy = 1'b1;
+    end
+    check(gated_edges == edges, $sformatf("%0d gated clock edges after calibration",
+                                          gated_edges - edges));
+    check(!busy, "cal, reset, sample or strobe active after calibration");
   endtask
 
   task automatic calibrate_and_judge();
@@ -163,15 +233,49 @@ module logic_bench;
     release_reset();
     wait_done(done);
     check(done, "calibration did not finish");
-    if (done)
+    if (done) begin
       judge_result();
+      check_at_rest();
+    end
+  endtask
+
+  // Noisy decisions may move the code by one either way and may set
+  // cal_error; the share of calibrations that set it is a figure.
+  int noisy_calibrations = 0;
+  int noisy_errors       = 0;
+
+  task automatic calibrate_noisy(input int repeats);
+    bit done;
+    int low, high;
+    expected_codes(plant_code, low, high);
+    for (int index = 0; index < repeats; index++) begin
+      rst_n = 1'b0;
+      noisy = 1'b1;
+      draw_noise();
+      release_reset();
+      wait_done(done);
+      noisy = 1'b0;
+      dut.analog.offset = base_offset;
+      check(done, "noisy calibration did not finish");
+      if (done) begin
+        if (verbose)
+          $display("%s noisy %0d: plant %.4f code %0d error %b", label, index, plant_code, code,
+                   cal_error);
+        check(code + 1 >= low && code <= high + 1,
+              $sformatf("noisy code %0d against %0d to %0d", code, low, high));
+        noisy_calibrations++;
+        if (cal_error)
+          noisy_errors++;
+      end
+    end
   endtask
 
   // ==========================================================================
   // Cases
   // ==========================================================================
-  // RC across the bank and beyond both ends, at three comparator offsets
-  task automatic rc_sweep(input int points);
+  // RC across the bank and beyond both ends, at three comparator offsets.
+  // Plants with threshold codes of 2 to 61 are calibrated again with noise.
+  task automatic rc_sweep(input int points, input int noisy_repeats);
     real scale;
     real offsets [3] = '{-3.0 * SIGMA, 0.0, 3.0 * SIGMA};
     for (int point = 0; point < points; point++) begin
@@ -180,6 +284,8 @@ module logic_bench;
         label = $sformatf("rc %.4f offset %.1f mV", scale, offsets[index] * 1e3);
         set_plant(scale, offsets[index]);
         calibrate_and_judge();
+        if (plant_code >= 2.0 && plant_code < 62.0)
+          calibrate_noisy(noisy_repeats);
       end
     end
   endtask
@@ -187,7 +293,8 @@ module logic_bench;
   // Reset state, with the pins acting at once
   task automatic check_reset_state(input string where);
     #1;
-    check(!dut.cal && !dut.reset && !dut.strobe && !cal_done && !cal_error, {where, ": reset state"});
+    check(!dut.cal && !dut.reset && !dut.sample && !dut.strobe && !cal_done && !cal_error,
+          {where, ": reset state"});
     check(dut.rnd, {where, ": rounding unit in"});
     check(dut.hi == range, {where, ": range applies"});
     check(code == (code_load ? code_in : 6'd32), {where, ": code in reset"});
@@ -229,8 +336,10 @@ module logic_bench;
     code_in = 6'd45;
     wait_done(done);
     check(done, "calibration did not finish");
-    if (done)
+    if (done) begin
       judge_result();
+      check_at_rest();
+    end
     result = code;
     #3;
     code_load = 1'b1;
@@ -253,6 +362,8 @@ module logic_bench;
     iref = 10e-6;
     wait_done(done);
     check(done, "calibration did not finish");
+    if (done)
+      check_at_rest();
     if (ramps >= 8)
       check(cal_error, "dead plant without cal_error");
     else if (done && !cal_error)
@@ -263,6 +374,7 @@ module logic_bench;
   // Sequence
   // ==========================================================================
   int rc_points;
+  int noisy_repeats;
 
   // a reset in every step: synchroniser, settle, each phase of each ramp, done
   int reset_cycles [$] = '{1, 2, 3, 100, 258, 259, 261, 265, 279, 280, 281, 283, 303, 325,
@@ -272,25 +384,26 @@ module logic_bench;
   initial begin
     if (!$value$plusargs("rc_points=%d", rc_points))
       rc_points = 30;
+    if (!$value$plusargs("noisy_repeats=%d", noisy_repeats))
+      noisy_repeats = 1;
     verbose = $test$plusargs("verbose");
     #13 rst_n = 1'b0;
     label = "power-up";
     check_reset_state("after the first reset");
 
-    rc_sweep(rc_points);
+    rc_sweep(rc_points, noisy_repeats);
 
+    // one plant at nominal RC for the remaining cases
     set_plant(1.0, 0.0);
     foreach (reset_cycles[index])
       reset_at(reset_cycles[index]);
 
     foreach (pin_cycles[index]) begin
-      set_plant(1.0, 0.0);
       pins_during(pin_cycles[index]);
       range = 1'b1;
       code_load = 1'b0;
     end
 
-    set_plant(1.0, 0.0);
     for (int ramps = 0; ramps <= 8; ramps += 2) begin
       rst_n = 1'b0;
       #100;
@@ -300,6 +413,8 @@ module logic_bench;
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
+    $display("noisy_calibrations = %0d", noisy_calibrations);
+    $display("noisy_errors = %0d", noisy_errors);
     $finish;
   end
 

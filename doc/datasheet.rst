@@ -455,17 +455,54 @@ netlist that it synthesises with Yosys onto the kit's cells. Its cases are an
 RC sweep of 30 points from 0.74 to 1.46 of nominal at comparator offsets of
 -3.6, 0 and +3.6 mV (three sigma), a reset placed at 25 points of the
 sequence, range and ``code_load`` moved at six points of a calibration, and
-the bias held off for 0 to 8 ramps. A result must lie within one code of the
-plant's own threshold code, found by a bisection of single ramps, with
-``cal_error`` clear for ideal codes 1 to 62 less the offset's reach and set
-beyond the bank by more than that reach. Every output is checked for x and z
-every 2.5 ns after ``rst_n`` first falls.
+the bias held off for 0 to 8 ramps. The 64 plants of the sweep with threshold
+codes of 2 to 61 are calibrated a second time with decision noise, a seeded
+normal draw of 0.76 mV sigma (the comparator's offset sigma) added to the
+offset at every decision.
 
-In the sign-off run of c9b274d the bench made 515 checks on each netlist
-with no failure and no unknown output. Its planted fault
-(``tests/faults/trial_bit_shift.patch``, a trial bit shifted one place) gave
-22 failures. ``tb/cal_logic_tb.sv``, a faster testbench with plant models of
-its own, passed its 427 checks in the same run (``make test-logic``).
+The checks are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Check
+     - Rule
+   * - Code
+     - Equal to the floor of the plant's threshold code, limited to 0 to 63.
+       The threshold code is found by a bisection of single ramps (0.011
+       code). A threshold within 0.02 code of an integer n accepts n - 1 or n.
+   * - ``cal_error``
+     - Set exactly when the code is 0 or 63.
+   * - Code with noise
+     - Within one code of the rule above. The share of these calibrations
+       that set ``cal_error`` is printed as ``noisy_error_pct``.
+   * - Sample pulse
+     - At every strobe, ``sample`` was high for the four reset cycles and is
+       low from the end of reset through the strobe and the decision cycle.
+   * - At rest
+     - For eight cycles after each calibration, no gated clock edge, and
+       ``cal``, ``reset``, ``sample`` and ``strobe`` low.
+   * - Pins and reset
+     - Reset state, range and ``code_in`` applied at once outside
+       calibration and held off during it.
+   * - Unknown outputs
+     - No output is x or z, sampled every 2.5 ns after ``rst_n`` first falls.
+
+Besides ``failures`` and ``unknown_outputs``, the bench prints ``checks``,
+the number of checks on both netlists, and ``noisy_error_pct``, the worse
+netlist's share. Both have rows of the project (``logic_checks``, at least
+4828, and ``logic_noisy_error``, at most 5%).
+
+In ``signoff sim`` of the logic bench at tt on commit 172ae6c, the bench made
+2414 checks on each netlist with no failure and no unknown output, and none
+of the 64 noisy calibrations set ``cal_error``. On patched copies, the
+shifted trial bit (``tests/faults/trial_bit_shift.patch``) gave 47 failures
+on each netlist, and an upper check ramp at k + 1
+(``tests/faults/upper_check_next_code.patch``) set ``cal_error`` in 10 of
+the 64 noisy calibrations (15.6%). ``tb/cal_logic_tb.sv``, a faster
+testbench with plant models of its own, passes its 427 checks
+(``make test-logic``) and exits non-zero when any check fails.
 
 8. Model
 ========

@@ -135,7 +135,10 @@ the bench, test or run that covers it.
      - The check ramps test k - 1 (must pass) and k + 2 (must fail), and a
        check code outside 0 to 63 is skipped.
      - ``tb/cal_logic_tb.sv`` plant with random decisions next to the
-       threshold, which expects ``cal_error`` = 0.
+       threshold, which expects ``cal_error`` = 0, and the ``logic`` bench's
+       calibrations with 0.76 mV of decision noise (row
+       ``logic_noisy_error``, planted fault
+       ``tests/faults/upper_check_next_code.patch``).
    * - 13
      - ``core.sp`` instantiated ``ota`` and ``bias`` without including them,
        so LVS had no subcircuits. The CMFB pair's bulk is on ``ctail``, not
@@ -167,11 +170,11 @@ the bench, test or run that covers it.
      - A pass is a code within one step of ideal for ideal codes 1 to 62
        less the offset's reach, with ``cal_error`` expected outside that
        band. The gate-level netlist is a build product.
-     - ``logic`` bench: a code within one step of the plant's own threshold
-       code for ideal codes 1 to 62 less the offset's reach, and
-       ``cal_error`` set beyond the bank by more than that reach. The bench
-       synthesises its own gate-level netlist with Yosys on the kit's cells.
-       Planted fault ``tests/faults/trial_bit_shift.patch``.
+     - ``logic`` bench: the code equal to the floor of the plant's own
+       threshold code, limited to 0 to 63, and ``cal_error`` set exactly at
+       codes 0 and 63. The bench synthesises its own gate-level netlist with
+       Yosys on the kit's cells. Planted fault
+       ``tests/faults/trial_bit_shift.patch``.
    * - 16
      - The stability bench runs a 12 us calibration transient before its 48
        AC sweeps, so a fault aimed at it costs some 18 CPU-minutes.

@@ -453,3 +453,72 @@ names a make target.
        ``code_load`` while calibrating, the check failed at each of the six
        pin cycles on the RTL and on the gates (``signoff sim`` of the logic
        bench); on the product it passes, with 515 checks on each netlist.
+
+8. Logic bench checks
+=====================
+
+Slips were planted one at a time in copies of ``rtl/cal_logic.sv``, and the
+logic bench was run on each copy (``signoff sim`` of the ``logic`` bench at
+tt, model plant, RTL and gates). Failure counts are given for each netlist,
+which agree except where noted. The testbench row comes from ``make
+test-logic`` on a patched copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ``make test-logic`` exited 0 when checks failed.
+     - ``tb/cal_logic_tb.sv`` ended with ``$finish(0)``. Icarus 13's vvp
+       also exits 0 after ``$finish(1)``.
+     - The testbench ends in ``$fatal`` when a check failed. With the
+       shifted trial bit (``tests/faults/trial_bit_shift.patch``) it printed
+       "409 passed, 18 failed", vvp exited 1 and make stopped.
+   * - With bit 0 of the kept register left out of the reset
+       (``kept[5:1] <= '0``), the logic bench failed at one point only
+       (``cal_error`` clear at an RC of 1.3609, -3.6 mV).
+     - A code was accepted within one of the plant's threshold code, while
+       ``cal_logic`` returns the floor of that code exactly, so the codes
+       that the stale bit moved by one still passed.
+     - The code must equal the floor of the threshold code, limited to 0
+       to 63, and ``cal_error`` must be set exactly when the code is 0 or
+       63. A threshold within 0.02 code of an integer n accepts n - 1 or n
+       (4 of the 122 judged calibrations; the bisection resolves 0.011
+       code). On the copy the bench printed 43 failures: 30 codes one off,
+       11 ``cal_error`` flags and 2 noisy codes.
+   * - A clock gate that never stopped after calibration passed.
+     - Once calibration ends, the sequencer holds still, so a running
+       clock changes no output that the bench watched.
+     - After every calibration the bench counts the gated clock's edges for
+       eight cycles and checks ``cal``, ``reset``, ``sample`` and
+       ``strobe`` low. With the stop latch's input tied to 0 (both the
+       behavioural latch and ``sg13g2_dllr_1``), it printed 126 failures,
+       one for each finished calibration.
+   * - A ``sample`` pulse at the strobe (``next_sample = next_reset ||
+       next_strobe``) passed.
+     - The model leaves ``sample`` unused, and no check looked at it during
+       a ramp.
+     - At each strobe of the logic, the 22 cycles of ``sample`` that end
+       with the decision cycle must read high for the four reset cycles and
+       low after them. The copy gave 1493 failures, one for each strobe.
+       A first copy that read ``next_strobe`` ahead of its assignment
+       pulsed ``sample`` one cycle late on the RTL only (1013 failures on
+       the RTL, 1493 on the gates); both were caught.
+   * - The upper check ramp at k + 1 instead of k + 2 passed.
+     - With a noiseless comparator, k + 1 lies above the threshold whenever
+       k is its floor, so no case of the bench could see the difference.
+     - The 64 sweep plants with threshold codes of 2 to 61 are calibrated a
+       second time with a seeded normal draw of 0.76 mV sigma added to the
+       comparator's offset at every decision. The share of these runs that
+       set ``cal_error`` is printed as ``noisy_error_pct`` and held to 5% by
+       the row ``logic_noisy_error``. The product reads 0%, the copy 15.62%
+       (10 of 64). This slip is the planted fault
+       ``tests/faults/upper_check_next_code.patch``.
+   * - A bench that ran fewer checks would still pass.
+     - The check count had no floor.
+     - The row ``logic_checks`` holds ``checks`` (both netlists together)
+       to at least 4828, the product's count. The count follows the strobes
+       and finished calibrations, so the shifted trial bit also falls under
+       it (4824).

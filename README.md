@@ -58,7 +58,7 @@ The figures below were made by `signoff run` on both configurations in `.ci/run`
 | Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0081 MHz | slow_cold | extracted core | `ac_high` |
 | Stretch: THD | at most -70 dBc | -103.9 dBc | fast_hot | extracted core | `thd_high` |
 
-The stretch row on the corner judges the three nominal runs only; all 15 mismatch samples lie within 2% (0.9905 to 1.0084 MHz). The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The four planted faults were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.49 to 6.54%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (14.7 to 14.8%), and the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (22 failures). A fifth planted fault, added to `signoff/core.toml` after that run, draws each Miller capacitor of the core as one cmim unit where it needs two (`tests/faults/miller_single_unit.patch`); `signoff sim` of the core's stability bench at tt on a patched copy read a differential phase margin of 42.5 deg, against 55. The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (the command of `make mismatch` with -j 7, on the sources of 3fa1e3a, extracted core) is in `doc/mismatch.rst`: corner sigma 7.4 kHz at tt and 6.9 kHz at slow_cold, worst 1.0178 and 1.0179 MHz, with every sample's operating point found. The crossings of the ranges (`make crossings` at a41dde7, extracted core) are in `doc/crossings.rst`: every figure met its row, and the least differential phase margin is 58.12 deg at ss, 1.08 V, 85 C with bcs passives.
+The stretch row on the corner judges the three nominal runs only; all 15 mismatch samples lie within 2% (0.9905 to 1.0084 MHz). The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The four planted faults were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.49 to 6.54%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (14.7 to 14.8%), and the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (22 failures). A fifth planted fault, added to `signoff/core.toml` after that run, draws each Miller capacitor of the core as one cmim unit where it needs two (`tests/faults/miller_single_unit.patch`); `signoff sim` of the core's stability bench at tt on a patched copy read a differential phase margin of 42.5 deg, against 55. The logic bench was made stricter after that run (the code judged exactly, with checks of the sample pulse, of the outputs after calibration and with comparator noise), and two own rows hold it: `logic_checks` (at least 4828 checks on both netlists) and `logic_noisy_error` (at most 5% of the noisy calibrations with cal_error set). A sixth planted fault, the upper check ramp at k + 1 (`tests/faults/upper_check_next_code.patch`), is aimed at the second. In `signoff sim` of the logic bench at tt on 172ae6c, the product read 4828 checks, no failure and 0%, and the patched copy 15.62%. The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (the command of `make mismatch` with -j 7, on the sources of 3fa1e3a, extracted core) is in `doc/mismatch.rst`: corner sigma 7.4 kHz at tt and 6.9 kHz at slow_cold, worst 1.0178 and 1.0179 MHz, with every sample's operating point found. The crossings of the ranges (`make crossings` at a41dde7, extracted core) are in `doc/crossings.rst`: every figure met its row, and the least differential phase margin is 58.12 deg at ss, 1.08 V, 85 C with bcs passives.
 
 The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
 

@@ -2,7 +2,7 @@
 # Makefile   build and test of betony-biquad
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/betony.toml
-CONFIGS := signoff/betony.toml signoff/core.toml
+CONFIGS := signoff/betony.toml signoff/core.toml signoff/betony4.toml
 RTL     := rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 VVP     := build/rtl/cal_logic.vvp
 LOGICTB := build/rtl/cal_logic_tb.vvp

@@ -50,10 +50,18 @@ alterparam held_hi = 1
 alterparam qa = 3
 alterparam qb = 1
 reset
-* The trailing 1 keeps each device's integrated noise, for the split by block
+* The trailing 1 keeps each device's noise density, for the split by block.
+* The integrated plot is the current one after the analysis and the
+* densities the one before; their numbers depend on the plots made before.
 noise v(outp,outn) vinp dec 20 1k 1meg 1
-setplot noise2
 let vn_uvrms = 1e6 * onoise_total
 echo "vn_uvrms = $&vn_uvrms"
-print all > noise_split.txt
+
+* Each device's integrated noise in the integrated plot is wrong for the
+* kit's compiled models (1.8e5 V for one MOS in a hand run), while their
+* densities add up to the output's, so the split integrates the densities.
+setplot previous
+set wr_vecnames
+set wr_singlescale
+wrdata noise_density.txt all
 .endc

@@ -19,7 +19,8 @@ RANGES = {"1": ("high", 1e6), "0": ("low", 100e3)}
 STOPBAND_RATIO = 10
 BLOCKS = {"xcore": "OTAs and bias", "xsec": "R2, R3, R4, banks and switches", "xr1": "R1",
           "xfront": "ladder and comparator"}
-NOISE_LINE = re.compile(r"^onoise_total_(\S+?)(_1overf|_thermal)? = (\S+)$")
+FLICKER = ("flicker", "_1overf", "1/f noise")
+SPLIT_TOLERANCE = 0.01
 
 
 def sections(folder, hi, nominal):
@@ -63,27 +64,80 @@ def block_of(device):
     return instance
 
 
-def noise_split(folder):
-    """Integrated output noise of each block, total and flicker, from .noise."""
-    path = folder / "noise_split.txt"
+def densities(path):
+    """Frequency and each vector's noise density from a wrdata file with names."""
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    # Some of the kit's noise sources have spaces in their names, and every
+    # name starts with one of these words.
+    names = re.split(r"\s+(?=(?:onoise_|inoise_|frequency))", lines[0].strip())
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    if table.ndim != 2 or table.shape[1] != len(names) or names[0] != "frequency":
+        raise MeasureError(f"{path}: {len(names)} names do not fit the columns")
+    return table[:, 0], dict(zip(names[1:], table[:, 1:].T))
+
+
+def integrated(frequency, density):
+    """rms over the sweep of a noise density, each interval taken as a power law."""
+    power = density**2
+    low, high = power[:-1], power[1:]
+    ratio = frequency[1:] / frequency[:-1]
+    trapezoid = (low + high) / 2 * (frequency[1:] - frequency[:-1])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = np.log(high / low) / np.log(ratio)
+        law = np.where(np.abs(slope + 1) < 1e-9, low * frequency[:-1] * np.log(ratio),
+                       low * frequency[:-1] / (slope + 1) * (ratio ** (slope + 1) - 1))
+    area = np.where((low > 0) & (high > 0) & np.isfinite(law), law, trapezoid)
+    return float(np.sqrt(np.sum(area)))
+
+
+def noise_split(folder, total_uvrms):
+    """Output noise of each block, total and flicker, from the device densities.
+
+    A device gives its density under its own name and each of its sources
+    under that name and a suffix, so a name that extends another name is a
+    source. The blocks must add up to the output's density, and its integral
+    to the figure ngspice gives.
+    """
+    frequency, vectors = densities(folder / "noise_density.txt")
+    devices = {name[len("onoise_"):]: density for name, density in vectors.items()
+               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    if "onoise_spectrum" not in vectors or not devices:
+        raise MeasureError("the density file holds no output or no device noise")
     power, flicker = {}, {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = NOISE_LINE.match(line.strip())
-        if not match:
-            continue
-        block = block_of(match[1])
-        value = float(match[3]) ** 2
-        if match[2] is None:
-            power[block] = power.get(block, 0) + value
-        elif match[2] == "_1overf":
-            flicker[block] = flicker.get(block, 0) + value
-    if not power:
-        raise MeasureError(f"{path}: no device noise")
-    for block in sorted(power, key=power.get, reverse=True):
-        print(f"noise of {block}: {1e6 * np.sqrt(power[block]):.1f} uVrms, "
-              f"flicker {1e6 * np.sqrt(flicker.get(block, 0)):.1f} uVrms")
+    for name, density in devices.items():
+        cuts = [index for index, letter in enumerate(name) if letter == "_" and name[:index] in devices]
+        if not cuts:
+            block = block_of(name)
+            power[block] = power.get(block, 0) + density**2
+        elif name[cuts[-1]:].endswith(FLICKER):
+            block = block_of(name[:cuts[-1]])
+            flicker[block] = flicker.get(block, 0) + density**2
+    output = vectors["onoise_spectrum"]
+    if np.max(np.abs(np.sqrt(sum(power.values())) / output - 1)) > SPLIT_TOLERANCE:
+        raise MeasureError("the device densities do not add up to the output's")
+    whole = 1e6 * integrated(frequency, output)
+    if abs(whole / total_uvrms - 1) > SPLIT_TOLERANCE:
+        raise MeasureError(f"the output density integrates to {whole:.2f} uVrms against {total_uvrms:.2f}")
+    for block in sorted(power, key=lambda name: integrated(frequency, np.sqrt(power[name])), reverse=True):
+        share = 1e6 * integrated(frequency, np.sqrt(power[block]))
+        low = 1e6 * integrated(frequency, np.sqrt(flicker.get(block, np.zeros_like(frequency))))
+        print(f"noise of {block}: {share:.1f} uVrms, flicker {low:.1f} uVrms")
+
+
+def total_noise(folder):
+    """The output noise figure that the small-signal run printed."""
+    log = folder / "small_signal.log"
+    found = re.findall(r"(?m)^vn_uvrms = (\S+)$", log.read_text(errors="replace")) if log.is_file() else []
+    if len(found) != 1:
+        raise MeasureError(f"{log}: no single 'vn_uvrms = number' line")
+    return float(found[0])
 
 
 def main():
@@ -92,7 +146,7 @@ def main():
         for hi, (_, nominal) in RANGES.items():
             sections(folder, hi, nominal)
             cascade(folder, hi)
-        noise_split(folder)
+        noise_split(folder, total_noise(folder))
     except MeasureError as error:
         print(f"betony4: {error}", file=sys.stderr)
         return 1

@@ -45,14 +45,29 @@ def make_folder(folder, qualities=Q_CODES, noise=True):
         cascade = section(grid, natural_hz, 1.3066, 100 * natural_hz) * section(grid, natural_hz, 0.5412, 100 * natural_hz)
         write(folder / f"cascade_{hi}.txt", grid, cascade)
     if noise:
-        (folder / "noise_split.txt").write_text(
-            "onoise_total = 1e-4\n"
-            "onoise_total_m.xdut.xbiquad.xcorea.xm1 = 6e-5\n"
-            "onoise_total_m.xdut.xbiquad.xcorea.xm1_1overf = 3e-5\n"
-            "onoise_total_m.xdut.xbiquad.xcorea.xm2 = 8e-5\n"
-            "onoise_total_n.xdut.xbiquad.xseca.xr2p.xrhigh.nr1 = 2e-5\n"
-            "onoise_total_m.xdut.xbiquad.xfront.xcomp.xm1 = 1e-6\n"
-            "onoise_total_rinp = 1e-6\n")
+        write_noise(folder)
+
+
+def write_noise(folder, scale=1.0):
+    """Flat densities of known size from 1 kHz to 1 MHz: A's OTA 60 and 80 uVrms
+    (30 of it flicker), one resistor of A 20 uVrms, the comparator 1 uVrms."""
+    grid = np.logspace(3, 6, 61)
+    band = np.sqrt(grid[-1] - grid[0])
+    names = {"onoise_m.xdut.xbiquad.xcorea.xm1.nsg13_lv_pmos": 60e-6,
+             "onoise_m.xdut.xbiquad.xcorea.xm1.nsg13_lv_pmos_flicker": 30e-6,
+             "onoise_m.xdut.xbiquad.xcorea.xm1.nsg13_lv_pmos_idid": 52e-6,
+             "onoise_m.xdut.xbiquad.xcorea.xm2.nsg13_lv_nmos": 80e-6,
+             "onoise_n.xdut.xbiquad.xseca.xr2p.xrhigh.nr1": 20e-6,
+             "onoise_n.xdut.xbiquad.xseca.xr2p.xrhigh.nr1_body thermal noise": 20e-6,
+             "onoise_m.xdut.xbiquad.xfront.xcomp.xm1.nsg13_lv_nmos": 1e-6}
+    whole = np.sqrt(60e-6**2 + 80e-6**2 + 20e-6**2 + 1e-6**2)
+    columns = [grid, np.full_like(grid, whole / band)]
+    header = "frequency inoise_spectrum " + " ".join(names) + " onoise_spectrum"
+    columns += [np.full_like(grid, value / band) for value in names.values()]
+    columns.append(np.full_like(grid, scale * whole / band))
+    table = np.stack(columns, axis=1)
+    np.savetxt(folder / "noise_density.txt", table, header=header, comments="")
+    (folder / "small_signal.log").write_text(f"vn_uvrms = {1e6 * whole:.4f}\n")
 
 
 def run(folder):
@@ -90,12 +105,12 @@ def test_swapped_q_codes_are_seen(tmp_path):
 
 def test_noise_split_by_block(tmp_path, capsys):
     make_folder(tmp_path)
-    post.noise_split(tmp_path)
+    post.noise_split(tmp_path, post.total_noise(tmp_path))
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "noise of section A, OTAs and bias: 100.0 uVrms, flicker 30.0 uVrms"
     assert "noise of section A, R2, R3, R4, banks and switches: 20.0 uVrms, flicker 0.0 uVrms" in lines
     assert "noise of ladder and comparator: 1.0 uVrms, flicker 0.0 uVrms" in lines
-    assert "noise of bench: 1.0 uVrms, flicker 0.0 uVrms" in lines
+    assert len(lines) == 3
     assert not any("=" in line for line in lines)
 
 
@@ -103,13 +118,27 @@ def test_missing_noise_file_fails(tmp_path):
     make_folder(tmp_path, noise=False)
     done = run(tmp_path)
     assert done.returncode != 0
-    assert "noise_split.txt" in done.stderr
+    assert "small_signal.log" in done.stderr or "noise_density.txt" in done.stderr
 
 
-def test_noise_file_without_devices_fails(tmp_path):
-    (tmp_path / "noise_split.txt").write_text("onoise_total = 1e-4\n")
+def test_noise_split_that_does_not_add_up_fails(tmp_path):
+    write_noise(tmp_path, scale=1.1)
     with pytest.raises(MeasureError):
-        post.noise_split(tmp_path)
+        post.noise_split(tmp_path, post.total_noise(tmp_path))
+
+
+def test_noise_split_against_another_total_fails(tmp_path):
+    write_noise(tmp_path)
+    with pytest.raises(MeasureError):
+        post.noise_split(tmp_path, 2 * post.total_noise(tmp_path))
+
+
+def test_garbled_noise_file_fails(tmp_path):
+    write_noise(tmp_path)
+    path = tmp_path / "noise_density.txt"
+    path.write_text(path.read_text().replace("onoise_spectrum", "onoise_spectrum extra"))
+    with pytest.raises(MeasureError):
+        post.noise_split(tmp_path, post.total_noise(tmp_path))
 
 
 def test_missing_section_file_fails(tmp_path):
@@ -124,3 +153,10 @@ def test_q_error_has_its_sign(tmp_path):
     make_folder(tmp_path, qualities=[1.02 * quality for quality in Q_CODES])
     done = run(tmp_path)
     assert all(error == pytest.approx(2.0, abs=0.1) for error in values(done.stdout, "q_error_pct"))
+
+
+def test_integrated_flicker_and_rising_densities():
+    grid = np.logspace(3, 6, 61)
+    assert post.integrated(grid, np.sqrt(1 / grid)) ** 2 == pytest.approx(np.log(1000), rel=1e-6)
+    assert post.integrated(grid, np.sqrt(grid)) ** 2 == pytest.approx((1e12 - 1e6) / 2, rel=1e-6)
+    assert post.integrated(grid, np.zeros_like(grid)) == 0

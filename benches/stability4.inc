@@ -1,13 +1,11 @@
-* betony4 stability at held codes, AC only
 * ----------------------------------------------------------------------------
-* stability4.sp   Tian probes at all four OTAs, Q codes 00 and 11
+* stability4.inc   betony4 rebuilt with a probe at every OTA
 * ----------------------------------------------------------------------------
 .include ../cells/section.sp
 .include ../cells/frontend.sp
 .include sources.inc
 .include hold.inc
 .param iref_dc=20u held_code=32 qa=0 qb=0
-.csparam calibrated={held_code}
 
 * input at common mode
 vinp     inp_s   0    0.4
@@ -61,32 +59,3 @@ ip3p     0     x3p  dc 0 ac 0
 ip3n     0     x3n  dc 0 ac 0
 ip4p     0     x4p  dc 0 ac 0
 ip4n     0     x4n  dc 0 ac 0
-
-.control
-set num_threads=1
-op
-set calibrated = "$&calibrated"
-echo "held_code = $calibrated"
-
-* The sweeps start at 100 kHz, where every loop gain is still above 40 dB
-* in both ranges, to save a third of the points of a 1 kHz start.
-set fstart = 100k
-foreach hi 1 0
-  foreach q 0 3
-    foreach code 0 63 $calibrated
-      alterparam held_code = $code
-      alterparam held_hi = $hi
-      alterparam qa = $q
-      alterparam qb = $q
-      reset
-      foreach ota 1 2 3 4
-        foreach phase 180 0
-          set stem = "{$hi}_{$q}_{$code}_{$ota}"
-          .include probe.inc
-        end
-      end
-    end
-  end
-end
-.endc
-.end

@@ -11,9 +11,12 @@ Design review
 
 The findings below come from a review of the plan held before design work,
 which worked concrete cases at the worst corners, finding 12 from a second
-reading of the plan, and findings 13 to 17 from a review of the drawn core,
-the model, the logic and the flow. Each was fixed in the plan or in the design, and names
-the bench, test or run that covers it.
+reading of the plan, findings 13 to 17 from a review of the drawn core,
+the model, the logic and the flow, and findings 18 to 22 from a review of
+the fourth-order mode and the drawn network. Each was fixed in the plan or
+in the design, and names the bench, test or run that covers it. Findings 20
+and 22 belong to the drawn network, which is not built yet, so their cases
+stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +211,62 @@ the bench, test or run that covers it.
        change Q by 0.33% at most (CI run of c9b274d). Planted fault ``tests/faults/c1_bus_reversed.patch``
        moves f0 by -6.4% and Q by +7.9% but the corner by only 1.2%, and is
        caught by ``model_pole_frequency``.
+   * - 18
+     - Cascade noise at the Butterworth code is about 110 uVrms with today's
+       OTAs (18.1 nV/rtHz) with the high-Q section first, and 133 uVrms with
+       it last, against 100. The OTAs give about 87 uVrms, which does not
+       fall as C grows.
+     - blocks
+     - The main code is qa = 11, qb = 01, high Q first. The OTAs are to be
+       cut to 14 nV/rtHz or less over the band; that is not built yet.
+     - ``noise4`` row of the ``betony4`` bench at tt, with the split by block
+       that the bench prints from the device noise densities. It reads
+       112.3 uVrms at tt (sim of the bench on 734122a, extracted core), of
+       which the OTAs give 90.8 (flicker 82.2), so the row stands in
+       ``signoff/pending`` with the quieter OTAs (``ota_noise``).
+   * - 19
+     - A plain second-order fit up to twice a section's corner reads a Q lift
+       of +9.3% at Q 1.3066 where the dominant pole pair has +2.2%, so R1
+       predistorted to it would sit 7.9% low.
+     - blocks
+     - A section's Q and f0 are those of its dominant pole pair, from a fit
+       of 1/H with one extra real pole (``measure/dominant.py``). Each R1
+       branch is predistorted for that pair from tt fits in place. betony's
+       locked rows keep the second-order fit, and ``ac_high`` prints the
+       dominant pair beside it.
+     - Tests in ``tests/test_dominant.py`` on synthetic sections with extra
+       poles at 60 to 150 times f0, including the plain fit's miss at Q
+       1.3066. Rows ``section_q`` and ``section_f0`` of the ``betony4``
+       bench at every Q code, both ranges and every corner, from the
+       calibrated code.
+   * - 20
+     - A drawn leaf cell has one extracted definition, so the parameterised
+       ``resistor`` would make every R1 equal to R once drawn, a slip that
+       LVS does not see.
+     - blocks
+     - Drawn resistors are fixed cells, one array per half-section holding
+       R2, R3, R4 and the R1 branches, each ratio held by the array's own
+       row. Until the network is drawn, R1 stays outside the ``section``
+       cell (fixed in ``network``, programmable in ``qresistor``).
+     - Not built yet. The resistor arrays and their ratio rows are listed in
+       ``signoff/pending`` (``resistor_arrays``).
+   * - 21
+     - betony4 as separate calibrated benches at every corner would add some
+       250 CPU-minutes to sign-off.
+     - time
+     - One calibrated command bench per corner, ``betony4``, prints every
+       AC figure and the noise from one calibration. Mismatch samples run at
+       tt only; THD, noise and supply at tt; stability is AC-only with held
+       codes, from saved operating points.
+     - CI wall time in the README. One betony4 calibration transient took
+       10.7 minutes at tt and 20.2 at slow_cold on one core before the
+       configuration was written.
+   * - 22
+     - The kit's Magic cap_cmim generator limits a side to 30 um and only
+       warns beyond it, so the comparator's 48 um input capacitors and the
+       ladder's 36.5 um decoupling capacitor would be drawn at 1.35 pF and
+       fail LVS.
+     - time
+     - They are to be split into units of 30 um or less in the schematics
+       before drawing, with the offset and start-up benches rerun.
+     - Not built yet. Listed in ``signoff/pending`` (``capacitor_units``).

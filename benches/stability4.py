@@ -60,8 +60,8 @@ def main():
     except BenchError as error:
         print(f"stability4: {error}", file=sys.stderr)
         return 1
-    done = subprocess.run([sys.executable, "benches/stability_post.py", "--otas", "4", "--q-codes", "0,3"],
-                          cwd=ROOT, env=os.environ | {"BETONY_CODE": str(HELD_CODE)})
+    done = subprocess.run([sys.executable, "benches/stability_post.py", "--otas", "4", "--q-codes", "0,3",
+                           "--held-code", str(HELD_CODE)], cwd=ROOT)
     return done.returncode
 
 

@@ -30,14 +30,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="phase margins from the stability probe files")
     parser.add_argument("--otas", type=int, default=2, help="OTAs probed, two per section")
     parser.add_argument("--q-codes", default="", help="Q codes swept, with commas between them")
+    parser.add_argument("--held-code", type=int, help="the third code, held by the bench, in place of the calibrated one")
     args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        calibrated = held_code(folder)
-    except MeasureError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    codes = {"0": "code 0", "63": "code 63", calibrated: f"calibrated code {calibrated}"}
+    if args.held_code is not None:
+        codes = {"0": "code 0", "63": "code 63", str(args.held_code): f"code {args.held_code}"}
+    else:
+        try:
+            calibrated = held_code(folder)
+        except MeasureError as error:
+            print(f"stability: {error}", file=sys.stderr)
+            return 1
+        codes = {"0": "code 0", "63": "code 63", calibrated: f"calibrated code {calibrated}"}
     q_codes = {q: f", Q code {int(q):02b}" for q in args.q_codes.split(",")} if args.q_codes else {None: ""}
     failed = 0
     for hi, range_name in RANGES.items():

@@ -523,3 +523,73 @@ test-logic`` on a patched copy.
        to at least 4828, the product's count. The count follows the strobes
        and finished calibrations, so the shifted trial bit also falls under
        it (4824).
+
+9. Fourth-order mode
+====================
+
+The figures below come from single-bench runs (``signoff sim``) at tt on
+the extracted core, or from hand runs of the same decks in copied folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - The copy of the locked limits after their rows were reordered left
+       the old file in place, and ``signoff lock`` failed.
+     - rsync's quick check compares size and time only, and the reordered
+       file had the same size and a time within the same second.
+     - The copy is made with ``rsync -rlc`` (checksums), after which
+       ``signoff lock`` passed.
+   * - The first ``stability4`` bench, a plain deck of 192 AC sweeps, wrote
+       17 probe files in 6 minutes at tt; the whole bench would have taken
+       some 85 CPU-minutes a corner.
+     - Every AC sweep solves its operating point again. On betony4 direct
+       iteration fails, and the 1000 iterations that the configuration's
+       ``itl1`` allows for the transients came before 13 s of gmin
+       stepping, about 30 s a sweep.
+     - ``benches/stability4.py`` solves each case's operating point once,
+       saves it with ``wrnodev`` and gives it to the probe run as a
+       nodeset, so a sweep takes about 1.5 s. With one nodeset a range,
+       the sweeps after a change of trim or Q code took 17 s each again,
+       because the trim plates and the unselected R1 branches start far
+       from their new levels, so every case has its own.
+   * - The probe files of the shared probe include were all named
+       ``loop_0_...``.
+     - ``set stem = {$hi}_{$code}_{$ota}`` in an ngspice control block keeps
+       only the first word.
+     - The value is quoted, ``set stem = "{$hi}_{$code}_{$ota}"``. The
+       betony stability margins then matched the earlier run to the last
+       digit.
+   * - The per-block noise split of the first ``betony4`` run added up to
+       137 uVrms against an output total of 112.3.
+     - The integrated noise that ngspice gives each device is wrong for the
+       kit's compiled models: in a hand run one MOS read 1.8e5 V. Their
+       noise densities do add up to the output density.
+     - The bench writes the densities and ``benches/betony4_post.py``
+       integrates each block's own, after checking that the blocks add up
+       to the output density within 1% at every frequency and that the
+       output's integral matches ngspice's total within 1%.
+   * - The same run stopped with "no such plot named noise2".
+     - ngspice numbers its plots across analyses, so after ten AC sweeps
+       the noise plots were not noise1 and noise2.
+     - The integrated plot is taken as the current one after the analysis
+       and the densities as the one before it.
+   * - A first dominant-pair fit with two extra poles moved the fitted Q of
+       a section by up to 0.4% with the fit span.
+     - Each section's response holds a right-half-plane zero near 70 MHz.
+     - ``measure/dominant.py`` fits 1/H as a cubic up to three times the
+       -90 deg point, which agrees within 0.06% with a fit that carries the
+       zero. One round of predistortion with an earlier fit left Q 0.04 to
+       0.07% low, so a second round set every branch from the product fit.
+   * - The dominant-pair fit first rejected an ideal section and the model
+       bench's responses as unstable.
+     - The s^3 coefficient came out at the size of rounding, and for the
+       model's bilinear integrators at -3.5e-6 to -1.4e-5 of the s^2 term,
+       of either sign.
+     - An s^3 term under 1e-4 of the s^2 term is taken as no extra pole.
+   * - One betony4 calibration transient took 10.5 CPU-minutes at tt and 20
+       at slow_cold, against the 4 to 8 of the plan.
+     - Twice the circuit of betony, with the same clocked transient.
+     - None in the circuit. The ``betony4`` bench runs one calibration per
+       corner and sample, its planted fault aims at a row at tt alone, and
+       its time limits are 60 minutes.

@@ -593,3 +593,44 @@ the extracted core, or from hand runs of the same decks in copied folders.
      - None in the circuit. The ``betony4`` bench runs one calibration per
        corner and sample, its planted fault aims at a row at tt alone, and
        its time limits are 60 minutes.
+
+10. Fourth-order checks shown to fail
+=====================================
+
+Each slip below was made in a fresh clone of the sources, and the tests
+that read the changed file were run on it with ``python3 -m pytest``
+(``gain_at`` on the sources of this note; the rest on 6bbaf64). The planted
+fault of ``signoff/betony4.toml`` is run by ``signoff run`` itself; its
+result is given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Slip
+     - Result
+   * - The dominant pair's Q doubled in ``measure/dominant.py``.
+     - 36 of 60 tests of ``test_dominant.py`` and ``test_betony4_post.py``
+       failed.
+   * - The s^3 term never dropped as no extra pole (``NO_POLE_SHARE = 0``).
+     - 5 of 50 tests of ``test_dominant.py`` failed.
+   * - The sign of the Q error inverted in ``benches/betony4_post.py``.
+     - 2 of 10 tests of ``test_betony4_post.py`` failed.
+   * - The stop-band gain read at 5 times the corner instead of 10.
+     - 1 of 10 tests of ``test_betony4_post.py`` failed.
+   * - ``gain_at`` without its check that the frequency lies in the sweep.
+     - 1 of 31 tests of ``test_measure.py`` failed.
+   * - ``gain_at`` interpolating in frequency instead of log frequency.
+     - No test failed at first: the sweep of 40 points a decade hid the
+       difference. A test on five points a decade was added, and the slip
+       then failed 1 of 32 tests.
+   * - ``benches/stability_post.py`` run by hand with the options of
+       stability4 on an empty folder, as for a bench whose probe runs wrote
+       nothing.
+     - It exited 1 with one line for each of the 96 missing cases and
+       printed no figure. A missing case counts as a failure on its own, so
+       one missing probe file is enough.
+   * - ``stability4.py``'s nodeset called by hand on an empty folder, as
+       for a case whose operating point was not saved.
+     - It raised ``BenchError`` ("the operating point of case 1_0_0 was not
+       saved"), which the bench turns into exit 1.

@@ -253,6 +253,13 @@ def test_gain_at_ten_times_the_corner():
     assert response.gain_at(grid, butterworth4(grid, 1e6), 5e6) == pytest.approx(-55.9, abs=0.1)
 
 
+def test_gain_at_interpolates_in_log_frequency():
+    # Five points a decade: on the -80 dB/decade skirt the gain is straight in
+    # log frequency, and a straight line in frequency reads about 1 dB high
+    grid = np.logspace(3, 8, 26)
+    assert response.gain_at(grid, butterworth4(grid, 1e6), 5e6) == pytest.approx(-55.9, abs=0.1)
+
+
 def test_gain_at_outside_the_sweep_fails():
     grid = np.logspace(3, 7, 161)
     with pytest.raises(MeasureError):

@@ -18,7 +18,8 @@ Q_CODES = (0.5000, 0.5412, 0.7071, 1.3066)
 RANGES = {"1": ("high", 1e6), "0": ("low", 100e3)}
 STOPBAND_RATIO = 10
 BLOCKS = {"xcore": "OTAs and bias", "xsec": "R2, R3, R4, banks and switches", "xr1": "R1",
-          "xfront": "ladder and comparator"}
+          "xfront": "ladder and comparator", "xcal": "calibration tap shunts"}
+SHARED = ("xfront", "xcal")
 FLICKER = ("flicker", "_1overf", "1/f noise")
 SPLIT_TOLERANCE = 0.01
 
@@ -56,8 +57,8 @@ def block_of(device):
     if "xbiquad" not in path or path.index("xbiquad") + 1 >= len(path):
         return "bench"
     instance = path[path.index("xbiquad") + 1]
-    if instance == "xfront":
-        return BLOCKS["xfront"]
+    if instance in SHARED:
+        return BLOCKS[instance]
     for prefix, name in BLOCKS.items():
         if instance[:-1] == prefix and instance[-1] in "ab":
             return f"section {instance[-1].upper()}, {name}"

@@ -4,6 +4,7 @@
 .include core.sp
 .include section.sp
 .include frontend.sp
+.include calresistor.sp
 
 .subckt biquad4 inp inn outp outn vref iref hi qa0 qa1 qb0 qb1 t0 t1 t2 t3 t4
 + t5 rnd cal reset sample strobe dec vdd vss
@@ -39,5 +40,9 @@ xr1b     bpbp bpbn sum1a_b sum1b_b hi qb0 qb1 vdd vss            qresistor
 * ============================================================================
 * Calibration front end, on B's outputs
 * ============================================================================
-xfront   outp outn vref vcm rlo rhi cal sample strobe dec vdd vss frontend
+xfront   outp outn vref vcm rlo rhi tlo thi cal sample strobe dec vdd vss frontend
+
+* Shunt across the ladder's middle taps, which sets betony4's calibrated
+* corner where betony's lies
+xcal     rlo rhi tlo thi vss                                      calresistor
 .ends biquad4

@@ -23,5 +23,5 @@ xr1p     bpp  sum1a hi vdd vss resistor rh=10.33k rl=107.7k
 xr1n     bpn  sum1b hi vdd vss resistor rh=10.33k rl=107.7k
 
 * ladder and comparator
-xfront   outp outn vref vcm rlo rhi cal sample strobe dec vdd vss frontend
+xfront   outp outn vref vcm rlo rhi tlo thi cal sample strobe dec vdd vss frontend
 .ends network

@@ -593,6 +593,19 @@ the extracted core, or from hand runs of the same decks in copied folders.
      - None in the circuit. The ``betony4`` bench runs one calibration per
        corner and sample, its planted fault aims at a row at tt alone, and
        its time limits are 60 minutes.
+   * - After the network split, betony's mismatch row read 0.9897 MHz at
+       worst, over 0.9897 to 1.0087 MHz, in the CI run of 8756e6b, against
+       0.9905 over 0.9905 to 1.0084 in that of c9b274d. Every nominal figure
+       of betony matched the earlier run to the digits printed.
+     - With a fixed seed, ngspice draws the kit's mismatch values in the
+       order of the devices in the expanded netlist, and the split moved the
+       network's devices into the section and front-end subcircuits. In a
+       hand run of two sg13_lv_nmos devices (1 and 2 um wide, mos_tt_mismatch,
+       seed 1, 0.6 V on gate and drain), swapping their two lines changed
+       both drain currents: 16.38 and 43.66 uA, then 19.28 and 39.26 uA,
+       against 18.37 and 42.22 uA without mismatch.
+     - None in the circuit: each seed now draws a different die of the same
+       circuit. All 15 samples lie within the row and within 2% of 1 MHz.
 
 10. Fourth-order checks shown to fail
 =====================================

@@ -160,3 +160,9 @@ def test_integrated_flicker_and_rising_densities():
     assert post.integrated(grid, np.sqrt(1 / grid)) ** 2 == pytest.approx(np.log(1000), rel=1e-6)
     assert post.integrated(grid, np.sqrt(grid)) ** 2 == pytest.approx((1e12 - 1e6) / 2, rel=1e-6)
     assert post.integrated(grid, np.zeros_like(grid)) == 0
+
+
+def test_shared_blocks_are_named():
+    assert post.block_of("n.xdut.xbiquad.xcal.xrshi.nr1") == "calibration tap shunts"
+    assert post.block_of("m.xdut.xbiquad.xfront.xcomp.xm1.nsg13_lv_nmos") == "ladder and comparator"
+    assert post.block_of("m.xdut.xbiquad.xcoreb.xm1.nsg13_lv_nmos") == "section B, OTAs and bias"

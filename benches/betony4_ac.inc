@@ -5,6 +5,16 @@
 .include fixture4.inc
 .param held_hi=1
 
+* Each case's operating point is solved afresh after reset. At slow_cold,
+* code 12, high range, Q code 10 failed dynamic and true gmin stepping and
+* source stepping with the options of hold.inc, while codes 11 and 13
+* passed; with 1 pS from every node to ground it converged, as it did with
+* pivrel 1e-3 (hand runs of the small-signal deck of the CI run of 18168e8).
+* At tt, code 33, it moved every section and cascade response by 1.1e-5 of
+* its value at most and left the noise at 112.04 uVrms (hand run of the
+* same deck against that CI run's).
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op

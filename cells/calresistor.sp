@@ -15,12 +15,18 @@
 * and ac_high benches at tt in one CI run, extracted core).
 *
 * A shunt across each ladder unit between a drive tap and its threshold tap
-* raises the drive against the threshold by 2.2 %, so that R2 C lands 2.2 %
-* higher and betony4's corner lies where betony's does. The middle units
-* are 2.415 kOhm, 2.243 kOhm with the ramp's load of two R2 paths
-* (31.5 kOhm), and each outer unit is 1.16 kOhm. A ratio of
-* 2.243/(2.243 + 2 x 1.111) against 2.243/(2.243 + 2 x 1.160) needs
-* 26.4 kOhm across each outer unit.
+* raises the drive against the threshold, so that R2 C lands higher. A
+* rise of 2.2 % put betony4's corner where betony's lies (code 33 and
+* 1.0012 MHz at tt, 12 at slow_cold), but raised the code at fast_hot from
+* 57 to 61, one code under the 63 at which cal_error is set (CI run of
+* 18168e8, shunts of 26.4 kOhm). The rise is 1.0 %, which leaves the
+* slow_cold corner (1.0304 MHz on betony's ratio) and the fast_hot code
+* about the same margin in mismatch sigmas (0.74 % of corner, about 1.3
+* codes at fast_hot): some 2 % under the limit of 4 % and 3 codes under 63.
+* The middle units are 2.415 kOhm, 2.243 kOhm with the ramp's load of two
+* R2 paths (31.5 kOhm), and each outer unit is 1.16 kOhm. A ratio of
+* 2.243/(2.243 + 2 x 1.1374) against 2.243/(2.243 + 2 x 1.160) needs
+* 58.4 kOhm across each outer unit.
 *
 * Two tries moved the corner the other way, because each lowered the drive
 * against the threshold: 345 ohm in series with each R2 during the ramp, and
@@ -30,8 +36,8 @@
 * While cal = 0 the ladder's foot switch is off and the whole string sits at
 * vref, so the shunts carry no current outside calibration. rppd like the
 * ladder, so the ratio tracks over the resistor corners; 1 um wide, strips
-* of about 100 um.
-.param rshunt = 26.4k
+* of about 230 um.
+.param rshunt = 58.4k
 .param wshunt = 1u
 .param lshunt = {(rshunt - 70e-6/wshunt)*(wshunt + 0.012e-6)/260}
 

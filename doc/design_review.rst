@@ -13,10 +13,11 @@ The findings below come from a review of the plan held before design work,
 which worked concrete cases at the worst corners, finding 12 from a second
 reading of the plan, findings 13 to 17 from a review of the drawn core,
 the model, the logic and the flow, and findings 18 to 22 from a review of
-the fourth-order mode and the drawn network. Each was fixed in the plan or
-in the design, and names the bench, test or run that covers it. Findings 20
-and 22 belong to the drawn network, which is not built yet, so their cases
-stand in ``signoff/pending``.
+the fourth-order mode and the drawn network, and finding 23 from the first
+sign-off run of betony4. Each was fixed in the plan or in the design, and
+names the bench, test or run that covers it. Findings 20 and 22 belong to
+the drawn network, which is not built yet, so their cases stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +271,16 @@ stand in ``signoff/pending``.
      - They are to be split into units of 30 um or less in the schematics
        before drawing, with the offset and start-up benches rerun.
      - Not built yet. Listed in ``signoff/pending`` (``capacitor_units``).
+   * - 23
+     - On betony's ladder ratio, betony4 calibrated to 1.0166 MHz at tt and
+       1.0304 MHz at slow_cold (CI run of 8756e6b), 1% under the row's
+       upper limit, with a mismatch spread of -1.6 to +0.8% at tt. The ratio
+       was set for betony's -3 dB corner, which lies 2.3% under its
+       dominant pair; betony4's predistorted R1 puts its corner on the pair.
+     - blocks
+     - Two rppd shunts of 26.4 kOhm (``calresistor``) across the ladder
+       units between the drive and threshold taps raise betony4's drive
+       against its threshold by 2.2%, so that its corner lies where
+       betony's does. betony's network leaves the threshold taps open.
+     - Rows ``corner4_high``, ``corner4_high_mismatch``, ``corner4_low``
+       and ``section_f0`` of the ``betony4`` bench. CI_FIGURES

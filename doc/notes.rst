@@ -606,15 +606,37 @@ the extracted core, or from hand runs of the same decks in copied folders.
        against 18.37 and 42.22 uA without mismatch.
      - None in the circuit: each seed now draws a different die of the same
        circuit. All 15 samples lie within the row and within 2% of 1 MHz.
+   * - betony4's Butterworth corner sat 1.7% above 1 MHz at tt (1.0166
+       MHz) and 3.0% above at slow_cold (1.0304 MHz) in the CI run of
+       8756e6b, at the codes where betony reads 0.9948 and 1.0081 MHz, and
+       its sections' pole frequencies reached +3.34% against a limit of 4%.
+       Its three mismatch samples at tt moved the corner by -1.6 to +0.8%,
+       so at slow_cold some dies would fall outside 4%.
+     - The code sets R2 C in proportion to the ladder's ratio of ramp drive
+       to threshold, which was set for betony's -3 dB corner. betony's R1 is
+       not predistorted: at its calibrated code its dominant pair has Q
+       0.692 and lies at 1.018 MHz, and its -3 dB corner 2.3% below that.
+       betony4's predistorted R1 puts each dominant Q on its code's value,
+       so its corner lies at the pairs' pole frequency.
+     - ``calresistor``: two rppd shunts of 26.4 kOhm across the ladder units
+       between the drive and threshold taps raise the drive against the
+       threshold by 2.2% in betony4 alone; the front end brings the
+       threshold taps out for them. Two earlier tries lowered that ratio and
+       moved the corner up instead: 345 ohm in series with each R2 (code 28,
+       1.0426 MHz at tt) and 52.3 kOhm across the middle units (stopped at
+       code 28). With the shunts, ``signoff sim`` of the betony4 bench at tt
+       read code 33 and 1.0012 MHz, and 0.9753 to 1.0010 MHz over the three
+       mismatch samples. The low range, whose R sits 2% above ten times the
+       high range's for betony's sake, reads 99.01 kHz at tt.
 
 10. Fourth-order checks shown to fail
 =====================================
 
 Each slip below was made in a fresh clone of the sources, and the tests
 that read the changed file were run on it with ``python3 -m pytest``
-(``gain_at`` on the sources of this note; the rest on 6bbaf64). The planted
-fault of ``signoff/betony4.toml`` is run by ``signoff run`` itself; its
-result is given in the README.
+(``gain_at`` on the sources of 8756e6b, ``block_of`` on those of 18168e8,
+the rest on 6bbaf64). The planted fault of ``signoff/betony4.toml`` is run
+by ``signoff run`` itself; its result is given in the README.
 
 .. list-table::
    :header-rows: 1
@@ -647,3 +669,6 @@ result is given in the README.
        for a case whose operating point was not saved.
      - It raised ``BenchError`` ("the operating point of case 1_0_0 was not
        saved"), which the bench turns into exit 1.
+   * - ``block_of`` in ``benches/betony4_post.py`` without the calibration
+       tap shunts among the shared blocks (``SHARED = ("xfront",)``).
+     - 1 of 11 tests of ``test_betony4_post.py`` failed.

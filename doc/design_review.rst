@@ -222,8 +222,8 @@ the drawn network, which is not built yet, so their cases stand in
        cut to 14 nV/rtHz or less over the band; that is not built yet.
      - ``noise4`` row of the ``betony4`` bench at tt, with the split by block
        that the bench prints from the device noise densities. It reads
-       112.3 uVrms at tt (sim of the bench on 734122a, extracted core), of
-       which the OTAs give 90.8 (flicker 82.2), so the row stands in
+       112.2 uVrms at tt (CI run of 7c5644a, extracted core), of which the
+       OTAs give 90.8 (flicker 82.1), so the row stands in
        ``signoff/pending`` with the quieter OTAs (``ota_noise``).
    * - 19
      - A plain second-order fit up to twice a section's corner reads a Q lift
@@ -278,9 +278,16 @@ the drawn network, which is not built yet, so their cases stand in
        was set for betony's -3 dB corner, which lies 2.3% under its
        dominant pair; betony4's predistorted R1 puts its corner on the pair.
      - blocks
-     - Two rppd shunts of 26.4 kOhm (``calresistor``) across the ladder
+     - Two rppd shunts of 58.4 kOhm (``calresistor``) across the ladder
        units between the drive and threshold taps raise betony4's drive
-       against its threshold by 2.2%, so that its corner lies where
-       betony's does. betony's network leaves the threshold taps open.
-     - Rows ``corner4_high``, ``corner4_high_mismatch``, ``corner4_low``
-       and ``section_f0`` of the ``betony4`` bench. CI_FIGURES
+       against its threshold by 1.0%. A rise of 2.2% put the corner where
+       betony's lies but the fast_hot code at 61, one code under the 63
+       that sets cal_error (CI run of 18168e8), so the rise splits the
+       margin between the slow_cold corner and the fast_hot code. betony's
+       network leaves the threshold taps open.
+     - Rows ``corner4_high``, ``corner4_high_mismatch``, ``corner4_low``,
+       ``calibration4_error`` and ``section_f0`` of the ``betony4`` bench.
+       In the CI run of 7c5644a the codes are 32, 10 and 59 at tt, slow_cold
+       and fast_hot, the corner 1.0087, 1.0202 and 1.0068 MHz, the three tt
+       samples 0.9920 to 1.0164 MHz, and the sections' pole frequencies
+       within -1.83 to +2.32%.

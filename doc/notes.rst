@@ -618,16 +618,34 @@ the extracted core, or from hand runs of the same decks in copied folders.
        0.692 and lies at 1.018 MHz, and its -3 dB corner 2.3% below that.
        betony4's predistorted R1 puts each dominant Q on its code's value,
        so its corner lies at the pairs' pole frequency.
-     - ``calresistor``: two rppd shunts of 26.4 kOhm across the ladder units
-       between the drive and threshold taps raise the drive against the
-       threshold by 2.2% in betony4 alone; the front end brings the
-       threshold taps out for them. Two earlier tries lowered that ratio and
-       moved the corner up instead: 345 ohm in series with each R2 (code 28,
-       1.0426 MHz at tt) and 52.3 kOhm across the middle units (stopped at
-       code 28). With the shunts, ``signoff sim`` of the betony4 bench at tt
-       read code 33 and 1.0012 MHz, and 0.9753 to 1.0010 MHz over the three
-       mismatch samples. The low range, whose R sits 2% above ten times the
-       high range's for betony's sake, reads 99.01 kHz at tt.
+     - ``calresistor``: two rppd shunts across the ladder units between the
+       drive and threshold taps raise the drive against the threshold in
+       betony4 alone; the front end brings the threshold taps out for them.
+       Two first tries lowered that ratio and moved the corner up instead:
+       345 ohm in series with each R2 (code 28, 1.0426 MHz at tt) and 52.3
+       kOhm across the middle units (stopped at code 28), both in
+       ``signoff sim`` of the betony4 bench at tt. Shunts of 26.4 kOhm, a
+       rise of 2.2%, put the corner where betony's lies (CI run of 18168e8:
+       code 33 and 1.0012 MHz at tt, code 61 and 0.9934 MHz at fast_hot),
+       but left the fast_hot code one code under 63, where cal_error is set,
+       against about 1.3 codes of mismatch sigma there. The shunts are now
+       58.4 kOhm, a rise of 1.0%, which leaves the slow_cold corner and the
+       fast_hot code about the same margin in sigmas. In the CI run of
+       7c5644a the codes were 32, 10 and 59 at tt, slow_cold and fast_hot,
+       and the corner 1.0087, 1.0202 and 1.0068 MHz.
+   * - In the CI run of 18168e8 the betony4 bench failed at slow_cold: the
+       operating point of the high range at Q code 10 fell back to a
+       transient op, which the bench counts as a failed small-signal run.
+     - With code 12 and the options of ``hold.inc`` (pivrel 1e-2, gmin
+       stepped by 3), dynamic and true gmin stepping and source stepping
+       all failed for that case; codes 11 and 13 passed, and so did code 12
+       with pivrel 1e-3 or 1 pS from every node to ground (hand runs of a
+       copy of that run's small-signal deck). The transient op gave vcm
+       near 0 V, not a usable point.
+     - ``betony4_ac.inc`` sets ``rshunt=1e12``. With it, the whole
+       small-signal deck at slow_cold converged at codes 10 to 13, and at
+       tt, code 33, every response moved by 1.1e-5 of its value at most and
+       the noise stayed at 112.04 uVrms.
 
 10. Fourth-order checks shown to fail
 =====================================

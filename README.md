@@ -22,7 +22,7 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below were made by `signoff run` on `signoff/betony.toml` and `signoff/core.toml` in `.ci/run` on a clean clone of commit 18168e8 with an empty HOME (the whole run, with `signoff/betony4.toml` of section 3, took CI_MINUTES minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Every locked row is met. The items of `signoff/pending` that bear on betony are the project's own, with no locked row: block targets of the plan that are missed, and the offset of the model's calibration path. The rest are betony4's two unmet rows (section 3) and the drawn network, not built yet.
+The figures below were made by `signoff run` on `signoff/betony.toml` and `signoff/core.toml` in `.ci/run` on a clean clone of commit 7c5644a with an empty HOME (the whole run, with `signoff/betony4.toml` of section 3, took CI_MINUTES minutes on 8 cores), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Every locked row is met. The items of `signoff/pending` that bear on betony are the project's own, with no locked row: block targets of the plan that are missed, and the offset of the model's calibration path. The rest are betony4's two unmet rows (section 3) and the drawn network, not built yet.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -65,6 +65,57 @@ The stretch row on the corner judges the three nominal runs only; all 15 mismatc
 The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
 
 ![Core layout](doc/core_layout.png)
+
+## 3. betony4, the fourth-order filter
+
+`betony4` is a second top cell beside `betony`: two Tow-Thomas sections in cascade make a fourth-order low-pass, and each section's Q is set by a 2-bit code on its own pins, qa[1:0] for section A (input) and qb[1:0] for section B (output, which drives the ADC's 2 pF per side). Its other ports are those of `betony`. Both sections have the same pole frequency, so one calibration of section B's lossless integrator sets the one 6-bit code that drives all four capacitor banks in both ranges. Each section is the drawn core (extracted in every bench) with a `section` cell (R2, R3, R4, both banks, selector and reset switches) and a `qresistor` cell (R1); one `frontend` cell (ladder and comparator), one `calresistor` cell and one `cal_logic` serve both. Section A's cal and reset are tied low, so its loop stays closed while B is calibrated. The iref port takes 20 uA: both cores' iref inputs are diode-connected, and one 10 uA source into both would give each about 5 uA and halve every OTA current. The main mode is Butterworth with the high Q first, qa = 11 and qb = 01, so that the low-Q section filters the high-Q section's peaked noise (design review finding 18).
+
+```
+ qa[1:0] --> R1 of A                              qb[1:0] --> R1 of B
+              |                                                |
+ inp/inn --> [ core A | section A | R1 ] --ap/an--> [ core B | section B | R1 ] --+--> outp/outn
+              ^ code c[5:0]                          ^ code c[5:0], cal, reset     |    2 pF each
+              |                                      |                            v
+ vref --> frontend: ladder (+ calresistor) -- taps --> R2 of B  comparator <-----+
+ iref, 20 uA --> both cores' bias                                   | decision
+ clk, rst_n, range, code_in, code_load --> cal_logic <--------------+
+                                           cal_logic --> c[5:0], cal, reset, sample, strobe
+```
+
+Each section's R1 is four parallel rppd branches per half, one per Q code, each with its high-range segment, its low-range segment and its own select gates at the virtual-ground side, decoded from the code and the range pin by a few transistors in the cell, so no switch sees signal swing. An unselected branch carries no current. A branch is Q times R (R = 15.12 kOhm in the high range, 154.3 kOhm in the low range), less the lift that the OTAs' finite bandwidth gives the dominant pole pair's Q at that Q. The lifts are the mean of both sections from dominant-pair fits of a held-code AC run at tt (code 31, extracted core, network schematics), and are given in `cells/qresistor.sp` beside each value.
+
+| Code (q1 q0) | Q | Response with the other section's code | R1, high range | R1, low range | Q lift taken out, high and low |
+|---|---|---|---|---|---|
+| 00 | 0.5000 | 00 + 00: critically damped, -3 dB at 0.435 f0 | 7.4945 kOhm | 76.969 kOhm | 0.88% and 0.24% |
+| 01 | 0.5412 | with 11: Butterworth, -3 dB at f0 | 8.1057 kOhm | 83.302 kOhm | 0.96% and 0.25% |
+| 10 | 0.7071 | 10 + 10: Linkwitz-Riley, -3 dB at 0.802 f0 | 10.560 kOhm | 108.79 kOhm | 1.26% and 0.30% |
+| 11 | 1.3066 | with 01: Butterworth | 19.329 kOhm | 200.66 kOhm | 2.26% and 0.48% |
+
+A section's Q and pole frequency are those of its dominant pole pair, from `measure/dominant.py`, which fits 1/H as a cubic up to three times the -90 deg point, so that the OTAs' extra poles are not read as Q (design review finding 19). Section A is fitted from the input to its own output, section B from A's output to the filter's output. `betony`'s locked rows keep the plain second-order fit, and `ac_high` prints the dominant pair beside it.
+
+The code sets R2 C in proportion to the ladder's ratio of ramp drive to threshold, which was set for betony's -3 dB corner. betony's R1 is not predistorted, so at its calibrated code its dominant pair has Q 0.692 and its -3 dB corner lies 2.3% under the pair's pole frequency; betony4's corner lies on its pairs' pole frequency. On betony's ratio alone betony4 calibrated 1.7% high at tt and 3.0% high at slow_cold (CI run of 8756e6b, design review finding 23). `calresistor` shunts the two ladder units between the drive and threshold taps with 58.4 kOhm of rppd each, which raises the drive against the threshold by 1.0% in betony4 alone. A rise of 2.2% put the corner where betony's lies, but the fast_hot code at 61, one code under the 63 that sets cal_error (CI run of 18168e8), so the rise splits the margin between the slow_cold corner and the fast_hot code. The front end brings its threshold taps out for the shunts, and betony leaves them open.
+
+The figures below come from `signoff run signoff/betony4.toml` in the same CI run of 7c5644a as section 2 (on a clean clone with an empty HOME), with the corners of the lock written in `signoff/betony4.toml`. The benches simulate the extracted core in both sections, with the network's cells as schematics; the Netlist column says "extracted core" for these. The `betony4` bench runs one calibration transient with `cal_logic` per corner and mismatch sample, then every AC case and the noise from that code. `stability4` holds codes 0, 63 and 32 with no calibration.
+
+| Figure | Limit | Worst value | Where | Netlist | Bench |
+|---|---|---|---|---|---|
+| Corner, high range, calibrated, Butterworth code | 0.96 to 1.04 MHz | 1.0202 MHz (1.0087 at tt, 1.0068 at fast_hot) | slow_cold | extracted core | `betony4` |
+| Corner, high range, with mismatch (3 samples at tt) | 0.96 to 1.04 MHz | 1.0164 MHz (span 0.9920 to 1.0164) | tt, sample 1 | extracted core | `betony4` |
+| Corner, low range, code from the high range | 96 to 104 kHz | 101.70 kHz (99.90 at tt, 99.70 at fast_hot) | slow_cold | extracted core | `betony4` |
+| DC gain, both ranges | 0 +- 0.3 dB | -0.033 dB | fast_hot, low range | extracted core | `betony4` |
+| Gain at 10 times the corner, both ranges | at most -72 dB | -79.6 dB | fast_hot, high range | extracted core | `betony4` |
+| Calibration ends with cal_error clear | 0 | 0 | every corner | extracted core | `betony4` |
+| Each section's dominant-pair Q against its code, every code, both ranges | within 1.5% | -0.37% (section A, code 11, high range) | fast_hot | extracted core | `betony4` |
+| Each section's pole frequency against 1 MHz or 100 kHz, every code, both ranges | within 4% | +2.32% (section B, code 00, high range) | slow_cold | extracted core | `betony4` |
+| THD, 0.5 Vpp differential, 100 kHz, high range | at most -60 dBc | -108.5 dBc | tt | extracted core | `thd4` |
+| Output noise, 1 kHz to 1 MHz, high range | at most 100 uVrms | **112.2 uVrms, unmet, pending** | tt | extracted core | `betony4` |
+| Supply current, high range, after calibration | at most 8.8 mA | 4.98 mA | tt | extracted core | `idd4` |
+| Supply current, low range, after calibration | at most 2.4 mA | 1.24 mA | tt | extracted core | `idd4` |
+| Phase margin, differential, each of the four OTAs in place, Q codes 00 and 11 | at least 55 deg | 57.4 deg (section A's OTA2, high range, code 63) | slow_cold | extracted core | `stability4` |
+| Phase margin, common mode, each of the four OTAs in place, Q codes 00 and 11 | at least 50 deg | 56.2 deg (section B's OTA1, low range, code 63) | fast_hot | extracted core | `stability4` |
+| Model against the transistors | at most 2% | **not built, pending** | | | `model4` |
+
+RESULTS_PARAGRAPH
 
 ## 4. Use
 

@@ -15,7 +15,9 @@ betony-biquad is a fully differential second-order Butterworth low-pass filter
 integrating capacitors against the bench reference voltage and the bench
 clock, so that the corner holds within 4% from 1.08 to 1.32 V and from -40 to
 85 C. The IP is built on IHP SG13G2 with sg13_lv MOS devices, rppd resistors
-and cap_cmim capacitors, and draws 2.5 mA in the high range.
+and cap_cmim capacitors, and draws 2.5 mA in the high range. A second top cell,
+``betony4``, cascades two sections into a fourth-order filter with Q set by
+pins (section 10).
 
 The filter is a Tow-Thomas loop of a lossy integrator (OTA1, C1, R1) and a
 lossless one (OTA2, C2). Crossed differential feedback through R3 takes the
@@ -251,7 +253,11 @@ and the input is driven through 50 ohm.
 The worst phase margin of the drawn core alone (``signoff/core.toml``, codes
 0, 63 and 32 held) is 60.1 deg at fast_hot in the same run. With mismatch
 (five samples a corner, ``ac_high``), the calibrated corner lies between
-990.5 and 1008.4 kHz. The calibrated responses of both ranges are plotted
+990.5 and 1008.4 kHz. The CI run of 7c5644a, after the network was split
+into section and front-end cells, read the corners, gains, Q, THD and
+noise of this table as above at every corner; its mismatch samples lie between 989.7 and
+1008.7 kHz, because with a fixed seed ngspice draws each device's mismatch
+in the order of the netlist, which the split changed. The calibrated responses of both ranges are plotted
 below (``make datasheet-plots`` on the sources of f84ad4d, whose circuits
 and benches equal those of c9b274d, extracted core, with the same figures).
 
@@ -670,3 +676,145 @@ needs two (``tests/faults/miller_single_unit.patch``), caught by the
 differential phase margin of ``signoff/core.toml``.
 
 .. image:: core_layout.png
+
+10. betony4, fourth-order mode
+==============================
+
+``betony4`` is a second top cell: sections A (input) and B (output) in
+cascade, each the drawn core with a ``section`` cell and a ``qresistor``, one
+``frontend`` (ladder and comparator), the ``calresistor`` shunts and one
+``cal_logic``. Section B's lossless integrator is calibrated, and the one
+code drives all four capacitor banks in both ranges. Its pins are those of
+``betony`` with the changes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - qa[1:0]
+     - input
+     - Q code of section A, static, decoded in the analog cell
+   * - qb[1:0]
+     - input
+     - Q code of section B, static, decoded in the analog cell
+   * - iref
+     - input
+     - 20 uA bench reference current, into both cores' bias blocks
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Code
+     - Q
+     - Use
+   * - 00
+     - 0.5000
+     - 00 on both sections: critically damped, -3 dB at 0.435 f0
+   * - 01
+     - 0.5412
+     - with 11 on the other section: Butterworth, -3 dB at f0
+   * - 10
+     - 0.7071
+     - 10 on both sections: Linkwitz-Riley, -3 dB at 0.802 f0
+   * - 11
+     - 1.3066
+     - with 01: Butterworth; the main mode is qa = 11, qb = 01
+
+The figures below are from ``signoff run signoff/betony4.toml`` in the CI
+run of 7c5644a (extracted core in both sections, network cells as
+schematics), except the phase margins at slow_cold, which that run lost to
+an operating point that fell back to a transient op and which come from
+``signoff run signoff/betony4.toml`` on a clean clone of 1dfa9d2, whose
+other figures equal those of the CI run. Q and pole frequency are each
+section's dominant pole pair; their ranges cover both sections, all four
+codes and both ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Calibrated code
+     - 32
+     - 10
+     - 59
+     - 1 to 62 without cal_error
+   * - -3 dB corner, high range
+     - 1.0087 MHz
+     - 1.0202 MHz
+     - 1.0068 MHz
+     - 0.96 to 1.04 MHz
+   * - -3 dB corner, low range
+     - 99.90 kHz
+     - 101.70 kHz
+     - 99.70 kHz
+     - 96 to 104 kHz
+   * - DC gain, high and low range
+     - -0.012, -0.024 dB
+     - -0.009, -0.020 dB
+     - -0.029, -0.033 dB
+     - 0 +- 0.3 dB
+   * - Gain at 10 times the corner, high and low range
+     - -79.8, -80.0 dB
+     - -79.9, -80.0 dB
+     - -79.6, -79.9 dB
+     - at most -72 dB
+   * - Section Q against its code
+     - -0.03 to +0.00%
+     - -0.13 to +0.20%
+     - -0.37 to -0.08%
+     - within 1.5%
+   * - Section pole frequency against 1 MHz or 100 kHz
+     - -0.11 to +1.07%
+     - +1.65 to +2.32%
+     - -0.15 to +1.13%
+     - within 4%
+   * - Output noise, 1 kHz to 1 MHz, high range
+     - 112.2 uVrms
+     - 100.8 uVrms
+     - 119.0 uVrms
+     - at most 100 uVrms at tt (not met)
+   * - Least phase margin of the four OTAs, differential
+     - 63.4 deg
+     - 57.4 deg
+     - 60.1 deg
+     - at least 55 deg
+   * - Least phase margin of the four OTAs, common mode
+     - 61.2 deg
+     - 65.5 deg
+     - 56.2 deg
+     - at least 50 deg
+   * - THD, 0.5 Vpp differential, 100 kHz, high range
+     - -108.5 dBc
+     -
+     -
+     - at most -60 dBc
+   * - Supply current after calibration, high and low range
+     - 4.98, 1.24 mA
+     -
+     -
+     - at most 8.8, 2.4 mA
+
+The three mismatch samples at tt calibrated to codes 31, 34 and 33, with the
+high-range corner at 1.0164, 0.9920 and 0.9996 MHz and the low-range corner
+at 100.58, 98.07 and 98.90 kHz. The phase margins hold codes 0, 63 and 32
+at Q codes 00 and 11 in both ranges, with no calibration; at slow_cold they
+come from the run named below.
+
+Output noise is 1 kHz to 1 MHz in the high range at the Butterworth code; its
+row of 100 uVrms is not met and stands in ``signoff/pending``. By the device
+noise densities at tt, the OTAs give 90.8 uVrms of it (mostly flicker),
+and the resistors and switches most of the rest. The cure is quieter OTAs,
+not built yet. The real-number model of betony4 is not built either.
+
+The planted fault ``tests/faults/qb_bits_swapped.patch`` swaps section B's
+Q pins, so that the Butterworth pair runs at Q 1.3066 and 0.7071; the run
+read 1.1246 MHz at tt, against 0.96 to 1.04 MHz.

@@ -259,9 +259,10 @@ the drawn network, which is not built yet, so their cases stand in
        AC figure and the noise from one calibration. Mismatch samples run at
        tt only; THD, noise and supply at tt; stability is AC-only with held
        codes, from saved operating points.
-     - CI wall time in the README. One betony4 calibration transient took
-       10.7 minutes at tt and 20.2 at slow_cold on one core before the
-       configuration was written.
+     - CI wall time in the README: the CI run of 7c5644a took 65 minutes on
+       8 cores, of which betony4's rows 19 minutes and its planted fault 12.
+       One betony4 calibration transient took 10.7 minutes at tt and 20.2
+       at slow_cold on one core before the configuration was written.
    * - 22
      - The kit's Magic cap_cmim generator limits a side to 30 um and only
        warns beyond it, so the comparator's 48 um input capacitors and the

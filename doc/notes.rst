@@ -595,8 +595,9 @@ the extracted core, or from hand runs of the same decks in copied folders.
        its time limits are 60 minutes.
    * - After the network split, betony's mismatch row read 0.9897 MHz at
        worst, over 0.9897 to 1.0087 MHz, in the CI run of 8756e6b, against
-       0.9905 over 0.9905 to 1.0084 in that of c9b274d. Every nominal figure
-       of betony matched the earlier run to the digits printed.
+       0.9905 over 0.9905 to 1.0084 in that of c9b274d. Every other figure of
+       the README's results table matched the earlier run to the digits
+       given there.
      - With a fixed seed, ngspice draws the kit's mismatch values in the
        order of the devices in the expanded netlist, and the split moved the
        network's devices into the section and front-end subcircuits. In a
@@ -646,6 +647,21 @@ the extracted core, or from hand runs of the same decks in copied folders.
        small-signal deck at slow_cold converged at codes 10 to 13, and at
        tt, code 33, every response moved by 1.1e-5 of its value at most and
        the noise stayed at 112.04 uVrms.
+   * - In the CI run of 7c5644a ``stability4`` failed at slow_cold: the
+       operating point of the low range, Q code 00, code 32 fell back to a
+       transient op. The same case had passed with the tap shunts at 26.4
+       kOhm, and the shunts carry no current with cal = 0.
+     - As in the betony4 bench, the solver's search for this circuit's
+       operating point at slow_cold is marginal: a change of a resistor that
+       carries no current there was enough to make it fail.
+     - ``stability4_op.inc`` finds each operating point with 1 pS from
+       every node, and each probe run starts from it as a nodeset and solves
+       its own without the 1 pS. In a hand run of a copy of that run's
+       decks, the operating point converged in 15 s and the probe run wrote
+       its 16 loop files. ``signoff run signoff/betony4.toml`` on a clean
+       clone of 1dfa9d2 then read every stability4 case at every corner,
+       with the slow_cold margins of the CI run of 8756e6b to the digits
+       printed, and every other figure as in the CI run of 7c5644a.
 
 10. Fourth-order checks shown to fail
 =====================================

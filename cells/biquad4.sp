@@ -42,7 +42,8 @@ xr1b     bpbp bpbn sum1a_b sum1b_b hi qb0 qb1 vdd vss            qresistor
 * ============================================================================
 xfront   outp outn vref vcm rlo rhi tlo thi cal sample strobe dec vdd vss frontend
 
-* Shunt across the ladder's middle taps, which sets betony4's calibrated
-* corner where betony's lies
+* Shunts across the ladder's outer units, between the drive and threshold
+* taps, which raise betony4's calibration ratio by 1.0 % (calresistor.sp
+* gives the reason)
 xcal     rlo rhi tlo thi vss                                      calresistor
 .ends biquad4

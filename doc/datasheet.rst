@@ -729,7 +729,8 @@ run of 7c5644a (extracted core in both sections, network cells as
 schematics), except the phase margins at slow_cold, which that run lost to
 an operating point that fell back to a transient op and which come from
 ``signoff run signoff/betony4.toml`` on a clean clone of 1dfa9d2, whose
-other figures equal those of the CI run. Q and pole frequency are each
+other figures equal those of the CI run. The CI run of a2f704a read every
+figure of the table as the run of 1dfa9d2. Q and pole frequency are each
 section's dominant pole pair; their ranges cover both sections, all four
 codes and both ranges.
 

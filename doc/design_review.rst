@@ -260,7 +260,8 @@ the drawn network, which is not built yet, so their cases stand in
        tt only; THD, noise and supply at tt; stability is AC-only with held
        codes, from saved operating points.
      - CI wall time in the README: the CI run of 7c5644a took 65 minutes on
-       8 cores, of which betony4's rows 19 minutes and its planted fault 12.
+       8 cores, of which betony4's rows 19 minutes and its planted fault 12;
+       the CI run of a2f704a 59 minutes, betony4's rows 17 and its fault 11.
        One betony4 calibration transient took 10.7 minutes at tt and 20.2
        at slow_cold on one core before the configuration was written.
    * - 22

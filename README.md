@@ -22,7 +22,7 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below were made by `signoff run` on `signoff/betony.toml` and `signoff/core.toml` in `.ci/run` on a clean clone of commit 7c5644a with an empty HOME (the whole run took 65 minutes on 8 cores, and failed in `signoff/betony4.toml`, as section 3 tells), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Every locked row is met. The items of `signoff/pending` that bear on betony are the project's own, with no locked row: block targets of the plan that are missed, and the offset of the model's calibration path. The rest are betony4's two unmet rows (section 3) and the drawn network, not built yet.
+The figures below were made by `signoff run` on `signoff/betony.toml` and `signoff/core.toml` in `.ci/run` on a clean clone of commit 7c5644a with an empty HOME, and read again, each to the digits printed, in the whole `.ci/run` on a clean clone of a2f704a with an empty HOME, which passed in 59 minutes on 8 cores (betony 25 minutes with its planted faults, core 6, betony4 28), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Every locked row is met. The items of `signoff/pending` that bear on betony are the project's own, with no locked row: block targets of the plan that are missed, and the offset of the model's calibration path. The rest are betony4's two unmet rows (section 3) and the drawn network, not built yet.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -95,7 +95,7 @@ A section's Q and pole frequency are those of its dominant pole pair, from `meas
 
 The code sets R2 C in proportion to the ladder's ratio of ramp drive to threshold, which was set for betony's -3 dB corner. betony's R1 is not predistorted, so at its calibrated code its dominant pair has Q 0.692 and its -3 dB corner lies 2.3% under the pair's pole frequency; betony4's corner lies on its pairs' pole frequency. On betony's ratio alone betony4 calibrated 1.7% high at tt and 3.0% high at slow_cold (CI run of 8756e6b, design review finding 23). `calresistor` shunts the two ladder units between the drive and threshold taps with 58.4 kOhm of rppd each, which raises the drive against the threshold by 1.0% in betony4 alone. A rise of 2.2% put the corner where betony's lies, but the fast_hot code at 61, one code under the 63 that sets cal_error (CI run of 18168e8), so the rise splits the margin between the slow_cold corner and the fast_hot code. The front end brings its threshold taps out for the shunts, and betony leaves them open.
 
-The figures below come from `signoff run signoff/betony4.toml` in the same CI run of 7c5644a as section 2 (on a clean clone with an empty HOME), with the corners of the lock written in `signoff/betony4.toml`. The benches simulate the extracted core in both sections, with the network's cells as schematics; the Netlist column says "extracted core" for these. The `betony4` bench runs one calibration transient with `cal_logic` per corner and mismatch sample, then every AC case and the noise from that code. `stability4` holds codes 0, 63 and 32 with no calibration.
+The figures below come from `signoff run signoff/betony4.toml` in the CI run of 7c5644a (on a clean clone with an empty HOME), except the phase margins (see below), with the corners of the lock written in `signoff/betony4.toml`. The benches simulate the extracted core in both sections, with the network's cells as schematics; the Netlist column says "extracted core" for these. The `betony4` bench runs one calibration transient with `cal_logic` per corner and mismatch sample, then every AC case and the noise from that code. `stability4` holds codes 0, 63 and 32 with no calibration.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ The figures below come from `signoff run signoff/betony4.toml` in the same CI ru
 | Phase margin, common mode, each of the four OTAs in place, Q codes 00 and 11 | at least 50 deg | 56.2 deg (section B's OTA1, low range, code 63) | fast_hot | extracted core | `stability4` |
 | Model against the transistors | at most 2% | **not built, pending** | | | `model4` |
 
-The betony4 rows above come from the CI run of 7c5644a, except the two phase-margin rows. In that run `stability4` lost its slow_cold case of the low range, Q code 00, code 32, to an operating point that fell back to a transient op, which the bench counts as a failure, so betony4's configuration ended SIGNOFF FAIL there while betony and core passed. `benches/stability4_op.inc` now finds each operating point with 1 pS from every node, and each probe run starts from that point and solves its own without it. The phase-margin rows, and the planted fault, come from `signoff run signoff/betony4.toml` after `make all` on a clean clone of 1dfa9d2 with an empty HOME, which read every other betony4 figure as in the CI run of 7c5644a, the slow_cold margins as in that of 8756e6b, and which ended SIGNOFF OPEN. A whole `.ci/run` on 1dfa9d2 was not run. Between 7c5644a and 1dfa9d2 only `benches/stability4_op.inc`, which betony4 alone uses, the documents and the reasons in `signoff/pending` changed. Every betony4 row is met except the two on `signoff/pending`. The noise row reads 112.2 uVrms; by the device noise densities that the bench writes, the OTAs give 90.8 uVrms of it (section B 73.9, section A 52.7, mostly flicker) and the resistors and switches 65.9, so its cure is quieter OTAs (14 nV/rtHz or less over the band, `ota_noise` on the pending list), not built yet. The real-number model of betony4 (`model4`) is not built yet either. The calibrated code is 32 at tt, 10 at slow_cold and 59 at fast_hot, and 31, 34 and 33 in the three mismatch samples. The planted fault `tests/faults/qb_bits_swapped.patch`, which swaps section B's Q pins so that the Butterworth pair runs at Q 1.3066 and 0.7071, was caught by `corner4_high_typical` (1.1246 MHz at tt, in that run and in the CI run of 7c5644a). That run took 29 minutes on 8 cores, its planted fault 10 of them. The datasheet, `doc/datasheet.rst` section 10, gives the figures of each corner.
+The betony4 rows above come from the CI run of 7c5644a, except the two phase-margin rows. In that run `stability4` lost its slow_cold case of the low range, Q code 00, code 32, to an operating point that fell back to a transient op, which the bench counts as a failure, so betony4's configuration ended SIGNOFF FAIL there while betony and core passed. `benches/stability4_op.inc` now finds each operating point with 1 pS from every node, and each probe run starts from that point and solves its own without it. The phase-margin rows, and the planted fault, come from `signoff run signoff/betony4.toml` after `make all` on a clean clone of 1dfa9d2 with an empty HOME, which read every other betony4 figure as in the CI run of 7c5644a, the slow_cold margins as in that of 8756e6b, and which ended SIGNOFF OPEN. Between 7c5644a and 1dfa9d2 only `benches/stability4_op.inc`, which betony4 alone uses, the documents and the reasons in `signoff/pending` changed. The whole `.ci/run` on a clean clone of a2f704a (section 2) read every betony4 figure as that run of 1dfa9d2 did (its `values.csv` compared byte for byte) and caught the planted fault at the same 1.1246 MHz; betony4's configuration ended SIGNOFF OPEN on the two rows of `signoff/pending`, with its rows in 17 minutes and its planted fault in 11. Every betony4 row is met except the two on `signoff/pending`. The noise row reads 112.2 uVrms; by the device noise densities that the bench writes, the OTAs give 90.8 uVrms of it (section B 73.9, section A 52.7, mostly flicker) and the resistors and switches 65.9, so its cure is quieter OTAs (14 nV/rtHz or less over the band, `ota_noise` on the pending list), not built yet. The real-number model of betony4 (`model4`) is not built yet either. The calibrated code is 32 at tt, 10 at slow_cold and 59 at fast_hot, and 31, 34 and 33 in the three mismatch samples. The planted fault `tests/faults/qb_bits_swapped.patch`, which swaps section B's Q pins so that the Butterworth pair runs at Q 1.3066 and 0.7071, was caught by `corner4_high_typical` (1.1246 MHz at tt, in that run and in the CI run of 7c5644a). That run took 29 minutes on 8 cores, its planted fault 10 of them. The datasheet, `doc/datasheet.rst` section 10, gives the figures of each corner.
 
 ## 4. Use
 

@@ -808,7 +808,7 @@ The three mismatch samples at tt calibrated to codes 31, 34 and 33, with the
 high-range corner at 1.0164, 0.9920 and 0.9996 MHz and the low-range corner
 at 100.58, 98.07 and 98.90 kHz. The phase margins hold codes 0, 63 and 32
 at Q codes 00 and 11 in both ranges, with no calibration; at slow_cold they
-come from the run named below.
+come from the run of 1dfa9d2 named above the table.
 
 Output noise is 1 kHz to 1 MHz in the high range at the Butterworth code; its
 row of 100 uVrms is not met and stands in ``signoff/pending``. By the device
@@ -817,5 +817,7 @@ and the resistors and switches most of the rest. The cure is quieter OTAs,
 not built yet. The real-number model of betony4 is not built either.
 
 The planted fault ``tests/faults/qb_bits_swapped.patch`` swaps section B's
-Q pins, so that the Butterworth pair runs at Q 1.3066 and 0.7071; the run
-read 1.1246 MHz at tt, against 0.96 to 1.04 MHz.
+Q pins, so that the Butterworth pair runs at Q 1.3066 and 0.7071; the CI
+runs of 7c5644a and a2f704a and the run of 1dfa9d2 caught it with
+``corner4_high_typical``, which read 1.1246 MHz at tt against 0.96 to
+1.04 MHz.

@@ -28,20 +28,7 @@ echo "check_vcm = $&check_vcm"
 * Both sections at each Q code, then the Butterworth pair, in each range.
 * The mismatch of the run is kept across alterparam and reset.
 foreach hi 1 0
-  alterparam held_hi = $hi
-  foreach q 0 1 2 3
-    alterparam qa = $q
-    alterparam qb = $q
-    reset
-    if $hi eq 1
-      ac dec 40 1k 100meg
-    else
-      ac dec 40 100 10meg
-    end
-    let ha = (v(xdut.xbiquad.ap) - v(xdut.xbiquad.an)) / (v(inp) - v(inn))
-    let hb = (v(outp) - v(outn)) / (v(xdut.xbiquad.ap) - v(xdut.xbiquad.an))
-    wrdata section_{$hi}_{$q}.txt ha hb
-  end
+  .include sections4.inc
 
   alterparam qa = 3
   alterparam qb = 1

@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # betony4_post.py   section and cascade figures of betony4
 # ----------------------------------------------------------------------------
+import argparse
 import os
 import re
 import sys
@@ -141,13 +142,22 @@ def total_noise(folder):
     return float(found[0])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="section and cascade figures of betony4")
+    parser.add_argument("--range", action="append", choices=[name for name, _ in RANGES.values()],
+                        help="read this range alone; may be given twice")
+    parser.add_argument("--sections-only", action="store_true", help="no cascade and no noise figures")
+    args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        for hi, (_, nominal) in RANGES.items():
+        for hi, (name, nominal) in RANGES.items():
+            if args.range and name not in args.range:
+                continue
             sections(folder, hi, nominal)
-            cascade(folder, hi)
-        noise_split(folder, total_noise(folder))
+            if not args.sections_only:
+                cascade(folder, hi)
+        if not args.sections_only:
+            noise_split(folder, total_noise(folder))
     except MeasureError as error:
         print(f"betony4: {error}", file=sys.stderr)
         return 1

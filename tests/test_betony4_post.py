@@ -70,8 +70,8 @@ def write_noise(folder, scale=1.0):
     (folder / "small_signal.log").write_text(f"vn_uvrms = {1e6 * whole:.4f}\n")
 
 
-def run(folder):
-    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, capture_output=True, text=True,
+def run(folder, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), *options], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(folder)})
 
 
@@ -166,3 +166,56 @@ def test_shared_blocks_are_named():
     assert post.block_of("n.xdut.xbiquad.xcal.xrshi.nr1") == "calibration tap shunts"
     assert post.block_of("m.xdut.xbiquad.xfront.xcomp.xm1.nsg13_lv_nmos") == "ladder and comparator"
     assert post.block_of("m.xdut.xbiquad.xcoreb.xm1.nsg13_lv_nmos") == "section B, OTAs and bias"
+
+
+# ============================================================================
+# Held code, high-range sections alone
+# ============================================================================
+HELD = ("--range", "high", "--sections-only")
+
+
+def held_folder(folder, qualities=Q_CODES):
+    """The high-range section files alone, as the held-code bench writes them."""
+    make_folder(folder, qualities=qualities, noise=False)
+    for path in [*folder.glob("section_0_*.txt"), *folder.glob("cascade_*.txt")]:
+        path.unlink()
+
+
+def test_held_sections_read_the_high_range_alone(tmp_path):
+    held_folder(tmp_path)
+    done = run(tmp_path, *HELD)
+    assert done.returncode == 0, done.stderr
+    q_errors = values(done.stdout, "q_error_pct")
+    assert len(q_errors) == len(values(done.stdout, "f0_error_pct")) == 8
+    assert max(abs(error) for error in q_errors) < 0.2
+    assert "low range" not in done.stdout
+    assert not values(done.stdout, "fc_high_hz") and not values(done.stdout, "gain_db")
+
+
+def test_held_sections_see_swapped_q_codes(tmp_path):
+    held_folder(tmp_path, qualities=(0.5000, 0.7071, 0.5412, 1.3066))
+    done = run(tmp_path, *HELD)
+    assert done.returncode == 0, done.stderr
+    q_errors = values(done.stdout, "q_error_pct")
+    assert max(q_errors) == pytest.approx(100 * (0.7071 / 0.5412 - 1), abs=0.3)
+    assert min(q_errors) == pytest.approx(100 * (0.5412 / 0.7071 - 1), abs=0.3)
+
+
+def test_held_sections_missing_file_fails(tmp_path):
+    held_folder(tmp_path)
+    (tmp_path / "section_1_3.txt").unlink()
+    done = run(tmp_path, *HELD)
+    assert done.returncode != 0
+    assert "section_1_3.txt" in done.stderr
+
+
+def test_full_run_still_needs_every_file(tmp_path):
+    held_folder(tmp_path)
+    done = run(tmp_path)
+    assert done.returncode != 0
+    assert "section_0_0.txt" in done.stderr or "cascade_1.txt" in done.stderr
+
+
+def test_unknown_range_fails(tmp_path):
+    held_folder(tmp_path)
+    assert run(tmp_path, "--range", "middle").returncode != 0

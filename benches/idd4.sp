@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 .include ../cells/logic.sp
 .include fixture4.inc
-.param t_ramp=0.2u t_release=0.5u range_a=1 range_b=0 t_range=13u
+.param t_ramp=0.2u t_release=0.5u range_a=1 range_b=0 t_range=11u
 
 .include idd.inc
 .end

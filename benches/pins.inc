@@ -6,9 +6,16 @@
 .param range_a=1 range_b=1 t_range=1 code_load=0 code_in=32
 
 * 50 MHz bench clock, 1 ns edges
-* The clock reaches only the logic's input bridge, and 1 ns edges spare the
-* analog solver the short steps that 100 ps edges force at every edge.
-vclk     clk_s   0    pulse(0 {vdd} 0 1n 1n 9n 20n)
+* The clock reaches only the logic's input bridge. A PULSE source sets a
+* permanent breakpoint at each corner of its edges, after which ngspice
+* restarts at a tenth of the last step: 21 time points in a quiet clock
+* cycle. The square source sets temporary ones, which only cut the
+* integration order: 8 time points, and 109 s for ac_high's calibration run
+* at tt against 163 s (hand runs, extracted core).
+vclkctl  clk_ctl 0    dc 1
+aclk     clk_ctl clk_s clock_source
+.model clock_source square(cntl_array=[0 1] freq_array=[0 50e6] out_low=0
++ out_high={vdd} duty_cycle=0.5 rise_time=1n fall_time=1n)
 rclk     clk_s   clk  50
 vrst     rst_s   0    pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rrst     rst_s   rst_n 1k

@@ -20,7 +20,13 @@ a_fsm [d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_dec d_code_load d_range d_rst_n d_c
 + [d_cal_error d_cal_done d_hi d_strobe d_sample d_reset d_cal d_rnd
 +  d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + logic_fsm
+* The output delay is longer than the co-simulation's 1 ns tick, so each
+* output is posted as it comes. With a delay of one tick, an output could
+* fall before ngspice's time and d_cosim cut the analog step back to it,
+* and those cuts met the bench clock's own breakpoints at the start of
+* calibration: the step fell too small at 1.08 V, -40 C.
 .model logic_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]
++ delay=2n
 
 * ============================================================================
 * Output bridges

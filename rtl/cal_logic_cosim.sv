@@ -1,12 +1,14 @@
 // ----------------------------------------------------------------------------
 // cal_logic_cosim.sv   cal_logic with one input and one output vector
 // ----------------------------------------------------------------------------
-`timescale 10ns / 10ns
+`timescale 1ns / 1ns
 
-// The co-simulation ticks at 10 ns, as coarse as the benches' largest analog
-// step. d_cosim cannot rewind Icarus when ngspice rejects a step, and it
-// reports an error for any rewind of more than one tick. The logic has no
-// delays, so its events still follow the analog clock edges.
+// The co-simulation ticks at 1 ns, under d_cosim's output delay in the logic
+// cell, so that no output falls before ngspice's time. d_cosim cannot rewind
+// Icarus when ngspice rejects a step, and it reports an error for any rewind
+// of more than one tick, which the 1 ps tick of the first cut met at
+// slow_cold. The logic has no delays, so its events still follow the analog
+// clock edges.
 
 // Bit order, fixed for the logic cell:
 //

@@ -10,8 +10,8 @@
 * permanent breakpoint at each corner of its edges, after which ngspice
 * restarts at a tenth of the last step: 21 time points in a quiet clock
 * cycle. The square source sets temporary ones, which only cut the
-* integration order: 8 time points, and 109 s for ac_high's calibration run
-* at tt against 163 s (hand runs, extracted core).
+* integration order: 8 time points. ac_high's calibration run at tt took
+* 31565 Newton iterations against 44233 (hand runs, extracted core).
 vclkctl  clk_ctl 0    dc 1
 aclk     clk_ctl clk_s clock_source
 .model clock_source square(cntl_array=[0 1] freq_array=[0 50e6] out_low=0

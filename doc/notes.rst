@@ -706,3 +706,96 @@ by ``signoff run`` itself; its result is given in the README.
    * - ``block_of`` in ``benches/betony4_post.py`` without the calibration
        tap shunts among the shared blocks (``SHARED = ("xfront",)``).
      - 1 of 11 tests of ``test_betony4_post.py`` failed.
+
+11. Sign-off time
+=================
+
+The figures below come from single-bench runs (``signoff sim``, one core
+each, extracted core) or from hand runs of copied run folders with ``rusage
+all``, as each row says. Times were taken with other runs on the machine, so
+they are good to some 10%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A calibration transient of betony took 2.7 CPU-minutes at tt (14971
+       accepted time points in 12 us, 163 s in a hand run of ac_high's first
+       run), and CI on 8 cores took 59 minutes, most of it in 34 such
+       transients.
+     - The clock: a PULSE source sets a permanent breakpoint at each corner
+       of its edges, and after each one ngspice restarts at a tenth of the
+       last step and doubles it back. That gave 21 time points in a clock
+       cycle in which nothing else moves (0.1, 0.3, 0.7 and 1.0 ns on the
+       edge, then 1.08 to 10 ns). The maximum step, trtol and itl4 left the
+       count unchanged to the point.
+     - The bench clock is XSPICE's square source (``benches/pins.inc``),
+       which sets temporary breakpoints, after which only the integration
+       order is cut: 8 points a quiet cycle. With the change below, the
+       hand run took 7325 points and 31565 iterations against 44233, with
+       the same code (31), check levels within 0.1 uV and every integration
+       window 320 ns to the picosecond. The ramps now take half the time
+       points, at the comparator's decisions and the reset of C2. In
+       ``signoff sim`` the ac_high run took 145 s at tt against 184 s, and
+       read the same corner (994.82 kHz), as did slow_cold and fast_hot.
+   * - With the square clock, betony4's ``thd4`` run stopped at 561 ns on a
+       step too small (tt), and with 1 ns co-simulation ticks the
+       ``system`` run stopped at 6.053 us and the ``betony4`` calibration at
+       553 ns (both slow_cold), each as the calibration started, with every
+       rppd past its vmax. Every betony run at 10 ns ticks passed, and so
+       did the PULSE clock at either tick.
+     - d_cosim posts an output directly only if it lies within its output
+       delay (1 ns) of ngspice's time. Icarus rounds time down to its tick,
+       so an output of the logic could lie up to a tick earlier, and d_cosim
+       then cut the analog step back with a temporary breakpoint. The
+       square source uses the same temporary breakpoints for its edges, and
+       where the two met, the step fell to 1e-20 s. The PULSE clock's
+       breakpoints are permanent ones, which is why the first cut never met
+       this.
+     - ``rtl/cal_logic_cosim.sv`` ticks at 1 ns and ``cells/logic.sp`` gives
+       d_cosim a 2 ns output delay, longer than a tick, so every output is
+       posted directly. In hand runs of the failing ``system`` deck to
+       6.4 us, a 2 ns delay at 1 ns ticks and a 10 ns delay at 10 ns ticks
+       both passed, and the 1 ns delay at 1 ns ticks failed again.
+   * - The ``offset`` bench took 17.6 CPU-minutes (30 samples at tt and one
+       run at slow_cold, 35 transients each, ``signoff sim`` on two cores).
+     - Every sample ran the two common-mode searches, whose row is judged
+       at slow_cold alone, and every search bisected to 2 uV on 100 ns
+       trials with a 100 ps maximum step.
+     - ``offset.sp`` holds the trip search alone and ``offset_shift.sp``
+       the common-mode searches; both include the same fixture and
+       bisection. Each search stops at an interval of 16 uV, since the trip
+       itself moves within some 8 uV with the time step (tt sample 13,
+       schematic, 244.9 to 253.2 uV for maximum steps of 50 ps to 1 ns).
+       Trials last 40 ns with a 1 ns maximum step, and the operating point
+       goes straight to gmin stepping. The bench took 1.3 CPU-minutes, with
+       sigma 0.7621 mV against 0.7633 and a shift of 0.0293 mV against
+       0.0278; 28 of 30 samples moved by less than the two resolutions
+       allow, and samples 13 and 28 by 10.7 and 12.7 uV.
+   * - With 250 ps steps, tt sample 1 read a trip of 343 uV against 456 uV.
+     - The sampling-phase operating point left the comparator's output
+       latch at its metastable point, from which only numerical noise
+       tipped it before the strobe, late or not at all.
+     - The latch starts cleared (``.ic`` in ``offset_fixture.inc``); a set
+       start gave the same trips within 2 uV on tt samples 1 and 2. A trial
+       whose latch is at no logic level before the strobe now counts as a
+       failure.
+   * - betony4's planted fault reran ``corner4_high_typical``, a calibration
+       transient of both sections (10 to 11 CPU-minutes at tt), after every
+       other run of the configuration had ended.
+     - Only the calibrated bench printed the sections' Q.
+     - ``betony4_held`` sweeps both sections at every Q code in the high
+       range at code 32 held, with no calibration (1.2 CPU-minutes at tt),
+       and row ``section_q_held`` judges it at tt. Its section files equalled
+       the high-range ones of the calibrated bench, which found code 32 at
+       tt. On a patched copy the row read +30.64% at code 01 and -23.47% at
+       code 10.
+   * - The supply runs simulated 18 us, 5 us of it after the figures had
+       settled.
+     - The windows sat 2 to 4 us after calibration and the range change.
+     - ``idd.inc`` averages 10 to 11 us and, with the range changed at
+       11 us, 12 to 13 us, and stops at 13 us. At tt these averages matched
+       the old windows within 0.002% (hand run of ``idd.sp``).

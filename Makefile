@@ -2,7 +2,8 @@
 # Makefile   build and test of betony-biquad
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/betony.toml
-CONFIGS := signoff/betony.toml signoff/core.toml signoff/betony4.toml
+# configuration:cores, eight in all, with one more while the core's short runs last
+SHARES  := signoff/betony.toml:4 signoff/betony4.toml:4 signoff/core.toml:1
 RTL     := rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 VVP     := build/rtl/cal_logic.vvp
 LOGICTB := build/rtl/cal_logic_tb.vvp
@@ -53,8 +54,23 @@ test-measure:
 test-logic: $(LOGICTB)
 	vvp -n $(LOGICTB)
 
+# The configurations run side by side, each on its own share of the cores,
+# so that no run waits for another configuration to end. Each one's output
+# is printed once it has ended.
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/logs
+	status=0; pids=""; \
+	for share in $(SHARES); do \
+	    config=$${share%:*}; \
+	    signoff run $$config -j $${share#*:} > build/logs/$$(basename $$config .toml).txt 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	set -- $$pids; \
+	for share in $(SHARES); do \
+	    config=$${share%:*}; \
+	    wait $$1 || status=1; shift; \
+	    cat build/logs/$$(basename $$config .toml).txt; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # Whole IP at tt: power-up, calibration, code and 100 kHz gain, then the AC corner.
@@ -77,7 +93,7 @@ CROSSINGS := slow_cold_high,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_w
 # table marks the misses, and the target fails at the end.
 crossings: all
 	mkdir -p build/crossings
-	status=0; for bench in headroom offset ac_high stability; do \
+	status=0; for bench in headroom offset offset_shift ac_high stability; do \
 	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	        > build/crossings/$$bench.txt || { echo "crossings: $$bench exited non-zero"; status=1; }; \
 	done; \

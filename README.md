@@ -82,7 +82,7 @@ The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generat
                                            cal_logic --> c[5:0], cal, reset, sample, strobe
 ```
 
-Each section's R1 is four parallel rppd branches per half, one per Q code, each with its high-range segment, its low-range segment and its own select gates at the virtual-ground side, decoded from the code and the range pin by a few transistors in the cell, so no switch sees signal swing. An unselected branch carries no current. A branch is Q times R (R = 15.12 kOhm in the high range, 154.3 kOhm in the low range), less the lift that the OTAs' finite bandwidth gives the dominant pole pair's Q at that Q. The lifts are the mean of both sections from dominant-pair fits of a held-code AC run at tt (code 31, extracted core, network schematics), and are given in `cells/qresistor.sp` beside each value.
+Each section's R1 is four parallel rppd branches per half, one per Q code, each with its high-range segment, its low-range segment and its own select gates at the virtual-ground side, decoded from the code and the range pin by a few transistors in the cell, so none of these gates sees signal swing. An unselected branch carries no current. The loop selector in series with R2 does see signal swing, 0.24 to 0.56 V near f0 at the Butterworth code, where its on-resistance reaches 748 ohm at slow_cold (design review finding 26). The THD case near f0/3 that would show it is not built yet (`thd4_near_corner` in `signoff/pending`). A branch is Q times R (R = 15.12 kOhm in the high range, 154.3 kOhm in the low range), less the lift that the OTAs' finite bandwidth gives the dominant pole pair's Q at that Q. The lifts are the mean of both sections from dominant-pair fits of a held-code AC run at tt (code 31, extracted core, network schematics), and are given in `cells/qresistor.sp` beside each value.
 
 | Code (q1 q0) | Q | Response with the other section's code | R1, high range | R1, low range | Q lift taken out, high and low |
 |---|---|---|---|---|---|

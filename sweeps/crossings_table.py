@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = {
     "headroom": ["tail_vsd_mv"],
-    "offset": ["offset_mv", "offset_cm_shift_mv"],
+    "offset": ["offset_mv"],
+    "offset_shift": ["offset_cm_shift_mv"],
     "ac_high": ["code", "cal_error", "fc_hz", "gain_db", "q"],
     "stability": ["code", "cal_error", "pm_dm_deg", "pm_cm_deg"],
 }

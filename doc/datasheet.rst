@@ -696,13 +696,18 @@ code drives all four capacitor banks in both ranges. Its pins are those of
      - Description
    * - qa[1:0]
      - input
-     - Q code of section A, static, decoded in the analog cell
+     - Q code of section A, applied at once, decoded in the analog cell
    * - qb[1:0]
      - input
-     - Q code of section B, static, decoded in the analog cell
+     - Q code of section B, applied at once, decoded in the analog cell
    * - iref
      - input
      - 20 uA bench reference current, into both cores' bias blocks
+
+The Q pins may change at any time, and the calibrated code stays valid with
+no recalibration. The calibration ramp runs through section B's R2 and C2
+alone with the high range forced, so neither R1 nor the Q code enters the
+code it finds. A Q-pin change during calibration has not been simulated.
 
 .. list-table::
    :header-rows: 1

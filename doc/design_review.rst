@@ -13,10 +13,12 @@ The findings below come from a review of the plan held before design work,
 which worked concrete cases at the worst corners, finding 12 from a second
 reading of the plan, findings 13 to 17 from a review of the drawn core,
 the model, the logic and the flow, and findings 18 to 22 from a review of
-the fourth-order mode and the drawn network, and finding 23 from the first
-sign-off run of betony4. Each was fixed in the plan or in the design, and
-names the bench, test or run that covers it. Findings 20 and 22 belong to
-the drawn network, which is not built yet, so their cases stand in
+the fourth-order mode and the drawn network, finding 23 from the first
+sign-off run of betony4, and findings 24 to 31 from a review of the built
+fourth-order mode, of the plan for quiet, matched OTAs and of the time of
+CI. Each was fixed in the plan or in the design, and names the bench, test
+or run that covers it. Findings 20, 22, 24, 25, 26 (its THD case) and 28 to
+30 belong to work not built yet, so their cases stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -293,3 +295,91 @@ the drawn network, which is not built yet, so their cases stand in
        and fast_hot, the corner 1.0087, 1.0202 and 1.0068 MHz, the three tt
        samples 0.9920 to 1.0164 MHz, and the sections' pole frequencies
        within -1.83 to +2.32%.
+   * - 24
+     - betony calibrates to code 59 at ss_bcs_cold, and betony4's ratio adds
+       about 1.5 codes, so some 6% of betony4 parts there would end at 63
+       with ``cal_error``. betony4 was never run at the crossings.
+     - blocks
+     - The bank's fixed part is to be re-centred so that both top cells
+       calibrate within codes 5 to 58 at every corner and crossing, and
+       betony4's calibrated bench and ``stability4`` are to run at the six
+       crossings.
+     - Not built yet. Listed in ``signoff/pending`` (``code_centring``,
+       ``betony4_crossings``).
+   * - 25
+     - The stability benches rebuild the composition with probes instead of
+       instantiating the shipped ``biquad`` and ``biquad4``, so a wiring
+       slip in a top cell leaves every margin unchanged.
+     - blocks
+     - The benches are to instantiate the shipped cells, with probe points
+       that the cells provide.
+     - Not built yet. Listed in ``signoff/pending``
+       (``stability_shipped``). The planted Q-pin fault of betony4 is
+       caught on the shipped ``biquad4`` by row ``section_q_held``.
+   * - 26
+     - The loop selector in series with R2 sees 0.24 to 0.56 V near f0 at
+       the Butterworth code, where its on-resistance reaches 748 ohm at
+       slow_cold, while the words said that no switch sees signal swing;
+       ``thd4`` at 100 kHz never exercises it.
+     - docs
+     - The README says that the R1 select gates see no swing and that the
+       loop selector does. One THD case of betony4 with a tone near f0/3 at
+       slow_cold is to be added.
+     - README section 3. The THD case is not built yet and is listed in
+       ``signoff/pending`` (``thd4_near_corner``).
+   * - 27
+     - After a change of qa or qb the code stays valid, but the datasheet
+       called the Q pins static and said nothing of recalibration.
+     - docs
+     - The datasheet says that the Q pins may change at any time with no
+       recalibration, and that a change during calibration has not been
+       simulated.
+     - Datasheet section 10.
+   * - 28
+     - Cutting the fold sinks' noise and offset needs the common-mode
+       controlled sinks, and more gate area on vcmfb lowers its pole (about
+       150 MHz now) and with it the common-mode margin.
+     - blocks
+     - The CMFB diode's gm scales with the sink gate area, or the sinks are
+       degenerated, and the common-mode margin at low range, codes 0 and
+       63, slow_cold and fast_hot is the acceptance.
+     - Not built yet. Listed in ``signoff/pending`` (``ota_redesign``,
+       ``ota_noise``, ``ota_offset``).
+   * - 29
+     - A sink at half the gm for the same current needs twice the
+       saturation voltage, taken from the cascode under x1, and DC gain
+       already misses 60 dB at fast_hot and at slow_cold with outputs at
+       vcm + 0.2 V.
+     - blocks
+     - The sink's Vdsat plus the cascode's Vds stay under the second
+       stage's Vgs at fast_hot and slow_cold, both ranges, and the headroom
+       bench prints the fold node and x1.
+     - Not built yet. Listed in ``signoff/pending`` (``headroom_fold``,
+       ``ota_gain``).
+   * - 30
+     - More pair current with the same sinks lets the cascodes cut off
+       before the pair steers, lifts the unity-gain frequency out of 110 to
+       250 MHz, and moves every figure fitted at today's bandwidth.
+     - blocks
+     - Sink current at least the tail, extra in the controlled sinks, Cc
+       rescaled, and every bandwidth fit redone from a tt AC run of the new
+       core before the bank is re-centred.
+     - Not built yet. Listed in ``signoff/pending`` (``ota_redesign``,
+       ``bandwidth_refit``).
+   * - 31
+     - CI took 59 minutes on 8 cores: the configurations ran one after
+       another, betony's rows alone took some 194 CPU-minutes (28
+       calibration transients, 30 offset bisections to 2 uV), and betony4
+       held a chain of a 13 to 15-minute calibrated run and a 10-minute
+       fault rerun on one core.
+     - time
+     - The bench clock sets temporary breakpoints, which halves the time
+       points of a calibration transient; the offset samples bisect to
+       16 uV and leave the common-mode searches to their own bench at
+       slow_cold; betony's stability holds codes 0, 63 and 32 with no
+       calibration, and it and ``stability4`` solve each case's operating
+       point once; betony4's planted fault is caught by a held-code
+       AC-only row; the supply runs end 5 us sooner; the three
+       configurations run side by side on their own shares of the cores.
+       No locked sample count was cut.
+     - CI_RESULT

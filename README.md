@@ -127,7 +127,7 @@ The three commands below work on a fresh clone.
 |---|---|
 | `make layout` | Builds `build/layout/core.gds` from `layout/core.tcl` in Magic and adds EXTBlock over the rppd resistors (`layout/rppd_mark.py`). |
 | `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
-| `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml`, `signoff/core.toml` and `signoff/betony4.toml`, and prints `signoff/pending`. It fails if any of the three fails; `signoff/betony4.toml` ends SIGNOFF OPEN while its two rows on the pending list are unmet. |
+| `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml`, `signoff/betony4.toml` and `signoff/core.toml` side by side on 4, 4 and 1 cores (`SHARES` in the Makefile), prints each one's output once it has ended, and prints `signoff/pending`. It fails if any of the three fails; `signoff/betony4.toml` ends SIGNOFF OPEN while its two rows on the pending list are unmet. |
 
 The datasheet is `doc/datasheet.rst`. The recorded runs below lie outside CI, and their results are kept in `doc/`.
 

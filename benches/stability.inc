@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* stability.inc   Tian probes at both OTA outputs, in place
+* stability.inc   biquad rebuilt with a probe at both OTAs
 * ----------------------------------------------------------------------------
 * The biquad rebuilt from the core and the network, with a probe between
 * each OTA's output pins and everything they drive, its own common-mode
@@ -7,7 +7,6 @@
 .include ../cells/network.sp
 .include sources.inc
 .include hold.inc
-.csparam calibrated={held_code}
 
 * input at common mode
 vinp     inp_s   0    0.4
@@ -36,31 +35,3 @@ ip1p     0     x1p  dc 0 ac 0
 ip1n     0     x1n  dc 0 ac 0
 ip2p     0     x2p  dc 0 ac 0
 ip2n     0     x2n  dc 0 ac 0
-
-.control
-set num_threads=1
-op
-let check_out = v(outp) - v(outn)
-let check_bp = v(bpp) - v(bpn)
-let check_vcm = v(vcm)
-echo "check_out = $&check_out"
-echo "check_bp = $&check_bp"
-echo "check_vcm = $&check_vcm"
-
-set calibrated = "$&calibrated"
-echo "held_code = $calibrated"
-set fstart = 1k
-foreach hi 1 0
-  foreach code 0 63 $calibrated
-    alterparam held_code = $code
-    alterparam held_hi = $hi
-    reset
-    foreach ota 1 2
-      foreach phase 180 0
-        set stem = "{$hi}_{$code}_{$ota}"
-        .include probe.inc
-      end
-    end
-  end
-end
-.endc

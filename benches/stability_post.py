@@ -4,9 +4,10 @@
 # ----------------------------------------------------------------------------
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.columns import MeasureError, complex_columns  # noqa: E402
@@ -15,15 +16,11 @@ from measure.loop import loop_gain, phase_margin  # noqa: E402
 RANGES = {"1": "high", "0": "low"}
 
 
-def held_code(folder):
-    """The calibrated code from the two-run driver, or the code a plain deck held."""
-    if "BETONY_CODE" in os.environ:
-        return os.environ["BETONY_CODE"]
-    log = folder / "run.log"
-    found = re.findall(r"(?m)^held_code = (\d+)\s*$", log.read_text(errors="replace")) if log.exists() else []
-    if not found:
-        raise MeasureError("no calibrated or held code: BETONY_CODE is unset and run.log has no held_code line")
-    return found[-1]
+def calibrated_code():
+    """The code that benches/calibrated.py found, from its --post environment."""
+    if "BETONY_CODE" not in os.environ:
+        raise MeasureError("no held or calibrated code: --held-code is not given and BETONY_CODE is unset")
+    return os.environ["BETONY_CODE"]
 
 
 def main(argv=None):
@@ -37,13 +34,14 @@ def main(argv=None):
         codes = {"0": "code 0", "63": "code 63", str(args.held_code): f"code {args.held_code}"}
     else:
         try:
-            calibrated = held_code(folder)
+            calibrated = calibrated_code()
         except MeasureError as error:
             print(f"stability: {error}", file=sys.stderr)
             return 1
         codes = {"0": "code 0", "63": "code 63", calibrated: f"calibrated code {calibrated}"}
     q_codes = {q: f", Q code {int(q):02b}" for q in args.q_codes.split(",")} if args.q_codes else {None: ""}
     failed = 0
+    least = None
     for hi, range_name in RANGES.items():
         for q, q_name in q_codes.items():
             for index, code_name in codes.items():
@@ -56,13 +54,19 @@ def main(argv=None):
                         try:
                             frequency, (vx, vy) = complex_columns(f"{stem}_v.txt", 2)
                             _, (ix, iy) = complex_columns(f"{stem}_i.txt", 2)
-                            margin, crossing = phase_margin(frequency, loop_gain(vx, vy, ix, iy))
+                            gain = loop_gain(vx, vy, ix, iy)
+                            margin, crossing = phase_margin(frequency, gain)
                         except MeasureError as error:
                             print(f"stability: {where}: {error}", file=sys.stderr)
                             failed += 1
                             continue
                         print(f"{where}: {margin:.1f} deg at {crossing / 1e6:.1f} MHz")
                         print(f"pm_{mode}_deg = {margin:.3f}")
+                        start_db = 20 * np.log10(abs(gain[0]))
+                        if least is None or start_db < least[0]:
+                            least = (start_db, frequency[0], where)
+    if least:
+        print(f"least loop gain at the first frequency: {least[0]:.1f} dB at {least[1] / 1e3:.0f} kHz, {least[2]}")
     return 1 if failed else 0
 
 

@@ -40,6 +40,7 @@ def main(argv=None):
             return 1
         codes = {"0": "code 0", "63": "code 63", calibrated: f"calibrated code {calibrated}"}
     q_codes = {q: f", Q code {int(q):02b}" for q in args.q_codes.split(",")} if args.q_codes else {None: ""}
+    cases = 2 * len(q_codes) * len(codes) * args.otas * 2
     failed = 0
     least = None
     for hi, range_name in RANGES.items():
@@ -66,7 +67,10 @@ def main(argv=None):
                         if least is None or start_db < least[0]:
                             least = (start_db, frequency[0], where)
     if least:
-        print(f"least loop gain at the first frequency: {least[0]:.1f} dB at {least[1] / 1e3:.0f} kHz, {least[2]}")
+        print(f"least loop gain at the first frequency: {least[0]:.1f} dB at {least[1] / 1e3:.0f} kHz, {least[2]}",
+              flush=True)
+    if failed:
+        print(f"stability: {failed} of {cases} cases gave no margin", file=sys.stderr)
     return 1 if failed else 0
 
 

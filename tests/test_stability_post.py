@@ -67,6 +67,7 @@ def test_missing_probe_file_fails(tmp_path):
     done = run(tmp_path)
     assert done.returncode == 1
     assert "OTA2 dm, high range, code 32" in done.stderr
+    assert done.stderr.splitlines()[-1] == "stability: 1 of 24 cases gave no margin"
 
 
 def test_no_code_fails(tmp_path):

@@ -186,9 +186,11 @@ or run that covers it. Findings 20, 22, 24, 25, 26 (its THD case) and 28 to
        AC sweeps, so a fault aimed at it costs some 18 CPU-minutes.
      - time
      - Circuit faults aim at ``core.toml``'s AC-only stability bench
-       (``benches/core_stability.sp``, codes 0, 63 and 32 held), about three
-       CPU-minutes a corner on the extracted core (176 s for the three
-       corners in parallel in the CI run of e86f05c), or at the offset bench.
+       (codes 0, 63 and 32 held), about three CPU-minutes a corner on the
+       extracted core when it was a plain deck (176 s for the three corners
+       in parallel in the CI run of e86f05c), and under one minute since it
+       solves each case's operating point once (``benches/held_stability.py``),
+       or at the offset bench.
      - Two planted circuit faults aimed at ``core.toml``'s stability bench
        (a 40 pF output load, R3 not crossed) left ``pm_differential`` at
        65.7 and 63.4 deg at tt, and one aimed at the offset bench stopped

@@ -547,7 +547,8 @@ the extracted core, or from hand runs of the same decks in copied folders.
        iteration fails, and the 1000 iterations that the configuration's
        ``itl1`` allows for the transients came before 13 s of gmin
        stepping, about 30 s a sweep.
-     - ``benches/stability4.py`` solves each case's operating point once,
+     - ``benches/stability4.py`` (now ``held_stability.py``, shared with
+       betony's stability bench) solves each case's operating point once,
        saves it with ``wrnodev`` and gives it to the probe run as a
        nodeset, so a sweep takes about 1.5 s. With one nodeset a range,
        the sweeps after a change of trim or Q code took 17 s each again,
@@ -699,8 +700,9 @@ by ``signoff run`` itself; its result is given in the README.
      - It exited 1 with one line for each of the 96 missing cases and
        printed no figure. A missing case counts as a failure on its own, so
        one missing probe file is enough.
-   * - ``stability4.py``'s nodeset called by hand on an empty folder, as
-       for a case whose operating point was not saved.
+   * - ``stability4.py``'s nodeset (now in ``held_stability.py``) called by
+       hand on an empty folder, as for a case whose operating point was not
+       saved.
      - It raised ``BenchError`` ("the operating point of case 1_0_0 was not
        saved"), which the bench turns into exit 1.
    * - ``block_of`` in ``benches/betony4_post.py`` without the calibration
@@ -799,3 +801,77 @@ they are good to some 10%.
      - ``idd.inc`` averages 10 to 11 us and, with the range changed at
        11 us, 12 to 13 us, and stops at 13 us. At tt these averages matched
        the old windows within 0.002% (hand run of ``idd.sp``).
+   * - betony's ``stability`` bench took 3.7 CPU-minutes at tt and 5.8 at
+       slow_cold with its codes held and no calibration (``signoff sim`` on
+       three cores), and CI runs it nine times: three corners in betony,
+       three in the core's configuration and three in the core's planted
+       fault.
+     - Every one of its 48 AC sweeps solved the operating point again, each
+       after a failed direct attempt of ``itl1`` (1000) iterations.
+     - ``benches/held_stability.py``, the driver that ``stability4`` used,
+       now serves all three configurations: each case's operating point is
+       solved once in its own run and handed to the probe run as a nodeset,
+       and the sweeps start at 100 kHz, where the least loop gain is 43.4
+       dB (fast_hot). The runs took 1.1, 1.3 and 1.1 CPU-minutes at tt,
+       slow_cold and fast_hot. Every margin matched the plain deck's within
+       0.018 deg; with the sweep started on a point of the old 1 kHz sweep,
+       the fast_hot margins matched to every printed digit, so the
+       difference is the sweep points.
+   * - CI ran the three configurations one after another, so cores sat
+       idle while the last long runs of each configuration ended.
+     - ``make signoff`` was a loop.
+     - The configurations run side by side, betony and betony4 on four
+       cores each and the core on one (``SHARES`` in the Makefile).
+
+12. Sign-off checks shown to fail
+=================================
+
+Each check added with the changes of section 11 was run once on a patched
+copy of the sources, each patch opening with a line that says it is a
+deliberate test bug. The benches ran by ``signoff sim`` at the corner named
+(extracted core, comparator schematic), the tests by ``python3 -m pytest``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Slip
+     - Result
+   * - ``dec`` pulled to mid-supply through 100 ohm in the offset fixture.
+     - ``offset`` at tt printed "10 trials ended without a logic level" and
+       no figure.
+   * - The trip window narrowed to +-0.2 mV (the tt trip is 0.48 mV).
+     - ``offset`` at tt printed "1 searches ended at a window edge";
+       ``comparator_offset`` read not measured with two samples.
+   * - The shift window narrowed to +-0.2 mV with a common-mode step of
+       100 mV.
+     - ``offset_shift`` at slow_cold flagged the upward search, and
+       ``comparator_cm_shift`` read not measured.
+   * - The latch's start (``.ic``) removed.
+     - ``offset`` at slow_cold printed "10 strobed a latch at no logic
+       level"; tt sample 1 stopped on a step too small. tt nominal passed
+       with the same figure, its operating point having put the latch at a
+       logic level.
+   * - Section B's Q pins swapped (``tests/faults/qb_bits_swapped.patch``).
+     - ``section_q_held`` missed at tt, +30.64% at code 01 and -23.47% at
+       code 10.
+   * - ``betony4_post.py`` with its ``--range`` and ``--sections-only``
+       options disabled in turn.
+     - One of the five new tests of ``test_betony4_post.py`` failed each
+       time.
+   * - ``wrnodev`` removed from ``stability_op.inc``.
+     - The core's ``stability`` at tt exited 1, "the operating point of case
+       1_0 was not saved".
+   * - The probe loop of ``stability_loops.inc`` cut to OTA1.
+     - It exited 1, "12 of 24 cases gave no margin"; one probe file deleted
+       by hand from a finished run gave "1 of 24".
+   * - ``itl1=2`` with no stepping, so that the operating point falls back to
+       a transient one.
+     - It exited 1 on "Transient op started".
+   * - The least loop gain at the sweep start read wrongly in
+       ``stability_post.py``, two ways.
+     - One test of ``test_stability_post.py`` failed each time.
+   * - Each Miller capacitor drawn as one cmim unit
+       (``tests/faults/miller_single_unit.patch``).
+     - The core's ``stability`` read 42.525 deg at tt against 55 and
+       exited 1.

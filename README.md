@@ -151,7 +151,7 @@ The datasheet is `doc/datasheet.rst`. The recorded runs below lie outside CI, an
 | `model/` | The real-number model: `biquad_rnm` (the analog part, two integrator states and two-pole OTAs advanced by the bilinear rule) and `betony_rnm` (the IP's ports, with `cal_logic`). |
 | `tb/` | Self-checking Icarus testbench of `cal_logic` with plant models of its own, the logic bench around the model (`logic_bench.sv`), and the calibration sweep's testbench. |
 | `flow/` | Configuration, SDC and tracks of the stock OpenROAD flow of `cal_logic`, and `run.sh`, the flow bench. |
-| `benches/` | ngspice decks of every row, their fixture, the two-run driver of the calibrated small-signal benches, the model bench (`model.py`, with its block decks and sine testbench) and the logic bench (`logic.py`); for betony4 the calibration and AC includes with their figures (`betony4_post.py`), the stability bench from saved operating points (`stability4.py`), and the THD and supply-current decks. |
+| `benches/` | ngspice decks of every row, their fixture, the two-run driver of the calibrated small-signal benches, the model bench (`model.py`, with its block decks and sine testbench) and the logic bench (`logic.py`); the stability driver of betony, the core and betony4, which holds codes 0, 63 and 32 and solves each case's operating point once (`held_stability.py`); for betony4 the calibration and AC includes with their figures (`betony4_post.py`), the held-code section bench (`betony4_held.py`), and the THD and supply-current decks. |
 | `measure/` | Corner, gain and pole Q fit, the dominant pole pair of a section (`dominant.py`), THD over whole periods, Tian-probe phase margin. |
 | `tests/` | Tests of the measurements, of the dominant-pair fit and of betony4's figures, with their inputs in `tests/cases/`, and the planted faults of the sign-off in `tests/faults/`. |
 | `signoff/` | Sign-off configurations (`betony.toml` of kind models, `core.toml` of kind analog for the drawn core, `betony4.toml` of kind models for the fourth-order filter), the locked limits and the pending list. |

@@ -74,9 +74,9 @@ signoff: all
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # Whole IP at tt: power-up, calibration, code and 100 kHz gain, then the AC corner.
-# The system run took 10.7 minutes on one core with the extracted core.
+# In the CI run of d101f0f the system run took 6.1 minutes at tt and ac_high 2.2.
 demo: all
-	@echo "demo: two runs at tt on the extracted core, about 15 minutes on one core"
+	@echo "demo: two runs at tt on the extracted core, about 8 minutes on one core"
 	@echo "demo: 1 of 2, system: power-up, calibration by cal_logic in Icarus, then a 100 kHz sine (30 us)"
 	@start=$$(date +%s); signoff sim $(CONFIG) system --corner tt; status=$$?; \
 	echo "demo: system took $$(( $$(date +%s) - start )) s"; exit $$status

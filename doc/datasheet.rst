@@ -130,8 +130,10 @@ below.
 4. Electrical characteristics
 =============================
 
-The figures below come from the sign-off run of commit c9b274d (``.ci/run``
-on a clean clone, ``signoff run`` on both configurations). Every filter figure
+The figures below come from the sign-off run of commit d101f0f (``.ci/run``
+on a clean clone, ``signoff run`` on every configuration), which read each of
+them as the run of c9b274d did, except the comparator's, whose bench now
+bisects to 16 uV. Every filter figure
 is simulated with the core extracted from its layout (capacitance only) and
 the network's cells as schematics with junction areas and estimated wire
 loads; the comparator figures come from its schematic alone. The corners are
@@ -192,7 +194,7 @@ and the input is driven through 50 ohm.
      -
      - uVrms
    * - Phase margin, differential, each OTA in place, both ranges, codes 0,
-       63 and the calibrated one (``stability``)
+       63 and 32 held (``stability``)
      - at least 55
      - 63.4
      - 66.1
@@ -242,11 +244,11 @@ and the input is driven through 50 ohm.
      -
      -
      - mV
-   * - Comparator trip move, OTA2 output common mode +-10 mV (``offset``,
-       schematic)
+   * - Comparator trip move, OTA2 output common mode +-10 mV
+       (``offset_shift``, schematic)
      - at most 1
      -
-     - 0.028
+     - 0.029
      -
      - mV
 
@@ -730,12 +732,9 @@ code it finds. A Q-pin change during calibration has not been simulated.
      - with 01: Butterworth; the main mode is qa = 11, qb = 01
 
 The figures below are from ``signoff run signoff/betony4.toml`` in the CI
-run of 7c5644a (extracted core in both sections, network cells as
-schematics), except the phase margins at slow_cold, which that run lost to
-an operating point that fell back to a transient op and which come from
-``signoff run signoff/betony4.toml`` on a clean clone of 1dfa9d2, whose
-other figures equal those of the CI run. The CI run of a2f704a read every
-figure of the table as the run of 1dfa9d2. Q and pole frequency are each
+run of d101f0f (extracted core in both sections, network cells as
+schematics), which read every figure of the table as the CI run of a2f704a
+did. Q and pole frequency are each
 section's dominant pole pair; their ranges cover both sections, all four
 codes and both ranges.
 
@@ -812,8 +811,7 @@ codes and both ranges.
 The three mismatch samples at tt calibrated to codes 31, 34 and 33, with the
 high-range corner at 1.0164, 0.9920 and 0.9996 MHz and the low-range corner
 at 100.58, 98.07 and 98.90 kHz. The phase margins hold codes 0, 63 and 32
-at Q codes 00 and 11 in both ranges, with no calibration; at slow_cold they
-come from the run of 1dfa9d2 named above the table.
+at Q codes 00 and 11 in both ranges, with no calibration.
 
 Output noise is 1 kHz to 1 MHz in the high range at the Butterworth code; its
 row of 100 uVrms is not met and stands in ``signoff/pending``. By the device
@@ -822,7 +820,8 @@ and the resistors and switches most of the rest. The cure is quieter OTAs,
 not built yet. The real-number model of betony4 is not built either.
 
 The planted fault ``tests/faults/qb_bits_swapped.patch`` swaps section B's
-Q pins, so that the Butterworth pair runs at Q 1.3066 and 0.7071; the CI
-runs of 7c5644a and a2f704a and the run of 1dfa9d2 caught it with
-``corner4_high_typical``, which read 1.1246 MHz at tt against 0.96 to
-1.04 MHz.
+Q pins, so that its codes 01 and 10 select each other's branch. The CI run
+of d101f0f caught it with ``section_q_held``, both sections' Q at every Q
+code in the high range at code 32 held, which read +30.64% at code 01 and
+-23.47% at code 10 at tt against 1.5%, and -0.026 to +0.004% without the
+fault.

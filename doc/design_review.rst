@@ -37,8 +37,8 @@ or run that covers it. Findings 20, 22, 24, 25, 26 (its THD case) and 28 to
      - blocks
      - A switched-capacitor front end subtracts the threshold, so that the
        StrongARM decides a zero crossing with both gates near vcm.
-     - ``offset`` bench, figure ``offset_cm_shift_mv`` (common mode of
-       OTA2's outputs moved by +-10 mV), row ``comparator_cm_shift`` at
+     - ``offset_shift`` bench, figure ``offset_cm_shift_mv`` (common mode
+       of OTA2's outputs moved by +-10 mV), row ``comparator_cm_shift`` at
        slow_cold, limit 1 mV.
    * - 2
      - Deselected trim units tied to vcm gave a common-mode path into vcm
@@ -46,8 +46,8 @@ or run that covers it. Findings 20, 22, 24, 25, 26 (its THD case) and 28 to
      - blocks
      - A deselected unit's switched plate connects to its own output-side
        plate, so it holds no charge and loads nothing.
-     - ``stability`` bench at codes 0, 63 and the calibrated code, both
-       ranges, every corner.
+     - ``stability`` bench at codes 0, 63 and 32 held, both ranges, every
+       corner (the calibrated code until the CI run of a2f704a).
    * - 3
      - The tail headroom used the tt Vsg. At ss and -40 C only 55 to 70 mV
        remain.
@@ -384,4 +384,9 @@ or run that covers it. Findings 20, 22, 24, 25, 26 (its THD case) and 28 to
        AC-only row; the supply runs end 5 us sooner; the three
        configurations run side by side on their own shares of the cores.
        No locked sample count was cut.
-     - CI_RESULT
+     - The whole ``.ci/run`` on a clean clone of d101f0f took 29.7 minutes
+       on 8 cores: betony's rows 98.9 run-minutes and its faults 14.5,
+       betony4's rows 98.9 and its fault 1.1, the core 11.0. The chain that
+       set it is betony's rows on four cores (25.5 minutes) and then its
+       faults (3.5); betony4's longest run took 10.9 minutes. The README's
+       section 4 gives the table.

@@ -22,7 +22,7 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below were made by `signoff run` on `signoff/betony.toml` and `signoff/core.toml` in `.ci/run` on a clean clone of commit 7c5644a with an empty HOME, and read again, each to the digits printed, in the whole `.ci/run` on a clean clone of a2f704a with an empty HOME, which passed in 59 minutes on 8 cores (betony 25 minutes with its planted faults, core 6, betony4 28), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Every locked row is met. The items of `signoff/pending` that bear on betony are the project's own, with no locked row: block targets of the plan that are missed, and the offset of the model's calibration path. The rest are betony4's two unmet rows (section 3) and the drawn network, not built yet.
+The figures below were made by `signoff run` on `signoff/betony.toml` and `signoff/core.toml` in the whole `.ci/run` on a clean clone of commit d101f0f with an empty HOME, which passed in 29.7 minutes on 8 cores with the three configurations side by side (section 4), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Every locked row is met. The items of `signoff/pending` that bear on betony are the project's own, with no locked row: block targets of the plan that are missed, and the offset of the model's calibration path. The rest are betony4's two unmet rows (section 3) and the drawn network, not built yet.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -33,13 +33,13 @@ The figures below were made by `signoff run` on `signoff/betony.toml` and `signo
 | Pole Q, high range | 0.6964 to 0.7176 | 0.7077 | fast_hot | extracted core | `ac_high` |
 | THD, 0.5 Vpp differential, 100 kHz | at most -60 dBc | -103.9 dBc | fast_hot | extracted core | `thd_high` |
 | Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 84.1 uVrms | tt | extracted core | `noise_high` |
-| Phase margin, differential, each OTA in place | at least 55 deg | 60.1 deg | fast_hot | extracted core | `stability` |
+| Phase margin, differential, each OTA in place, codes 0, 63 and 32 held | at least 55 deg | 60.1 deg | fast_hot | extracted core | `stability` |
 | Phase margin, differential, drawn core, codes 0, 63 and 32 | at least 55 deg | 60.1 deg | fast_hot | extracted core | `stability` (core.toml) |
-| Phase margin, common mode, each OTA in place | at least 50 deg | 59.1 deg | fast_hot | extracted core | `stability` |
+| Phase margin, common mode, each OTA in place, codes 0, 63 and 32 held | at least 50 deg | 59.1 deg | fast_hot | extracted core | `stability` |
 | Supply current, high range | at most 4.4 mA | 2.49 mA | tt | extracted core | `idd` |
 | Supply current, low range | at most 1.2 mA | 0.62 mA | tt | extracted core | `idd` |
 | Comparator offset sigma, 30 samples | at most 1.2 mV | 0.76 mV | tt | schematic | `offset` |
-| Comparator trip move, OTA2 common mode +-10 mV | at most 1 mV | 0.028 mV | slow_cold | schematic | `offset` |
+| Comparator trip move, OTA2 common mode +-10 mV | at most 1 mV | 0.029 mV | slow_cold | schematic | `offset_shift` |
 | Input-pair tail headroom | at least 100 mV | 180.4 mV | slow_cold | extracted core | `headroom` |
 | Whole IP, 100 kHz gain after power-up and calibration | 0 +- 0.3 dB | -0.020 dB (-0.010 at tt) | fast_hot | extracted core | `system` |
 | Calibration finishes by itself | 1 | 1 | every corner | extracted core | `system` |
@@ -60,7 +60,7 @@ The figures below were made by `signoff run` on `signoff/betony.toml` and `signo
 | Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0081 MHz | slow_cold | extracted core | `ac_high` |
 | Stretch: THD | at most -70 dBc | -103.9 dBc | fast_hot | extracted core | `thd_high` |
 
-The stretch row on the corner judges the three nominal runs only; all 15 mismatch samples lie within 2% (0.9897 to 1.0087 MHz). These samples are not those of the CI run of c9b274d (0.9905 to 1.0084 MHz): splitting the network into section and front-end cells changed the order of the devices in the netlist, and with a fixed seed ngspice draws each device's mismatch in that order. Every other figure that this table gave for that run is the same to the digits given (design notes, section 9). The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The six planted faults of the two configurations were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), each Miller capacitor drawn as one cmim unit where it needs two (`tests/faults/miller_single_unit.patch`) by the core's differential phase margin (41.9 deg against 55, at fast_hot), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.49 to 6.54%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (14.7 to 14.8%), the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (94 failures), and the upper check ramp at k + 1 (`tests/faults/upper_check_next_code.patch`) by `logic_noisy_error` (15.62% of the noisy calibrations set cal_error). The logic bench judges the code exactly against the plant's threshold, checks the sample pulse and the outputs after calibration, and runs calibrations with a noisy comparator. The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (the command of `make mismatch` with -j 7, on the sources of 3fa1e3a, extracted core) is in `doc/mismatch.rst`: corner sigma 7.4 kHz at tt and 6.9 kHz at slow_cold, worst 1.0178 and 1.0179 MHz, with every sample's operating point found. The crossings of the ranges (`make crossings` at a41dde7, extracted core) are in `doc/crossings.rst`: every figure met its row, and the least differential phase margin is 58.12 deg at ss, 1.08 V, 85 C with bcs passives.
+The stretch row on the corner judges the three nominal runs only; all 15 mismatch samples lie within 2% (0.9897 to 1.0087 MHz). Every figure of the table is that of the CI runs of 7c5644a and a2f704a to the digits given, except the comparator's two rows, whose bench now bisects to 16 uV (0.7621 mV against 0.7633, and 0.029 mV against 0.028, design notes, section 11). Between those runs and this one the bench clock became XSPICE's square source, the co-simulation tick 1 ns with a 2 ns output delay, the phase margins held codes with no calibration, and the supply runs shorter (design notes, section 11). The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot; the system bench found 10 at slow_cold. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The six planted faults of the two configurations were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), each Miller capacitor drawn as one cmim unit where it needs two (`tests/faults/miller_single_unit.patch`) by the core's differential phase margin (41.9 deg against 55, at fast_hot), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.49 to 6.54%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (14.7 to 14.8%), the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (94 failures), and the upper check ramp at k + 1 (`tests/faults/upper_check_next_code.patch`) by `logic_noisy_error` (15.62% of the noisy calibrations set cal_error). The logic bench judges the code exactly against the plant's threshold, checks the sample pulse and the outputs after calibration, and runs calibrations with a noisy comparator. The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (the command of `make mismatch` with -j 7, on the sources of 3fa1e3a, extracted core) is in `doc/mismatch.rst`: corner sigma 7.4 kHz at tt and 6.9 kHz at slow_cold, worst 1.0178 and 1.0179 MHz, with every sample's operating point found. The crossings of the ranges (`make crossings` at a41dde7, extracted core) are in `doc/crossings.rst`: every figure met its row, and the least differential phase margin is 58.12 deg at ss, 1.08 V, 85 C with bcs passives.
 
 The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
 
@@ -95,7 +95,7 @@ A section's Q and pole frequency are those of its dominant pole pair, from `meas
 
 The code sets R2 C in proportion to the ladder's ratio of ramp drive to threshold, which was set for betony's -3 dB corner. betony's R1 is not predistorted, so at its calibrated code its dominant pair has Q 0.692 and its -3 dB corner lies 2.3% under the pair's pole frequency; betony4's corner lies on its pairs' pole frequency. On betony's ratio alone betony4 calibrated 1.7% high at tt and 3.0% high at slow_cold (CI run of 8756e6b, design review finding 23). `calresistor` shunts the two ladder units between the drive and threshold taps with 58.4 kOhm of rppd each, which raises the drive against the threshold by 1.0% in betony4 alone. A rise of 2.2% put the corner where betony's lies, but the fast_hot code at 61, one code under the 63 that sets cal_error (CI run of 18168e8), so the rise splits the margin between the slow_cold corner and the fast_hot code. The front end brings its threshold taps out for the shunts, and betony leaves them open.
 
-The figures below come from `signoff run signoff/betony4.toml` in the CI run of 7c5644a (on a clean clone with an empty HOME), except the phase margins (see below), with the corners of the lock written in `signoff/betony4.toml`. The benches simulate the extracted core in both sections, with the network's cells as schematics; the Netlist column says "extracted core" for these. The `betony4` bench runs one calibration transient with `cal_logic` per corner and mismatch sample, then every AC case and the noise from that code. `stability4` holds codes 0, 63 and 32 with no calibration.
+The figures below come from `signoff run signoff/betony4.toml` in the CI run of d101f0f (section 2), with the corners of the lock written in `signoff/betony4.toml`. The benches simulate the extracted core in both sections, with the network's cells as schematics; the Netlist column says "extracted core" for these. The `betony4` bench runs one calibration transient with `cal_logic` per corner and mismatch sample, then every AC case and the noise from that code. `stability4` holds codes 0, 63 and 32 with no calibration, and `betony4_held` sweeps both sections at every Q code in the high range at code 32 held, with no calibration.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
@@ -107,6 +107,7 @@ The figures below come from `signoff run signoff/betony4.toml` in the CI run of 
 | Calibration ends with cal_error clear | 0 | 0 | every corner | extracted core | `betony4` |
 | Each section's dominant-pair Q against its code, every code, both ranges | within 1.5% | -0.37% (section A, code 11, high range) | fast_hot | extracted core | `betony4` |
 | Each section's pole frequency against 1 MHz or 100 kHz, every code, both ranges | within 4% | +2.32% (section B, code 00, high range) | slow_cold | extracted core | `betony4` |
+| Each section's dominant-pair Q against its code, every code, high range, code 32 held (own row for the planted fault) | within 1.5% | -0.026% | tt | extracted core | `betony4_held` |
 | THD, 0.5 Vpp differential, 100 kHz, high range | at most -60 dBc | -108.5 dBc | tt | extracted core | `thd4` |
 | Output noise, 1 kHz to 1 MHz, high range | at most 100 uVrms | **112.2 uVrms, unmet, pending** | tt | extracted core | `betony4` |
 | Supply current, high range, after calibration | at most 8.8 mA | 4.98 mA | tt | extracted core | `idd4` |
@@ -115,7 +116,7 @@ The figures below come from `signoff run signoff/betony4.toml` in the CI run of 
 | Phase margin, common mode, each of the four OTAs in place, Q codes 00 and 11 | at least 50 deg | 56.2 deg (section B's OTA1, low range, code 63) | fast_hot | extracted core | `stability4` |
 | Model against the transistors | at most 2% | **not built, pending** | | | `model4` |
 
-The betony4 rows above come from the CI run of 7c5644a, except the two phase-margin rows. In that run `stability4` lost its slow_cold case of the low range, Q code 00, code 32, to an operating point that fell back to a transient op, which the bench counts as a failure, so betony4's configuration ended SIGNOFF FAIL there while betony and core passed. `benches/stability4_op.inc` now finds each operating point with 1 pS from every node, and each probe run starts from that point and solves its own without it. The phase-margin rows, and the planted fault, come from `signoff run signoff/betony4.toml` after `make all` on a clean clone of 1dfa9d2 with an empty HOME, which read every other betony4 figure as in the CI run of 7c5644a, the slow_cold margins as in that of 8756e6b, and which ended SIGNOFF OPEN. Between 7c5644a and 1dfa9d2 only `benches/stability4_op.inc`, which betony4 alone uses, the documents and the reasons in `signoff/pending` changed. The whole `.ci/run` on a clean clone of a2f704a (section 2) read every betony4 figure as that run of 1dfa9d2 did (its `values.csv` compared byte for byte) and caught the planted fault at the same 1.1246 MHz; betony4's configuration ended SIGNOFF OPEN on the two rows of `signoff/pending`, with its rows in 17 minutes and its planted fault in 11. Every betony4 row is met except the two on `signoff/pending`. The noise row reads 112.2 uVrms; by the device noise densities that the bench writes, the OTAs give 90.8 uVrms of it (section B 73.9, section A 52.7, mostly flicker) and the resistors and switches 65.9, so its cure is quieter OTAs (14 nV/rtHz or less over the band, `ota_noise` on the pending list), not built yet. The real-number model of betony4 (`model4`) is not built yet either. The calibrated code is 32 at tt, 10 at slow_cold and 59 at fast_hot, and 31, 34 and 33 in the three mismatch samples. The planted fault `tests/faults/qb_bits_swapped.patch`, which swaps section B's Q pins so that the Butterworth pair runs at Q 1.3066 and 0.7071, was caught by `corner4_high_typical` (1.1246 MHz at tt, in that run and in the CI run of 7c5644a). That run took 29 minutes on 8 cores, its planted fault 10 of them. The datasheet, `doc/datasheet.rst` section 10, gives the figures of each corner.
+Every betony4 figure of the table is the one that the CI run of a2f704a read, to the digits given, and betony4's configuration ended SIGNOFF OPEN on the two rows of `signoff/pending`. Every betony4 row is met except those two. The noise row reads 112.2 uVrms; by the device noise densities that the bench writes, the OTAs give 90.8 uVrms of it (section B 73.9, section A 52.7, mostly flicker) and the resistors and switches 65.9, so its cure is quieter OTAs (14 nV/rtHz or less over the band, `ota_noise` on the pending list), not built yet. The real-number model of betony4 (`model4`) is not built yet either. The calibrated code is 32 at tt, 10 at slow_cold and 59 at fast_hot, and 31, 34 and 33 in the three mismatch samples. The planted fault `tests/faults/qb_bits_swapped.patch`, which swaps section B's Q pins so that its codes 01 and 10 select each other's branch, was caught by `section_q_held` (+30.64% at code 01 and -23.47% at code 10, at tt) in 1.1 minutes; the CI runs before aimed it at `corner4_high_typical`, a calibrated run of some 10 minutes (1.1246 MHz at tt). The datasheet, `doc/datasheet.rst` section 10, gives the figures of each corner.
 
 ## 4. Use
 
@@ -129,11 +130,19 @@ The three commands below work on a fresh clone.
 | `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
 | `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml`, `signoff/betony4.toml` and `signoff/core.toml` side by side on 4, 4 and 1 cores (`SHARES` in the Makefile), prints each one's output once it has ended, and prints `signoff/pending`. It fails if any of the three fails; `signoff/betony4.toml` ends SIGNOFF OPEN while its two rows on the pending list are unmet. |
 
+The whole `.ci/run` on a clean clone of d101f0f took 29.7 minutes on 8 cores, against an aim of 30 and 59 minutes for the CI run of a2f704a. The table below gives each configuration's runs as that run made them, counting each run as one core for the time between its run folder's first and last files (the logic bench runs its two netlists on two). The chain that set the wall time is betony's: its rows ended after 25.5 minutes on its four cores and its planted faults, which rerun the model and logic benches, 3.5 minutes later. betony4's longest run is its calibrated bench at slow_cold (10.9 minutes), and its configuration ended at 27.2 minutes. The margin is thin, so a run on a busier machine can pass 30 minutes.
+
+| Configuration | Cores | Rows, run-minutes | Planted faults, run-minutes | Ended after | Longest runs |
+|---|---|---|---|---|---|
+| `signoff/betony.toml` | 4 | 98.9 | 14.5 | 29.0 min | `system` 6.1 min each at 3 corners, `thd_high` 4.4, `ac_high` 2.2 to 2.5 (18 runs, 41.3 in all) |
+| `signoff/betony4.toml` | 4 | 98.9 | 1.1 | 27.2 min | `thd4` 12.6 min, `betony4` 8.9 to 10.9 (6 runs, 57.3 in all), `idd4` 8.3, `stability4` 6.1 to 6.8 |
+| `signoff/core.toml` | 1 | 6.8, with drc | 4.2 | 5.5 min | `drc` 2.1 min, `stability` 0.9 to 1.9 |
+
 The datasheet is `doc/datasheet.rst`. The recorded runs below lie outside CI, and their results are kept in `doc/`.
 
 | Command | What it does |
 |---|---|
-| `make crossings` | Runs the headroom, offset, ac_high and stability benches on the extracted core at the six crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst` (`sweeps/crossings_table.py`). |
+| `make crossings` | Runs the headroom, offset, offset_shift, ac_high and stability benches on the extracted core at the six crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst` (`sweeps/crossings_table.py`). |
 | `make mismatch` | Runs ac_high with 30 mismatch samples at tt and slow_cold on the extracted core and writes the corner and Q spread to `doc/mismatch.rst` (`sweeps/mismatch_table.py`). |
 | `make power-order` | Runs the system bench with iref 5 us late against rst_n (`benches/system_iref_late.sp`). Its result is in `doc/notes.rst`. |
 | `make calibration-sweep` | Calibrates the real-number model with `cal_logic` over RC from 0.74 to 1.46 of nominal and writes the corner error of both ranges, calibrated and at code 32, to `doc/calibration_sweep.rst` (`sweeps/calibration_sweep.py`). |

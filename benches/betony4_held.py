@@ -12,25 +12,21 @@ ranges through one decode, so a code that selects the wrong branch shows in
 the high range alone, which also carries the larger Q lift from the OTAs.
 The low range is judged by the calibrated betony4 bench.
 """
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from calibrated import BenchError, simulate  # noqa: E402
+from calibrated import HELD_CODE, BenchError, run_folder, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-HELD_CODE = 32
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"betony4_held: {missing} is not set; run it from signoff", file=sys.stderr)
+    run = run_folder("betony4_held")
+    if run is None:
         return 2
+    folder, header, netlist = run
     try:
         simulate("sections", "betony4_held.inc", folder, header, netlist, f".param held_code={HELD_CODE}")
     except BenchError as error:

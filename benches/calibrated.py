@@ -25,8 +25,20 @@ SAME_VOLTS = 50e-6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+HELD_CODE = 32
+
+
 class BenchError(Exception):
     pass
+
+
+def run_folder(name):
+    """The run's folder, header and netlist from signoff, or None once the missing one is named."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"{name}: {missing} is not set; run it from signoff", file=sys.stderr)
+        return None
 
 
 def inline(path, folder, seen=()):
@@ -84,12 +96,10 @@ def main(argv=None):
     parser.add_argument("--first", default="calibrate.inc", help="include file of the calibration run, under benches/")
     parser.add_argument("--post", default="", help="command run in the run folder after the second run")
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"calibrated: {missing} is not set; run it from signoff", file=sys.stderr)
+    run = run_folder("calibrated")
+    if run is None:
         return 2
+    folder, header, netlist = run
     try:
         first = simulate("calibrate", args.first, folder, header, netlist, transient=True)
         if value(first, "cal_done") != 1:

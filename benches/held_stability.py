@@ -14,17 +14,15 @@ slow as none, because the trim plates and the unselected branches start
 far off.
 """
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from calibrated import BenchError, inline, simulate  # noqa: E402
+from calibrated import HELD_CODE, BenchError, inline, run_folder, simulate  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-HELD_CODE = 32
 CODES = (0, 63, HELD_CODE)
 RANGES = (1, 0)
 
@@ -61,12 +59,10 @@ def main(argv=None):
     parser.add_argument("--q-codes", default="", help="Q codes, with commas between them, set on qa and qb")
     parser.add_argument("--schematics", default="", help="cells, with commas between them, read from cells/")
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"held_stability: {missing} is not set; run it from signoff", file=sys.stderr)
+    run = run_folder("held_stability")
+    if run is None:
         return 2
+    folder, header, netlist = run
 
     q_codes = [int(q) for q in args.q_codes.split(",")] if args.q_codes else [None]
     try:

@@ -13,7 +13,6 @@ through that ratio, since its load in the filter is the network itself; it
 is printed from a second AC run that drives current into the outputs.
 """
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -24,11 +23,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from calibrated import BenchError, simulate  # noqa: E402
+from calibrated import HELD_CODE, BenchError, run_folder, simulate  # noqa: E402
 from measure.columns import MeasureError, complex_columns  # noqa: E402
 from measure.response import measure  # noqa: E402
 
-HELD_CODE = 32
 # design corners of the ranges; the OTA fit spans ten times each
 CORNER_HZ = {1: 1e6, 0: 1e5}
 RANGE_NAME = {1: "high", 0: "low"}
@@ -128,12 +126,10 @@ def model_response(folder, parameters, high, name="model"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"model: {missing} is not set; run it from signoff", file=sys.stderr)
+    run = run_folder("model")
+    if run is None:
         return 2
+    folder, header, netlist = run
     held = f".param held_code={HELD_CODE}"
     try:
         simulate("blocks", "model_blocks.inc", folder, header, netlist, held)

@@ -747,8 +747,9 @@ they are good to some 10%.
        step too small (tt), and with 1 ns co-simulation ticks the
        ``system`` run stopped at 6.053 us and the ``betony4`` calibration at
        553 ns (both slow_cold), each as the calibration started, with every
-       rppd past its vmax. Every betony run at 10 ns ticks passed, and so
-       did the PULSE clock at either tick.
+       rppd past its vmax. Every other run at 10 ns ticks passed, and so
+       did every run with the PULSE clock (CI at 10 ns ticks, one
+       calibration run at 1 ns).
      - d_cosim posts an output directly only if it lies within its output
        delay (1 ns) of ngspice's time. Icarus rounds time down to its tick,
        so an output of the logic could lie up to a tick earlier, and d_cosim
@@ -761,7 +762,9 @@ they are good to some 10%.
        d_cosim a 2 ns output delay, longer than a tick, so every output is
        posted directly. In hand runs of the failing ``system`` deck to
        6.4 us, a 2 ns delay at 1 ns ticks and a 10 ns delay at 10 ns ticks
-       both passed, and the 1 ns delay at 1 ns ticks failed again.
+       both passed, and the 1 ns delay at 1 ns ticks failed again. No log of
+       the CI run of d101f0f holds a time reversal or a d_cosim warning of
+       an output in the past (searched with grep).
    * - The ``offset`` bench took 17.6 CPU-minutes (30 samples at tt and one
        run at slow_cold, 35 transients each, ``signoff sim`` on two cores).
      - Every sample ran the two common-mode searches, whose row is judged

@@ -130,7 +130,7 @@ The three commands below work on a fresh clone.
 | `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
 | `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml`, `signoff/betony4.toml` and `signoff/core.toml` side by side on 4, 4 and 1 cores (`SHARES` in the Makefile), prints each one's output once it has ended, and prints `signoff/pending`. It fails if any of the three fails; `signoff/betony4.toml` ends SIGNOFF OPEN while its two rows on the pending list are unmet. |
 
-The whole `.ci/run` on a clean clone of d101f0f took 29.7 minutes on 8 cores, against an aim of 30 and 59 minutes for the CI run of a2f704a. The table below gives each configuration's runs as that run made them, counting each run as one core for the time between its run folder's first and last files (the logic bench runs its two netlists on two). The chain that set the wall time is betony's: its rows ended after 25.5 minutes on its four cores and its planted faults, which rerun the model and logic benches, 3.5 minutes later. betony4's longest run is its calibrated bench at slow_cold (10.9 minutes), and its configuration ended at 27.2 minutes. The margin is thin, so a run on a busier machine can pass 30 minutes.
+The whole `.ci/run` on a clean clone of d101f0f took 29.7 minutes on 8 cores, against an aim of 30 and 59 minutes for the CI run of a2f704a. The table below gives each configuration's runs as that run made them, counting each run as one core for the time between its run folder's first and last files (the logic bench runs its two netlists on two). The chain that set the wall time is betony's: its rows ended after 25.5 minutes on its four cores and its planted faults, which rerun the model and logic benches, 3.5 minutes later. betony4's longest run is its calibrated bench at slow_cold (10.9 minutes), and its configuration ended at 27.2 minutes. The margin is thin, so a run on a busier machine can pass 30 minutes. A second whole `.ci/run` on a clean clone of 464e81a, whose benches differ only in the drivers' shared reading of signoff's environment, passed in 27.6 minutes and wrote each configuration's `values.csv` byte for byte as the run of d101f0f.
 
 | Configuration | Cores | Rows, run-minutes | Planted faults, run-minutes | Ended after | Longest runs |
 |---|---|---|---|---|---|

@@ -87,7 +87,8 @@ demo: all
 # ============================================================================
 # Recorded runs outside CI
 # ============================================================================
-# Shortest block benches at the crossings of the ranges, extracted core
+# Shortest block benches at the crossings of the ranges, extracted core, and
+# betony4's calibrated and stability benches
 CROSSINGS := slow_cold_high,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 # signoff sim exits non-zero on a missed row too; every bench still runs, the
 # table marks the misses, and the target fails at the end.
@@ -95,6 +96,10 @@ crossings: all
 	mkdir -p build/crossings
 	status=0; for bench in headroom offset offset_shift ac_high stability; do \
 	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        > build/crossings/$$bench.txt || { echo "crossings: $$bench exited non-zero"; status=1; }; \
+	done; \
+	for bench in betony4 stability4; do \
+	    signoff sim sweeps/crossings4.toml $$bench --corner $(CROSSINGS) --samples 0 -j 6 \
 	        > build/crossings/$$bench.txt || { echo "crossings: $$bench exited non-zero"; status=1; }; \
 	done; \
 	$(PYTHON) sweeps/crossings_table.py build/crossings/*.txt > doc/crossings.rst || status=1; \

@@ -34,7 +34,7 @@ $(LOGICTB): rtl/cal_logic.sv tb/cal_logic_tb.sv
 # ============================================================================
 layout: $(COREGDS)
 
-$(COREGDS): layout/core.tcl layout/rppd_mark.py
+$(COREGDS): layout/core.tcl layout/draw.tcl layout/rppd_mark.py
 	mkdir -p $(dir $@)
 	CORE_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@

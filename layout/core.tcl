@@ -7,207 +7,10 @@ if {[info exists env(CORE_GDS)]} {
 } elseif {![info exists core_gds]} {
     set core_gds build/layout/core.gds
 }
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
-# ----------------------------------------------------------------------------
+# ============================================================================
 # OTA: two-stage fully differential OTA
-# ----------------------------------------------------------------------------
-
-# ============================================================================
-# Drawing helpers
-# ============================================================================
-proc ota_rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
-# via cut box of w by h centred on x y; the via paints both metals
-proc ota_via {layer x y {w 0.3} {h 0.4}} {
-    ota_rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# metal3 along x, 0.4 wide
-proc ota_m3 {y x0 x1 {width 0.4}} {
-    ota_rect m3 $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-# metal4 along y, 0.3 wide, with a via3 at each crossing listed
-proc ota_m4 {x y0 y1 {crossings {}} {width 0.3}} {
-    ota_rect m4 [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-    foreach y $crossings {ota_via via3 $x $y $width 0.4}
-}
-
-# stack of vias from metal $bottom up to metal $top, 0.4 um pads
-proc ota_stack {x y bottom top} {
-    for {set level $bottom} {$level < $top} {incr level} {
-        ota_via via$level $x $y 0.4 0.4
-    }
-}
-
-# ============================================================================
-# Device rows
-# ============================================================================
-# A row is a band of units whose diffusions share one bottom edge at y.
-# Each unit is one generator instance {kind nf w l drain gate source} with
-# source and drain columns alternating from its left end; a bare number in
-# the list is extra space. Metal2 stripes of every column reach metal3
-# tracks drawn over the diffusion (level i at y + 0.5 + 0.8 i). Each gate
-# strap has a metal2 stub down to a gate track below (level j at
-# y - 0.85 - 0.7 j).
-proc ota_row {row x y units} {
-    global ota_col ota_stub ota_y ota_unit
-    set ota_col($row) {}
-    set ota_stub($row) {}
-    set ota_y($row) $y
-    foreach unit $units {
-        if {[llength $unit] == 1} {
-            set x [expr {$x + $unit}]
-            continue
-        }
-        lassign $unit kind nf w l drain gate source
-        set name "${row}_[incr ota_unit]"
-        set pitch [expr {$l + 0.38}]
-        set width [expr {$nf * $pitch + 0.3}]
-        # Via1 coverage is cut back so that the Metal2 stripes keep 0.21 um
-        # from the Metal2 gate strap, which the generator draws closer.
-        set pct [expr {int(100.0 * ($w - 0.4) / ($w - 0.15))}]
-        box values 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_${kind}mos $name w $w l $l nf $nf \
-            topc 0 botc 1 conn_gates 1 guard 0 doports 0 \
-            viasrc $pct viadrn $pct viagate 100
-        set def [instance list celldef $name]
-        select cell $name
-        delete
-        getcell $def child 0 0 parent [expr {$x + $width / 2.0}] \
-            [expr {$y + $w / 2.0 - 0.095}]
-        identify $name
-        select clear
-        for {set k 0} {$k <= $nf} {incr k} {
-            set net [expr {$k % 2 ? $source : $drain}]
-            lappend ota_col($row) [expr {$x + 0.15 + $k * $pitch}] $net
-        }
-        lappend ota_stub($row) [expr {$x + 0.15 + $pitch / 2.0}] $gate
-        set x [expr {$x + $width + 0.3}]
-    }
-    return $x
-}
-
-proc ota_level {row i} {
-    global ota_y
-    return [expr {$ota_y($row) + 0.5 + 0.8 * $i}]
-}
-
-proc ota_glevel {row j} {
-    global ota_y
-    return [expr {$ota_y($row) - 0.85 - 0.7 * $j}]
-}
-
-# x of the n-th gate stub of a net in a row
-proc ota_stub_x {row net {n 0}} {
-    global ota_stub
-    set found {}
-    foreach {x name} $ota_stub($row) {
-        if {$name eq $net} {lappend found $x}
-    }
-    return [lindex $found $n]
-}
-
-# metal3 over a set of points, long enough for the minimum area
-proc ota_span {y xs} {
-    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
-    set short [expr {0.4 - ($x1 - $x0)}]
-    if {$short > 0} {
-        set x0 [expr {$x0 - $short / 2.0}]
-        set x1 [expr {$x1 + $short / 2.0}]
-    }
-    ota_m3 $y $x0 $x1
-}
-
-# metal3 track over the row joining every column of a net
-proc ota_track {row net i {reach {}} {from -1e9} {to 1e9}} {
-    global ota_col
-    set y [ota_level $row $i]
-    set xs $reach
-    foreach {x name} $ota_col($row) {
-        if {$name ne $net || $x < $from || $x > $to} continue
-        ota_via via2 $x $y 0.26 0.4
-        lappend xs $x
-    }
-    ota_span $y $xs
-}
-
-# gate track below the row joining every gate of a net
-proc ota_gates {row net j {reach {}}} {
-    global ota_stub ota_y
-    set y [ota_glevel $row $j]
-    set xs $reach
-    foreach {x name} $ota_stub($row) {
-        if {$name ne $net} continue
-        ota_rect m2 [expr {$x - 0.15}] [expr {$ota_y($row) - 0.2}] \
-            [expr {$x + 0.15}] [expr {$y - 0.2}]
-        ota_via via2 $x $y
-        lappend xs $x
-    }
-    ota_span $y $xs
-}
-
-# substrate (p) or well (n) tie, 1 um of active from y up, strapped to metal3
-proc ota_tie {kind x0 x1 y} {
-    ota_rect ${kind}sd $x0 $y $x1 [expr {$y + 1.0}]
-    ota_rect ${kind}sc [expr {$x0 + 0.2}] [expr {$y + 0.2}] \
-        [expr {$x1 - 0.2}] [expr {$y + 0.8}]
-    foreach via {via1 via2} {
-        ota_rect $via [expr {$x0 + 0.3}] [expr {$y + 0.35}] \
-            [expr {$x1 - 0.3}] [expr {$y + 0.65}]
-    }
-    ota_rect m3 [expr {$x0 + 0.2}] [expr {$y + 0.1}] \
-        [expr {$x1 - 0.2}] [expr {$y + 0.9}]
-}
-
-proc ota_pin {name layer x0 y0 x1 y1} {
-    ota_rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
-
-# kit cell centred on x y (resistor or MIM capacitor)
-proc ota_part {name device x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$device $name {*}$args
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $def child 0 0 parent $x $y
-    identify $name
-    select clear
-}
-
-# MIM top plate: TopMetal1 from the plate (at x+dx y+dy) to a TopVia1 on a
-# Metal5 pad, which drops to Metal4 at x y
-proc ota_top_plate {x y dx dy} {
-    set px [expr {$x + 0.5 * $dx}]
-    set py [expr {$y + 0.5 * $dy}]
-    ota_rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] \
-        [expr {$px + 0.6}] [expr {$py + 0.6}]
-    ota_via via5 $px $py 0.62 0.62
-    ota_via via4 $x $y 0.4 0.4
-    set tx [expr {$x + $dx}]
-    set ty [expr {$y + $dy}]
-    ota_rect m6 [expr {min($x, $tx) - 1.0}] [expr {min($y, $ty) - 1.0}] \
-        [expr {max($x, $tx) + 1.0}] [expr {max($y, $ty) + 1.0}]
-}
-
-# MIM bottom plate tab on Metal5 from the plate edge to a via4 at x y
-proc ota_bottom_plate {x y dx dy} {
-    ota_rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] \
-        [expr {$x + $dx + 0.6}] [expr {$y + $dy + 0.6}]
-    ota_via via4 $x $y 0.4 0.4
-}
-
-# ============================================================================
-# ota cell
 # ============================================================================
 # Pins (cell origin at the lower left, bias column to the left):
 #   vss   Metal3         y 9.6 to 10.4, left edge to its Metal4 strap at x 0.9
@@ -223,8 +26,8 @@ proc ota_bottom_plate {x y dx dy} {
 #   scm   Metal4         x 19.8, bottom edge (label only, for the sense
 #                        resistors drawn in the core)
 proc draw_ota {} {
-    global ota_unit
-    set ota_unit 0
+    global unit_count
+    set unit_count 0
     cellname create ota
     load ota
     units microns
@@ -236,44 +39,44 @@ proc draw_ota {} {
     set load2 {p 2 10 1 p2 ib vdd}
     set casc1 {p 2 10 0.25 x1 vbpc p1}
     set casc2 {p 2 10 0.25 x2 vbpc p2}
-    ota_row a 5 54.4 [list {p 2 10 1 ib ib vdd} {p 2 10 1 vbn ib vdd} \
+    row a 5 54.4 [list {p 2 10 1 ib ib vdd} {p 2 10 1 vbn ib vdd} \
         {p 2 10 1 vbnc ib vdd} $load1 $load2 $load1 $load2 $load1 $load2 \
         $load1 $load2 0.7 $casc1 $casc2 $casc1 $casc2 {p 1 2 1 vbpc vbpc vdd}]
-    ota_track a vdd 0 {2.0}
-    ota_track a ib   1 {5.84}
-    ota_track a vbn  1
-    ota_track a vbnc 1
-    ota_track a vbpc 1 {50.94}
-    ota_track a p1   2
-    ota_track a p2   3
-    ota_track a x1   4
-    ota_track a x2   5
-    ota_gates a ib   0
-    ota_gates a vbpc 0
+    track a vdd 0 {2.0}
+    track a ib   1 {5.84}
+    track a vbn  1
+    track a vbnc 1
+    track a vbpc 1 {50.94}
+    track a p1   2
+    track a p2   3
+    track a x1   4
+    track a x2   5
+    gates a ib   0
+    gates a vbpc 0
 
     set tail  {p 2 10 1 tail ib vdd}
     set ctail {p 2 10 1 ctail ib vdd}
-    ota_row b 5 41.2 [list $tail $tail $tail $tail $tail $tail $tail $tail \
+    row b 5 41.2 [list $tail $tail $tail $tail $tail $tail $tail $tail \
         $ctail $ctail $ctail $ctail $ctail]
-    ota_track b vdd 0 {2.0}
-    ota_track b tail  1
-    ota_track b ctail 2
-    ota_gates b ib    0
+    track b vdd 0 {2.0}
+    track b tail  1
+    track b ctail 2
+    gates b ib    0
 
     set out1 {p 2 10 0.5 outp ib vdd}
     set out2 {p 2 10 0.5 outn ib vdd}
-    ota_row c 5 28.0 [list $out1 $out2 $out1 $out2 $out1 $out2 $out1 $out2 \
+    row c 5 28.0 [list $out1 $out2 $out1 $out2 $out1 $out2 $out1 $out2 \
         $out2 $out1 $out2 $out1 $out2 $out1 $out2 $out1]
-    ota_track c vdd 0 {2.0}
-    ota_track c outp 1
-    ota_track c outn 2
-    ota_gates c ib   0
+    track c vdd 0 {2.0}
+    track c outp 1
+    track c outn 2
+    gates c ib   0
 
     foreach y {38.8 52.0 65.2} {
-        ota_tie n 4.7 52.4 $y
-        ota_m3 [expr {$y + 0.5}] 1.9 5.0 0.8
+        tie n 4.7 52.4 $y
+        m3 [expr {$y + 0.5}] 1.9 5.0 0.8
     }
-    ota_rect nwell 4.4 27.5 52.7 66.6
+    rect nwell 4.4 27.5 52.7 66.6
 
     # ------------------------------------------------------------------------
     # Input quad, tail well
@@ -282,42 +85,42 @@ proc draw_ota {} {
     # the tail, so LVS drops them.
     set in1 {p 2 10 0.5 f1 inp tail}
     set in2 {p 2 10 0.5 f2 inn tail}
-    ota_row e1 55 48.6 [list {p 1 10 0.5 tail left tail} $in1 $in2 $in2 $in1 \
+    row e1 55 48.6 [list {p 1 10 0.5 tail left tail} $in1 $in2 $in2 $in1 \
         $in1 $in2 $in2 $in1 {p 1 10 0.5 tail right tail}]
-    ota_row e2 55 34.6 [list {p 1 10 0.5 tail left tail} $in2 $in1 $in1 $in2 \
+    row e2 55 34.6 [list {p 1 10 0.5 tail left tail} $in2 $in1 $in1 $in2 \
         $in2 $in1 $in1 $in2 {p 1 10 0.5 tail right tail}]
     foreach row {e1 e2} {
-        ota_track $row tail 0
-        ota_track $row f1   1
-        ota_track $row f2   2 [expr {$row eq "e1" ? 74.0 : ""}]
-        ota_gates $row left  0
-        ota_gates $row right 0
-        ota_gates $row inp  0
-        ota_gates $row inn  1
+        track $row tail 0
+        track $row f1   1
+        track $row f2   2 [expr {$row eq "e1" ? 74.0 : ""}]
+        gates $row left  0
+        gates $row right 0
+        gates $row inp  0
+        gates $row inn  1
         foreach side {left right} {
-            set x [ota_stub_x $row $side]
-            ota_m4 $x [ota_glevel $row 0] [ota_level $row 0] \
-                [list [ota_glevel $row 0] [ota_level $row 0]]
+            set x [stub_x $row $side]
+            m4 $x [gate_level $row 0] [level $row 0] \
+                [list [gate_level $row 0] [level $row 0]]
         }
     }
-    ota_tie n 54.7 77.2 45.4
-    ota_tie n 54.7 77.2 59.4
-    ota_rect nwell 54.4 34.1 77.5 60.8
+    tie n 54.7 77.2 45.4
+    tie n 54.7 77.2 59.4
+    rect nwell 54.4 34.1 77.5 60.8
 
     # ------------------------------------------------------------------------
     # CMFB pair, ctail well
     # ------------------------------------------------------------------------
     set sense {p 2 5 0.5 vcmfb scm ctail}
     set refer {p 2 5 0.5 cd2 vcm ctail}
-    ota_row f 55 25.0 [list $sense $refer $sense $refer $sense $refer \
+    row f 55 25.0 [list $sense $refer $sense $refer $sense $refer \
         $sense $refer $sense $refer]
-    ota_track f ctail 0
-    ota_track f vcmfb 1 {79.65}
-    ota_track f cd2   2 {88.86}
-    ota_gates f scm   0 {19.8}
-    ota_gates f vcm   1 {0.15}
-    ota_tie n 54.7 79.0 30.8
-    ota_rect nwell 54.4 24.5 79.3 32.2
+    track f ctail 0
+    track f vcmfb 1 {79.65}
+    track f cd2   2 {88.86}
+    gates f scm   0 {19.8}
+    gates f vcm   1 {0.15}
+    tie n 54.7 79.0 30.8
+    rect nwell 54.4 24.5 79.3 32.2
 
     # ------------------------------------------------------------------------
     # NMOS sinks and bias
@@ -326,17 +129,17 @@ proc draw_ota {} {
     set cmfb2 {n 2 5 1 f2 vcmfb vss}
     set sink1 {n 2 5 1 f1 vbn vss}
     set sink2 {n 2 5 1 f2 vbn vss}
-    ota_row n1 55 16.0 [list $cmfb1 $cmfb2 $sink1 $sink2 $cmfb1 $cmfb2 \
+    row n1 55 16.0 [list $cmfb1 $cmfb2 $sink1 $sink2 $cmfb1 $cmfb2 \
         {n 1 5 1 f1 vbn vss} {n 1 5 1 f2 vbn vss} {n 1 5 1 f1 vcmfb vss} \
         {n 1 5 1 f2 vcmfb vss} {n 1 5 1 nbr vbn vss} {n 1 5 1 vbpc vbn vss}]
-    ota_track n1 vss   0
-    ota_track n1 f1    1
-    ota_track n1 f2    2
-    ota_track n1 nbr   3 {77.79}
-    ota_track n1 vbpc  3
-    ota_gates n1 vbn   0
-    ota_gates n1 vcmfb 1 {79.65 82.92}
-    ota_tie p 54.7 87.5 21.8
+    track n1 vss   0
+    track n1 f1    1
+    track n1 f2    2
+    track n1 nbr   3 {77.79}
+    track n1 vbpc  3
+    gates n1 vbn   0
+    gates n1 vcmfb 1 {79.65 82.92}
+    tie p 54.7 87.5 21.8
 
     set drive1 {n 2 5 0.2 outp x1 vss}
     set drive2 {n 2 5 0.2 outn x2 vss}
@@ -344,34 +147,34 @@ proc draw_ota {} {
     set fold2  {n 2 5 0.25 x2 vbnc f2}
     set diode1 {n 1 6.25 1 ncd vcmfb vss}
     set diode2 {n 1 6.25 1 cd2 cd2 vss}
-    ota_row n2 55 5.8 [list $drive1 $drive2 $drive1 $drive2 $drive1 $drive2 \
+    row n2 55 5.8 [list $drive1 $drive2 $drive1 $drive2 $drive1 $drive2 \
         $drive1 $drive2 0.5 $fold1 $fold2 $fold1 $fold2 \
         {n 1 5 0.25 vbn vbnc nbr} {n 2 6.25 0.25 vcmfb vbnc ncd} \
         {n 1 1 1 vbnc vbnc vss} $diode1 $diode2 $diode1 $diode2]
-    ota_track n2 vss   0 {} 0 70
-    ota_track n2 vss   0 {} 80 90
-    ota_track n2 x1    0
-    ota_track n2 vbn   0
-    ota_track n2 vcmfb 0
-    ota_track n2 vbnc  0 {80.94}
-    ota_track n2 outp  1
-    ota_track n2 x2    1
-    ota_track n2 nbr   1
-    ota_track n2 ncd   1
-    ota_track n2 outn  2
-    ota_track n2 f1    2
-    ota_track n2 cd2   2 {88.86}
-    ota_track n2 f2    3
-    ota_gates n2 x1    0
-    ota_gates n2 vbnc  0
-    ota_gates n2 vcmfb 0
-    ota_gates n2 cd2   1
-    ota_gates n2 x2    1
-    ota_tie p 54.7 90.2 12.85
+    track n2 vss   0 {} 0 70
+    track n2 vss   0 {} 80 90
+    track n2 x1    0
+    track n2 vbn   0
+    track n2 vcmfb 0
+    track n2 vbnc  0 {80.94}
+    track n2 outp  1
+    track n2 x2    1
+    track n2 nbr   1
+    track n2 ncd   1
+    track n2 outn  2
+    track n2 f1    2
+    track n2 cd2   2 {88.86}
+    track n2 f2    3
+    gates n2 x1    0
+    gates n2 vbnc  0
+    gates n2 vcmfb 0
+    gates n2 cd2   1
+    gates n2 x2    1
+    tie p 54.7 90.2 12.85
 
     # substrate tie along the bottom edge
-    ota_tie p 0.6 91.0 0.4
-    ota_rect m3 0.4 0.5 1.0 1.3
+    tie p 0.6 91.0 0.4
+    rect m3 0.4 0.5 1.0 1.3
 
     # ------------------------------------------------------------------------
     # Nulling resistors and MIM capacitors
@@ -382,51 +185,51 @@ proc draw_ota {} {
     foreach {cap y} {xcca 24.5 xccb 57.2} {
         foreach unit {1 2} {
             set x [expr {$edge + 8.86 + ($unit - 1) * 19.22}]
-            ota_part ${cap}$unit cap_cmim $x [expr {$y + 15.6}] \
+            part ${cap}$unit cap_cmim $x [expr {$y + 15.6}] \
                 w 16.52 l 30 doports 0
         }
-        ota_rect m6 [expr {$edge + 16.0}] [expr {$y + 13.6}] \
+        rect m6 [expr {$edge + 16.0}] [expr {$y + 13.6}] \
             [expr {$edge + 21.0}] [expr {$y + 17.6}]
-        ota_rect m5 [expr {$edge + 17.0}] [expr {$y + 2.0}] \
+        rect m5 [expr {$edge + 17.0}] [expr {$y + 2.0}] \
             [expr {$edge + 20.0}] [expr {$y + 6.0}]
     }
     foreach {cap x} {xcsa 100.65 xcsb 117.65} {
-        ota_part $cap cap_cmim $x 14.65 w 14.1 l 14.1 doports 0
+        part $cap cap_cmim $x 14.65 w 14.1 l 14.1 doports 0
     }
-    ota_part xrza rppd 92.0 31.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
-    ota_part xrzb rppd 92.0 63.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
+    part xrza rppd 92.0 31.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
+    part xrzb rppd 92.0 63.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
 
     # plate connections
-    ota_top_plate    89.1 45.0 4.9 0
-    ota_bottom_plate 92.0 36.0 1.0 0
-    ota_top_plate    89.1 82.0 4.9 0
-    ota_bottom_plate 92.0 66.0 1.0 0
-    ota_top_plate    96.0  3.6 0 4.4
-    ota_bottom_plate 104.0 5.6 0 1.4
-    ota_top_plate    113.0 3.6 0 4.4
-    ota_bottom_plate 121.0 5.6 0 1.4
+    top_plate    89.1 45.0 4.9 0
+    bottom_plate 92.0 36.0 1.0 0
+    top_plate    89.1 82.0 4.9 0
+    bottom_plate 92.0 66.0 1.0 0
+    top_plate    96.0  3.6 0 4.4
+    bottom_plate 104.0 5.6 0 1.4
+    top_plate    113.0 3.6 0 4.4
+    bottom_plate 121.0 5.6 0 1.4
 
     # nulling resistors: x side below, plate side above
     foreach {y top} {31.5 36.0 63.5 66.0} {
-        ota_stack 92.0 [expr {$y + 2.33}] 1 4
-        ota_m4 92.0 [expr {$y + 2.33}] $top {} 0.4
-        ota_stack 92.0 [expr {$y - 2.33}] 1 3
+        stack 92.0 [expr {$y + 2.33}] 1 4
+        m4 92.0 [expr {$y + 2.33}] $top {} 0.4
+        stack 92.0 [expr {$y - 2.33}] 1 3
     }
-    ota_m3 29.17 90.35 92.2
-    ota_m3 61.17 91.05 92.2
+    m3 29.17 90.35 92.2
+    m3 61.17 91.05 92.2
 
     # ------------------------------------------------------------------------
     # Bottom channel: senp, senn, scm
     # ------------------------------------------------------------------------
-    ota_m3 2.0 5.85 96.15
-    ota_m3 2.7 33.45 113.15
-    ota_m3 3.4 18.45 121.15
-    ota_m4 96.0 2.0 3.6 {2.0}
-    ota_m4 113.0 2.7 3.6 {2.7}
-    ota_m4 104.0 3.4 5.6 {3.4}
-    ota_m4 121.0 3.4 5.6 {3.4}
-    ota_m4 19.8 0 24.15 {3.4 24.15}
-    ota_rect m4 19.65 0 19.95 0.5
+    m3 2.0 5.85 96.15
+    m3 2.7 33.45 113.15
+    m3 3.4 18.45 121.15
+    m4 96.0 2.0 3.6 {2.0}
+    m4 113.0 2.7 3.6 {2.7}
+    m4 104.0 3.4 5.6 {3.4}
+    m4 121.0 3.4 5.6 {3.4}
+    m4 19.8 0 24.15 {3.4 24.15}
+    rect m4 19.65 0 19.95 0.5
     label scm c m4
 
     # ------------------------------------------------------------------------
@@ -438,7 +241,7 @@ proc draw_ota {} {
     set k 0
     foreach {net x0 x1} $channel {
         set track($net) [expr {67.2 + 0.8 * $k}]
-        ota_m3 $track($net) [expr {$x0 - 0.15}] [expr {$x1 + 0.15}]
+        m3 $track($net) [expr {$x0 - 0.15}] [expr {$x1 + 0.15}]
         incr k
     }
 
@@ -446,181 +249,94 @@ proc draw_ota {} {
     # Vertical wiring, Metal4
     # ------------------------------------------------------------------------
     # left column
-    ota_m4 5.84 26.0 [ota_level a 1] [list 26.0 [ota_glevel c 0] \
-        [ota_glevel b 0] [ota_glevel a 0] [ota_level a 1]]
-    ota_m4 9.2  [ota_level a 1] $track(vbn)   [list [ota_level a 1] $track(vbn)]
-    ota_m4 12.0 [ota_level b 1] $track(tail)  [list [ota_level b 1] $track(tail)]
-    ota_m4 13.0 [ota_level a 1] $track(vbnc)  [list [ota_level a 1] $track(vbnc)]
-    ota_m4 20.0 [ota_level c 1] $track(outp)  [list [ota_level c 1] $track(outp)]
-    ota_m4 21.0 [ota_level c 2] $track(outn)  [list [ota_level c 2] $track(outn)]
-    ota_m4 40.0 [ota_level b 2] $track(ctail) [list [ota_level b 2] $track(ctail)]
-    ota_m4 42.81 [ota_level a 4] $track(x1)   [list [ota_level a 4] $track(x1)]
-    ota_m4 44.67 [ota_level a 5] $track(x2)   [list [ota_level a 5] $track(x2)]
-    ota_m4 50.94 [ota_glevel a 0] $track(vbpc) \
-        [list [ota_glevel a 0] [ota_level a 1] $track(vbpc)]
+    m4 5.84 26.0 [level a 1] [list 26.0 [gate_level c 0] \
+        [gate_level b 0] [gate_level a 0] [level a 1]]
+    m4 9.2  [level a 1] $track(vbn)   [list [level a 1] $track(vbn)]
+    m4 12.0 [level b 1] $track(tail)  [list [level b 1] $track(tail)]
+    m4 13.0 [level a 1] $track(vbnc)  [list [level a 1] $track(vbnc)]
+    m4 20.0 [level c 1] $track(outp)  [list [level c 1] $track(outp)]
+    m4 21.0 [level c 2] $track(outn)  [list [level c 2] $track(outn)]
+    m4 40.0 [level b 2] $track(ctail) [list [level b 2] $track(ctail)]
+    m4 42.81 [level a 4] $track(x1)   [list [level a 4] $track(x1)]
+    m4 44.67 [level a 5] $track(x2)   [list [level a 5] $track(x2)]
+    m4 50.94 [gate_level a 0] $track(vbpc) \
+        [list [gate_level a 0] [level a 1] $track(vbpc)]
 
     # middle column
     foreach x {59.24 84.0} {
-        ota_m4 $x 0.9 22.3 [list 0.9 [ota_level n2 0] 13.35 [ota_level n1 0] 22.3]
+        m4 $x 0.9 22.3 [list 0.9 [level n2 0] 13.35 [level n1 0] 22.3]
     }
-    ota_m4 60.0 [ota_level e2 0] $track(tail) [list [ota_level e2 0] 45.9 \
-        [ota_level e1 0] 59.9 $track(tail)]
-    ota_m4 63.0 [ota_glevel e2 0] 88.4 [list [ota_glevel e2 0] [ota_glevel e1 0]]
-    ota_m4 64.0 [ota_glevel e2 1] 88.4 [list [ota_glevel e2 1] [ota_glevel e1 1]]
-    ota_m4 66.0 [ota_glevel n2 0] $track(x1) [list [ota_glevel n2 0] $track(x1)]
-    ota_m4 69.8 [ota_level n2 0]  $track(x1) [list [ota_level n2 0] $track(x1)]
-    ota_m4 67.5 [ota_glevel n2 1] $track(x2) [list [ota_glevel n2 1] $track(x2)]
-    ota_m4 72.9 [ota_level n2 1]  $track(x2) [list [ota_level n2 1] $track(x2)]
-    ota_m4 56.5 [ota_level n2 1] $track(outp) [list [ota_level n2 1] $track(outp)]
-    ota_m4 57.5 [ota_level n2 2] $track(outn) [list [ota_level n2 2] $track(outn)]
-    ota_m4 58.5 [ota_level f 0] $track(ctail) [list [ota_level f 0] 31.3 $track(ctail)]
-    ota_m4 70.5 [ota_level n2 2] [ota_level e1 1] [list [ota_level n2 2] \
-        [ota_level n1 1] [ota_level e2 1] [ota_level e1 1]]
-    ota_m4 74.0 [ota_level n2 3] [ota_level e1 2] [list [ota_level n2 3] \
-        [ota_level n1 2] [ota_level e2 2] [ota_level e1 2]]
-    ota_m4 75.0 [ota_glevel n2 0] $track(vbnc) [list [ota_glevel n2 0] $track(vbnc)]
-    ota_m4 77.16 [ota_level n2 0] $track(vbn) [list [ota_level n2 0] \
-        [ota_glevel n1 0] $track(vbn)]
-    ota_m4 77.79 [ota_level n2 1] [ota_level n1 3] [list [ota_level n2 1] [ota_level n1 3]]
-    ota_m4 79.65 [ota_level n2 0] [ota_level f 1] [list [ota_level n2 0] \
-        [ota_glevel n1 1] [ota_level f 1]]
-    ota_m4 80.94 [ota_glevel n2 0] [ota_level n2 0] [list [ota_glevel n2 0] [ota_level n2 0]]
-    ota_m4 82.92 [ota_glevel n2 0] [ota_glevel n1 1] [list [ota_glevel n2 0] [ota_glevel n1 1]]
-    ota_m4 85.21 [ota_level n1 3] $track(vbpc) [list [ota_level n1 3] $track(vbpc)]
-    ota_m4 88.86 [ota_glevel n2 1] [ota_level f 2] [list [ota_glevel n2 1] \
-        [ota_level n2 2] [ota_level f 2]]
+    m4 60.0 [level e2 0] $track(tail) [list [level e2 0] 45.9 \
+        [level e1 0] 59.9 $track(tail)]
+    m4 63.0 [gate_level e2 0] 88.4 [list [gate_level e2 0] [gate_level e1 0]]
+    m4 64.0 [gate_level e2 1] 88.4 [list [gate_level e2 1] [gate_level e1 1]]
+    m4 66.0 [gate_level n2 0] $track(x1) [list [gate_level n2 0] $track(x1)]
+    m4 69.8 [level n2 0]  $track(x1) [list [level n2 0] $track(x1)]
+    m4 67.5 [gate_level n2 1] $track(x2) [list [gate_level n2 1] $track(x2)]
+    m4 72.9 [level n2 1]  $track(x2) [list [level n2 1] $track(x2)]
+    m4 56.5 [level n2 1] $track(outp) [list [level n2 1] $track(outp)]
+    m4 57.5 [level n2 2] $track(outn) [list [level n2 2] $track(outn)]
+    m4 58.5 [level f 0] $track(ctail) [list [level f 0] 31.3 $track(ctail)]
+    m4 70.5 [level n2 2] [level e1 1] [list [level n2 2] \
+        [level n1 1] [level e2 1] [level e1 1]]
+    m4 74.0 [level n2 3] [level e1 2] [list [level n2 3] \
+        [level n1 2] [level e2 2] [level e1 2]]
+    m4 75.0 [gate_level n2 0] $track(vbnc) [list [gate_level n2 0] $track(vbnc)]
+    m4 77.16 [level n2 0] $track(vbn) [list [level n2 0] \
+        [gate_level n1 0] $track(vbn)]
+    m4 77.79 [level n2 1] [level n1 3] [list [level n2 1] [level n1 3]]
+    m4 79.65 [level n2 0] [level f 1] [list [level n2 0] \
+        [gate_level n1 1] [level f 1]]
+    m4 80.94 [gate_level n2 0] [level n2 0] [list [gate_level n2 0] [level n2 0]]
+    m4 82.92 [gate_level n2 0] [gate_level n1 1] [list [gate_level n2 0] [gate_level n1 1]]
+    m4 85.21 [level n1 3] $track(vbpc) [list [level n1 3] $track(vbpc)]
+    m4 88.86 [gate_level n2 1] [level f 2] [list [gate_level n2 1] \
+        [level n2 2] [level f 2]]
 
     # capacitor column
-    ota_m4 89.1 45.0 $track(outp) [list $track(outp)]
-    ota_m4 89.1 $track(outn) 82.0 [list $track(outn)]
-    ota_m4 90.5 29.17 $track(x1) [list 29.17 $track(x1)]
-    ota_m4 91.2 61.17 $track(x2) [list 61.17 $track(x2)]
+    m4 89.1 45.0 $track(outp) [list $track(outp)]
+    m4 89.1 $track(outn) 82.0 [list $track(outn)]
+    m4 90.5 29.17 $track(x1) [list 29.17 $track(x1)]
+    m4 91.2 61.17 $track(x2) [list 61.17 $track(x2)]
 
     # ------------------------------------------------------------------------
     # Supplies and pins
     # ------------------------------------------------------------------------
-    ota_rect m4 0.4 0.4 1.4 67.0
-    ota_via via3 0.9 0.9 0.8 0.4
-    ota_rect m4 1.9 28.2 2.9 67.0
+    rect m4 0.4 0.4 1.4 67.0
+    cut via3 0.9 0.9 0.8 0.4
+    rect m4 1.9 28.2 2.9 67.0
     foreach row {a b c} {
-        ota_via via3 2.4 [ota_level $row 0] 0.8 0.4
+        cut via3 2.4 [level $row 0] 0.8 0.4
     }
     foreach y {39.3 52.5 65.7} {
-        ota_via via3 2.4 $y 0.8 0.4
+        cut via3 2.4 $y 0.8 0.4
     }
-    ota_m3 26.0 0 6.0
-    ota_m4 30.0 $track(outp) 88.4 [list $track(outp)]
-    ota_m4 31.0 $track(outn) 88.4 [list $track(outn)]
-    ota_m4 6.0  0 2.0 {2.0}
-    ota_m4 33.6 0 2.7 {2.7}
+    m3 26.0 0 6.0
+    m4 30.0 $track(outp) 88.4 [list $track(outp)]
+    m4 31.0 $track(outn) 88.4 [list $track(outn)]
+    m4 6.0  0 2.0 {2.0}
+    m4 33.6 0 2.7 {2.7}
 
-    ota_via via3 0.9 10.0 0.8 0.4
-    ota_via via3 2.4 47.0 0.8 0.4
-    ota_pin vss  m3 0.0  9.6 1.4 10.4
-    ota_pin vdd  m3 0.0 46.6 2.9 47.4
-    ota_pin ib   m3 0.0 25.8 0.5 26.2
-    ota_pin vcm  m3 0.0 [expr {[ota_glevel f 1] - 0.2}] 0.5 [expr {[ota_glevel f 1] + 0.2}]
-    ota_pin inp  m4 62.85 87.9 63.15 88.4
-    ota_pin inn  m4 63.85 87.9 64.15 88.4
-    ota_pin outp m4 29.85 87.9 30.15 88.4
-    ota_pin outn m4 30.85 87.9 31.15 88.4
-    ota_pin senp m4 5.85 0 6.15 0.5
-    ota_pin senn m4 33.45 0 33.75 0.5
+    cut via3 0.9 10.0 0.8 0.4
+    cut via3 2.4 47.0 0.8 0.4
+    pin vss  m3 0.0  9.6 1.4 10.4
+    pin vdd  m3 0.0 46.6 2.9 47.4
+    pin ib   m3 0.0 25.8 0.5 26.2
+    pin vcm  m3 0.0 [expr {[gate_level f 1] - 0.2}] 0.5 [expr {[gate_level f 1] + 0.2}]
+    pin inp  m4 62.85 87.9 63.15 88.4
+    pin inn  m4 63.85 87.9 64.15 88.4
+    pin outp m4 29.85 87.9 30.15 88.4
+    pin outn m4 30.85 87.9 31.15 88.4
+    pin senp m4 5.85 0 6.15 0.5
+    pin senn m4 33.45 0 33.75 0.5
 }
 
-# ----------------------------------------------------------------------------
+# ============================================================================
 # Bias: the OTA bias mirrors
-# ----------------------------------------------------------------------------
-
-# ============================================================================
-# Drawing helpers
-# ============================================================================
-proc bias_rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-        [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
-# straight wire along x or y, centred on the given line
-proc bias_wire {layer x0 y0 x1 y1 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    if {$y0 == $y1} {
-        bias_rect $layer $x0 [expr {$y0 - $half}] $x1 [expr {$y0 + $half}]
-    } else {
-        bias_rect $layer [expr {$x0 - $half}] $y0 [expr {$x0 + $half}] $y1
-    }
-}
-
-# Via stack from metal $bottom to metal $top, one cut per level. Metals
-# passed through get a wider pad to meet their minimum area.
-proc bias_via {x y bottom top} {
-    for {set level $bottom} {$level <= $top} {incr level} {
-        set reach [expr {$level > $bottom && $level < $top ? 0.25 : 0.15}]
-        bias_rect m$level [expr {$x - $reach}] [expr {$y - 0.15}] \
-                          [expr {$x + $reach}] [expr {$y + 0.15}]
-    }
-    for {set level $bottom} {$level < $top} {incr level} {
-        bias_rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] \
-                            [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
-# Place one MOS from the kit's generator, centred on x, with its diffusion
-# from y up. The gate contact faces $gate (top or bottom). The generator
-# draws the diffusion 0.095 um off its origin, away from the contact.
-proc bias_mos {name type w l x y gate} {
-    global bias_dev
-    if {$gate eq "top"} {
-        set contacts {topc 1 botc 0}
-        set origin [expr {$y + $w / 2.0 + 0.095}]
-        set gate0  [expr {$y + $w + 0.14}]
-    } else {
-        set contacts {topc 0 botc 1}
-        set origin [expr {$y + $w / 2.0 - 0.095}]
-        set gate0  [expr {$y - 0.30}]
-    }
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name w $w l $l nf 1 guard 0 \
-        viasrc 0 viadrn 0 viagate 0 {*}$contacts
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $def child 0 0 parent $x $origin
-    identify $name
-    select clear
-    set reach [expr {$l / 2.0 + 0.19}]
-    set bias_dev($name) [dict create \
-        left   [expr {$x - $reach}] right [expr {$x + $reach}] \
-        bottom [expr {$y + 0.07}]   top   [expr {$y + $w - 0.07}] \
-        gate0  $gate0               gate1 [expr {$gate0 + 0.16}] \
-        gatew  [expr {max($l / 2.0 - 0.02, 0.13)}] x $x]
-}
-
-proc bias_at {name key} {
-    global bias_dev
-    return [dict get $bias_dev($name) $key]
-}
-
-# substrate or well tie: contact row, implant ring and metal1
-proc bias_tie {kind x0 y0 x1 y1} {
-    if {$kind eq "p"} {set pair {psc psd}} else {set pair {nsc nsd}}
-    bias_rect [lindex $pair 1] [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] \
-                               [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
-    bias_rect [lindex $pair 0] $x0 $y0 $x1 $y1
-}
-
-proc bias_pin {name index layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
-}
-
-# ============================================================================
-# bias cell
 # ============================================================================
 proc draw_bias {} {
-    global bias_dev
-    array unset bias_dev
+    global devices
+    array unset devices
     cellname create bias
     load bias
     set width  33.0
@@ -630,18 +346,18 @@ proc draw_bias {} {
     # Rails and substrate ties
     # --------------------------------------------------------------------
     # lower vss
-    bias_rect m1 0 0.0 $width 0.8
-    bias_tie p 0.5 0.32 [expr {$width - 0.5}] 0.48
+    rect m1 0 0.0 $width 0.8
+    tie_strip p 0.5 0.32 [expr {$width - 0.5}] 0.48
     # middle vss
-    bias_rect m1 0 8.3 $width 9.1
-    bias_tie p 0.5 8.62 [expr {$width - 0.5}] 8.78
+    rect m1 0 8.3 $width 9.1
+    tie_strip p 0.5 8.62 [expr {$width - 0.5}] 8.78
     # side straps
-    bias_rect m1 0 0 0.4 9.1
-    bias_rect m1 [expr {$width - 0.4}] 0 $width 9.1
+    rect m1 0 0 0.4 9.1
+    rect m1 [expr {$width - 0.4}] 0 $width 9.1
     # vdd and n-well tie
-    bias_rect nwell 0 18.6 $width $height
-    bias_rect m1 0 21.8 $width 22.6
-    bias_tie n 0.5 22.12 [expr {$width - 0.5}] 22.28
+    rect nwell 0 18.6 $width $height
+    rect m1 0 21.8 $width 22.6
+    tie_strip n 0.5 22.12 [expr {$width - 0.5}] 22.28
 
     # --------------------------------------------------------------------
     # Output mirrors
@@ -657,65 +373,65 @@ proc draw_bias {} {
         } else {
             set name xm$kind$unit
             set cascode xm[string map {a b c d} $kind]$unit
-            bias_mos $cascode sg13_lv_nmos 2.5 0.5 [expr {$x - 0.75}] 5.0 top
+            mos $cascode sg13_lv_nmos 2.5 0.5 [expr {$x - 0.75}] 5.0 top
             set units($column) [list $name $cascode $kind]
         }
-        bias_mos $name sg13_lv_nmos 2.5 2 $x 1.5 top
+        mos $name sg13_lv_nmos 2.5 2 $x 1.5 top
         incr column
     }
 
     # dummies, every terminal on vss
     foreach name {xdummy0 xdummy9} {
         foreach strip {left right} {
-            set x [bias_at $name $strip]
-            bias_wire m1 $x 0.4 $x 1.6
+            set x [at $name $strip]
+            line m1 $x 0.4 $x 1.6
         }
     }
-    set x [bias_at xdummy0 left]
-    bias_rect m1 [expr {$x - 0.13}] 3.8 [expr {$x + 0.52}] [bias_at xdummy0 gate1]
-    set x [bias_at xdummy9 right]
-    bias_rect m1 [expr {$x - 0.52}] 3.8 [expr {$x + 0.13}] [bias_at xdummy9 gate1]
+    set x [at xdummy0 left]
+    rect m1 [expr {$x - 0.13}] 3.8 [expr {$x + 0.52}] [at xdummy0 gate1]
+    set x [at xdummy9 right]
+    rect m1 [expr {$x - 0.52}] 3.8 [expr {$x + 0.13}] [at xdummy9 gate1]
 
     # iref gate line, then up on metal4 to the top edge
     set first [lindex $units(1) 0]
     set last  [lindex $units(8) 0]
-    set irefx [expr {[bias_at $last x] + 1.6}]
-    bias_rect m1 [expr {[bias_at $first x] - [bias_at $first gatew]}] 4.14 \
+    set irefx [expr {[at $last x] + 1.6}]
+    rect m1 [expr {[at $first x] - [at $first gatew]}] 4.14 \
                  [expr {$irefx + 0.15}] 4.44
-    bias_via $irefx 4.29 1 4
-    bias_wire m4 $irefx 4.29 $irefx $height 0.3
+    stack $irefx 4.29 1 4 1 0.3
+    line m4 $irefx 4.29 $irefx $height 0.3
 
     # sources down to vss, drains up to their cascodes, cascode drains
     # up to ib1 (8.4) and ib2 (9.05)
     foreach column [lsort -integer [array names units]] {
         lassign $units($column) mirror cascode kind
-        set x [bias_at $mirror right]
-        bias_wire m1 $x 0.4 $x 1.6
-        set x [bias_at $mirror left]
-        bias_via $x 3.6 1 2
-        bias_via $x 5.4 1 2
-        bias_wire m2 $x 3.6 $x 5.4
-        set x [bias_at $cascode right]
+        set x [at $mirror right]
+        line m1 $x 0.4 $x 1.6
+        set x [at $mirror left]
+        stack $x 3.6 1 2 1 0.3
+        stack $x 5.4 1 2 1 0.3
+        line m2 $x 3.6 $x 5.4
+        set x [at $cascode right]
         set output [expr {$kind eq "a" ? 8.4 : 9.05}]
-        bias_via $x 7.1 1 2
-        bias_via $x $output 2 3
-        bias_wire m2 $x 7.1 $x $output
+        stack $x 7.1 1 2 1 0.3
+        stack $x $output 2 3 1 0.3
+        line m2 $x 7.1 $x $output
     }
 
     # cascode gates, vcn for unit 0 and vcs for the rest
     foreach {net from to via} {vcn 1 2 6.6 vcs 3 8 19.4} {
         set left  [lindex $units($from) 1]
         set right [lindex $units($to) 1]
-        bias_rect m1 [expr {[bias_at $left x] - [bias_at $left gatew]}] 7.64 \
-                     [expr {[bias_at $right x] + [bias_at $right gatew]}] 7.94
-        bias_via $via 7.79 1 4
+        rect m1 [expr {[at $left x] - [at $left gatew]}] 7.64 \
+                     [expr {[at $right x] + [at $right gatew]}] 7.94
+        stack $via 7.79 1 4 1 0.3
     }
-    bias_wire m4 6.6 7.79 6.6 15.9 0.3
-    bias_wire m4 19.4 7.79 19.4 16.6 0.3
+    line m4 6.6 7.79 6.6 15.9 0.3
+    line m4 19.4 7.79 19.4 16.6 0.3
 
     # outputs on metal3 to the side edges
-    bias_wire m3 0 8.4 [expr {[bias_at xmb3 right] + 0.15}] 8.4 0.4
-    bias_wire m3 [expr {[bias_at xmd0 right] - 0.15}] 9.05 $width 9.05 0.4
+    line m3 0 8.4 [expr {[at xmb3 right] + 0.15}] 8.4 0.4
+    line m3 [expr {[at xmd0 right] - 0.15}] 9.05 $width 9.05 0.4
 
     # --------------------------------------------------------------------
     # Reference and range devices
@@ -733,33 +449,33 @@ proc draw_bias {} {
         xmi1 sg13_lv_pmos 1   0.13 25.5 19.2 bottom
         xmt2 sg13_lv_pmos 1   0.13 27.5 19.2 bottom
     } {
-        bias_mos $name $type $w $l $x $y $gate
+        mos $name $type $w $l $x $y $gate
     }
 
     # sources to the rails
     foreach {name strip} {xmr6 right xmr1 left xmr5 left xmt3 right xmi2 left} {
-        set x [bias_at $name $strip]
-        bias_wire m1 $x 9.0 $x [expr {[bias_at $name bottom] + 0.1}]
+        set x [at $name $strip]
+        line m1 $x 9.0 $x [expr {[at $name bottom] + 0.1}]
     }
     foreach {name strip} {xmp6 right xmp7 left xmi1 left} {
-        set x [bias_at $name $strip]
-        bias_wire m1 $x [expr {[bias_at $name top] - 0.1}] $x 21.9
+        set x [at $name $strip]
+        line m1 $x [expr {[at $name top] - 0.1}] $x 21.9
     }
 
     # local links: nr, vcn diode, vcn and vcs nodes
-    bias_rect m1 [expr {[bias_at xmr1 right] - 0.13}] 11.0 \
-                 [expr {[bias_at xmr2 left] + 0.13}] 11.4
-    bias_rect m1 12.9 9.9 [expr {[bias_at xmr5 right] + 0.13}] \
-                 [bias_at xmr5 gate1]
-    bias_rect m1 [expr {[bias_at xmr5 right] - 0.13}] 9.67 \
-                 [expr {[bias_at xmt1 left] + 0.13}] 10.03
-    bias_rect m1 [expr {[bias_at xmt1 right] - 0.13}] 10.05 \
-                 [expr {[bias_at xmt3 left] + 0.13}] 10.35
+    rect m1 [expr {[at xmr1 right] - 0.13}] 11.0 \
+                 [expr {[at xmr2 left] + 0.13}] 11.4
+    rect m1 12.9 9.9 [expr {[at xmr5 right] + 0.13}] \
+                 [at xmr5 gate1]
+    rect m1 [expr {[at xmr5 right] - 0.13}] 9.67 \
+                 [expr {[at xmt1 left] + 0.13}] 10.03
+    rect m1 [expr {[at xmt1 right] - 0.13}] 10.05 \
+                 [expr {[at xmt3 left] + 0.13}] 10.35
 
     # pb diode and the shared pmos gate
-    bias_rect m1 [expr {[bias_at xmp6 left] - 0.13}] 18.76 20.3 19.6
-    bias_rect m1 [expr {[bias_at xmp6 x] - [bias_at xmp6 gatew]}] 18.76 \
-                 [expr {[bias_at xmp7 x] + [bias_at xmp7 gatew]}] 19.06
+    rect m1 [expr {[at xmp6 left] - 0.13}] 18.76 20.3 19.6
+    rect m1 [expr {[at xmp6 x] - [at xmp6 gatew]}] 18.76 \
+                 [expr {[at xmp7 x] + [at xmp7 gatew]}] 19.06
 
     # --------------------------------------------------------------------
     # Channel tracks on metal3
@@ -772,14 +488,14 @@ proc draw_bias {} {
         hib  17.3 15.45 28.55
         hi   18.0 14.35 24.95
     } {
-        bias_wire m3 $x0 $y $x1 $y 0.3
+        line m3 $x0 $y $x1 $y 0.3
         set track($net) $y
     }
-    bias_via 6.6 $track(vcn) 3 4
-    bias_via 19.4 $track(vcs) 3 4
-    bias_via $irefx $track(iref) 3 4
-    bias_via 16.0 $track(hi) 3 4
-    bias_wire m4 16.0 $track(hi) 16.0 $height 0.3
+    stack 6.6 $track(vcn) 3 4 1 0.3
+    stack 19.4 $track(vcs) 3 4 1 0.3
+    stack $irefx $track(iref) 3 4 1 0.3
+    stack 16.0 $track(hi) 3 4 1 0.3
+    line m4 16.0 $track(hi) 16.0 $height 0.3
 
     # drains and sources to their tracks on metal2
     foreach {name strip y net} {
@@ -794,10 +510,10 @@ proc draw_bias {} {
         xmt2 left  19.5  vcs
         xmt2 right 19.9  vcn
     } {
-        set x [bias_at $name $strip]
-        bias_via $x $y 1 2
-        bias_via $x $track($net) 2 3
-        bias_wire m2 $x $y $x $track($net)
+        set x [at $name $strip]
+        stack $x $y 1 2 1 0.3
+        stack $x $track($net) 2 3 1 0.3
+        line m2 $x $y $x $track($net)
     }
 
     # gates to their tracks, on metal1 and then up; the short pmos gates
@@ -812,103 +528,30 @@ proc draw_bias {} {
         xmi1 24.8 hi
         xmt2 28.4 hib
     } {
-        set centre [bias_at $name x]
+        set centre [at $name x]
         if {$x != $centre} {
-            bias_rect m1 [expr {min($x, $centre) - 0.13}] 18.76 \
+            rect m1 [expr {min($x, $centre) - 0.13}] 18.76 \
                          [expr {max($x, $centre) + 0.13}] 19.06
         }
-        bias_wire m1 $x [bias_at $name gate0] $x $track($net)
-        bias_via $x $track($net) 1 3
+        line m1 $x [at $name gate0] $x $track($net)
+        stack $x $track($net) 1 3 1 0.3
     }
 
     # --------------------------------------------------------------------
     # Ports
     # --------------------------------------------------------------------
-    bias_pin iref 1 m4 [expr {$irefx - 0.15}] [expr {$height - 0.3}] \
-                       [expr {$irefx + 0.15}] $height
-    bias_pin hi   2 m4 15.85 [expr {$height - 0.3}] 16.15 $height
-    bias_pin ib1  3 m3 0 8.2 0.4 8.6
-    bias_pin ib2  4 m3 [expr {$width - 0.4}] 8.85 $width 9.25
-    bias_pin vdd  5 m1 0 21.8 0.4 22.6
-    bias_pin vss  6 m1 0 0 0.4 0.8
+    pin iref m4 [expr {$irefx - 0.15}] [expr {$height - 0.3}] \
+                [expr {$irefx + 0.15}] $height 1
+    pin hi   m4 15.85 [expr {$height - 0.3}] 16.15 $height 2
+    pin ib1  m3 0 8.2 0.4 8.6 3
+    pin ib2  m3 [expr {$width - 0.4}] 8.85 $width 9.25 4
+    pin vdd  m1 0 21.8 0.4 22.6 5
+    pin vss  m1 0 0 0.4 0.8 6
     select clear
 }
 
-# ----------------------------------------------------------------------------
+# ============================================================================
 # Core: two OTAs and their bias, assembled
-# ----------------------------------------------------------------------------
-
-# ============================================================================
-# Assembly helpers
-# ============================================================================
-proc core_rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] \
-               [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
-# via stack between two metals, with a row of $cuts cuts along x
-proc core_via {x y from to {cuts 1}} {
-    set bottom [expr {min($from, $to)}]
-    set top    [expr {max($from, $to)}]
-    set half   [expr {0.1 + 0.205 * ($cuts - 1)}]
-    for {set level $bottom} {$level <= $top} {incr level} {
-        core_rect m$level [expr {$x - $half - 0.05}] [expr {$y - 0.25}] \
-                          [expr {$x + $half + 0.05}] [expr {$y + 0.25}]
-    }
-    for {set level $bottom} {$level < $top} {incr level} {
-        core_rect via$level [expr {$x - $half}] [expr {$y - 0.1}] \
-                            [expr {$x + $half}] [expr {$y + 0.1}]
-    }
-}
-
-# Label rectangle of a cell or instance pin, in the edit cell's frame. A
-# missing label leaves the box where it was, so a sentinel box catches it.
-proc core_find {path} {
-    box values -9999 -9999 -9999 -9999
-    findlabel $path
-    set found [box values]
-    if {[lindex $found 0] == -9999} {
-        error "no label $path"
-    }
-    return $found
-}
-
-# metal level of a pin label inside its own cell
-proc core_level {cell name} {
-    load $cell
-    core_find $name
-    select clear
-    select area label
-    set layer [lindex [setlabel layer] 0]
-    select clear
-    if {![regexp {^metal([1-5])$} $layer -> level]} {
-        error "$cell pin $name is on $layer, not on metal"
-    }
-    return $level
-}
-
-# rppd bar along x, centred on x y
-proc core_bar {name x y length} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::rppd $name w 0.5 l $length bar 0 guard 0 \
-        vias 0 doports 0
-    set def [instance list celldef $name]
-    select cell $name
-    delete
-    getcell $def 90 child 0 0 parent $x $y
-    identify $name
-    select clear
-}
-
-proc core_port {name index level x0 y0 x1 y1} {
-    core_rect m$level $x0 $y0 $x1 $y1
-    label $name c m$level
-    port make $index
-}
-
-# ============================================================================
-# core cell
 # ============================================================================
 proc draw_core {} {
     draw_ota
@@ -919,7 +562,7 @@ proc draw_core {} {
         set bounds($cell) [box values]
     }
     foreach pin {ib vcm vdd vss inp inn outp outn senp senn} {
-        set level($pin) [core_level ota $pin]
+        set level($pin) [pin_level ota $pin]
     }
     cellname create core
     load core
@@ -944,7 +587,7 @@ proc draw_core {} {
     # The OTA whose supply and bias pins face away from the bias column is
     # the mirrored one.
     load ota
-    lassign [core_find ib] x0 y0 x1 y1
+    lassign [label_box ib] x0 y0 x1 y1
     load core
     box values 0 0 0 0
     if {abs($x1 - $ox1) < 0.003} {
@@ -978,7 +621,7 @@ proc draw_core {} {
 
         # OTA pins, each on the edge that faces the bias
         foreach net {vss vdd vcm ib} {
-            lassign [core_find $ota/$net] x0 y0 x1 y1
+            lassign [label_box $ota/$net] x0 y0 x1 y1
             set reach [expr {$side > 0 ? $x1 : $x0}]
             if {abs($reach - $edge) > 0.003} {
                 error "$ota pin $net does not reach the edge facing the bias"
@@ -988,12 +631,12 @@ proc draw_core {} {
             set stub $level($net)
             if {$stub == 4} {
                 set stub 3
-                core_via [expr {$edge + $side * 0.6}] $y 4 3
+                stack [expr {$edge + $side * 0.6}] $y 4 3
             }
-            core_rect m$stub [expr {$side > 0 ? $x0 : $x1}] [expr {$y - $thick}] \
+            rect m$stub [expr {$side > 0 ? $x0 : $x1}] [expr {$y - $thick}] \
                              $column($net) [expr {$y + $thick}]
             set cuts [expr {$net in {vss vdd} ? 2 : 1}]
-            core_via $column($net) $y $stub 4 $cuts
+            stack $column($net) $y $stub 4 $cuts
             lappend ends($net) $y
         }
 
@@ -1002,24 +645,24 @@ proc draw_core {} {
         # the bias edge on the near side.
         set biasedge [expr {$side > 0 ? $biasx + 0.2 : $biasx + $biasw - 0.2}]
         foreach {net pin} [list vss vss vdd vdd ib $output] {
-            lassign [core_find xb/$pin] x0 y0 x1 y1
+            lassign [label_box xb/$pin] x0 y0 x1 y1
             set y [expr {($y0 + $y1) / 2.0}]
             set thick [expr {($y1 - $y0) / 2.0}]
             set stub [expr {$net eq "ib" ? 3 : 1}]
-            core_rect m$stub $biasedge [expr {$y - $thick}] \
+            rect m$stub $biasedge [expr {$y - $thick}] \
                              $column($net) [expr {$y + $thick}]
             set cuts [expr {$net in {vss vdd} ? 2 : 1}]
-            core_via $column($net) $y $stub 4 $cuts
+            stack $column($net) $y $stub 4 $cuts
             lappend ends($net) $y
         }
         lappend ends(vcm) $vcmy
-        core_via $column(vcm) $vcmy 3 4
+        stack $column(vcm) $vcmy 3 4
 
         foreach {net offset width} $place {
             set low  [expr {[tcl::mathfunc::min {*}$ends($net)] - 0.25}]
             set high [expr {[tcl::mathfunc::max {*}$ends($net)] + 0.25}]
             set half [expr {$width / 2.0}]
-            core_rect m4 [expr {$column($net) - $half}] $low \
+            rect m4 [expr {$column($net) - $half}] $low \
                          [expr {$column($net) + $half}] $high
         }
         set columns($ota) [array get column]
@@ -1038,31 +681,31 @@ proc draw_core {} {
     set half   95.28
     set row    0
     foreach {ota track} {x1 -7.4 x2 -8.4} {
-        lassign [core_find $ota/scm] x0 y0 x1 y1
+        lassign [label_box $ota/scm] x0 y0 x1 y1
         set xs   [expr {($x0 + $x1) / 2.0}]
         set ys   $y0
         set dir  [expr {$xs < $middle ? 1 : -1}]
         set far [list $xs]
         foreach {pin jog} {senp 11.2 senn 0} {
-            lassign [core_find $ota/$pin] x0 y0 x1 y1
+            lassign [label_box $ota/$pin] x0 y0 x1 y1
             set xp [expr {($x0 + $x1) / 2.0}]
             set xn [expr {$xp - $dir * $jog}]
             set xf [expr {$xn + 2.0 * $dir * $half}]
             set y  [expr {-2.0 - 1.4 * $row}]
-            core_bar ${ota}_rs$pin [expr {$xn + $dir * $half}] $y 190
-            core_rect m4 [expr {$xp - 0.15}] $y [expr {$xp + 0.15}] $y0
-            core_via $xp $y 3 4
-            core_rect m3 $xp [expr {$y - 0.2}] $xn [expr {$y + 0.2}]
-            core_via $xn $y 1 3
-            core_via $xf $y 1 4
-            core_rect m4 [expr {$xf - 0.15}] $track [expr {$xf + 0.15}] $y
-            core_via $xf $track 3 4
+            bar ${ota}_rs$pin [expr {$xn + $dir * $half}] $y 190
+            rect m4 [expr {$xp - 0.15}] $y [expr {$xp + 0.15}] $y0
+            stack $xp $y 3 4
+            rect m3 $xp [expr {$y - 0.2}] $xn [expr {$y + 0.2}]
+            stack $xn $y 1 3
+            stack $xf $y 1 4
+            rect m4 [expr {$xf - 0.15}] $track [expr {$xf + 0.15}] $y
+            stack $xf $track 3 4
             lappend far $xf
             incr row
         }
-        core_rect m4 [expr {$xs - 0.15}] $track [expr {$xs + 0.15}] $ys
-        core_via $xs $track 3 4
-        core_rect m3 [expr {[tcl::mathfunc::min {*}$far] - 0.25}] \
+        rect m4 [expr {$xs - 0.15}] $track [expr {$xs + 0.15}] $ys
+        stack $xs $track 3 4
+        rect m3 [expr {[tcl::mathfunc::min {*}$far] - 0.25}] \
                      [expr {$track - 0.2}] \
                      [expr {[tcl::mathfunc::max {*}$far] + 0.25}] \
                      [expr {$track + 0.2}]
@@ -1071,7 +714,7 @@ proc draw_core {} {
     # vcm under the bias, shared by both OTAs
     array set left  $columns(x1)
     array set right $columns(x2)
-    core_rect m3 [expr {$left(vcm) - 0.15}] [expr {$vcmy - 0.25}] \
+    rect m3 [expr {$left(vcm) - 0.15}] [expr {$vcmy - 0.25}] \
                  [expr {$right(vcm) + 0.15}] [expr {$vcmy + 0.25}]
 
     # --------------------------------------------------------------------
@@ -1081,27 +724,27 @@ proc draw_core {} {
     foreach {ota suffix} {x1 1 x2 2} {
         foreach {pin name} {inp in?p inn in?n outp out?p outn out?n
                             senp sen?p senn sen?n} {
-            lassign [core_find $ota/$pin] x0 y0 x1 y1
-            core_port [string map [list ? $suffix] $name] $index $level($pin) \
-                      $x0 $y0 $x1 $y1
+            lassign [label_box $ota/$pin] x0 y0 x1 y1
+            pin [string map [list ? $suffix] $name] m$level($pin) \
+                $x0 $y0 $x1 $y1 $index
             incr index
         }
     }
-    core_port vcm $index 3 [expr {$left(vcm) + 0.2}] [expr {$vcmy - 0.25}] \
-                           [expr {$left(vcm) + 0.7}] [expr {$vcmy + 0.25}]
+    pin vcm m3 [expr {$left(vcm) + 0.2}] [expr {$vcmy - 0.25}] \
+               [expr {$left(vcm) + 0.7}] [expr {$vcmy + 0.25}] $index
     incr index
 
     # iref and hi on metal4 up to the top edge
     foreach pin {iref hi} {
-        lassign [core_find xb/$pin] x0 y0 x1 y1
-        core_port $pin $index 4 $x0 $y0 $x1 $topy
+        lassign [label_box xb/$pin] x0 y0 x1 y1
+        pin $pin m4 $x0 $y0 $x1 $topy $index
         incr index
     }
     foreach net {vdd vss} {
         set x $left($net)
-        lassign [core_find xb/$net] x0 y0 x1 y1
-        core_port $net $index 4 [expr {$x - 0.4}] [expr {$y0 - 0.25}] \
-                                [expr {$x + 0.4}] [expr {$y1 + 0.25}]
+        lassign [label_box xb/$net] x0 y0 x1 y1
+        pin $net m4 [expr {$x - 0.4}] [expr {$y0 - 0.25}] \
+                    [expr {$x + 0.4}] [expr {$y1 + 0.25}] $index
         incr index
     }
     select clear

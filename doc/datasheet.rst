@@ -669,7 +669,10 @@ The drawn core holds the two OTAs with their common-mode feedback and Miller
 networks and the bias block, 29511 um2 in all. It is drawn by
 ``layout/core.tcl`` from the kit's device generators, with each input pair a
 common-centroid quad in its own tail-tied n-well and OTA1 and OTA2 mirrored
-about the bias column. The picture is made by ``layout/render.py``.
+about the bias column. The NMOS fold sinks of each OTA, fixed and CMFB
+controlled, are one common-centroid array over two rows with a dummy finger
+at each row end, and both outputs of an OTA are wired alike. The picture is
+made by ``layout/render.py``.
 
 Two planted faults of the drawn core are run by each sign-off: the bias
 block's substrate ties left out (``tests/faults/missing_tie.patch``), caught

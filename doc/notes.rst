@@ -353,6 +353,27 @@ of copied run folders, except where a row names a CI run or a make target.
        ngspice runs on the machine). The CI runs of 3fa1e3a and a41dde7 took
        32.0 and 32.5 minutes wall on 8 cores. Fewer, wider fingers in the
        core's layout are not tried.
+   * - The two outputs of each OTA of the extracted core differed by
+       6.6% in capacitance: ``out1p`` 131.0 fF and ``out1n`` 122.6 fF
+       (``signoff extract signoff/core.toml core``, the same for OTA2).
+     - In the output row ``outp`` had the vdd track beside it and ``outn``
+       did not, in the channel ``outp`` ran beside ``vbpc`` and ``outn``
+       was the top track, and the Metal4 riser from the channel to the
+       Miller capacitor was 27.8 um long for ``outp`` against 8.4 um for
+       ``outn``. The ``outn`` riser also ran beside the ``ctail`` riser.
+     - Each output track of the output row, of the second-stage NMOS row
+       and of the channel now lies between like neighbours (vdd tracks,
+       vss, bias tracks of about equal length), ``ctail`` rises between the
+       two output risers, the Miller hook-ups moved so that the risers are
+       17.2 and 13.7 um long, and the ``outn`` channel track starts 6 um
+       further left to make up the rest. The extracted core then holds
+       130.0 and 128.3 fF (1.3%), ``x1`` and ``x2`` 63.1 and 61.6 fF, and the
+       coupling between the two outputs fell from 62.0 to 47.2 fF. In the
+       run ``build/signoff/core_drawn`` (``signoff run signoff/core.toml``,
+       extracted core) the least differential margin is 63.48 deg at tt,
+       66.23 at slow_cold and 60.18 at fast_hot, against 63.39, 66.14 and
+       60.12 before; the least common-mode margin is 60.56 deg at fast_hot
+       against 59.05.
 
 7. Model, logic and flow
 ========================

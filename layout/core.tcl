@@ -33,15 +33,42 @@ proc draw_ota {} {
     units microns
 
     # ------------------------------------------------------------------------
+    # Unit sizes and counts
+    # ------------------------------------------------------------------------
+    # Each size is {fingers width length} of one generator unit, and each
+    # count is the number of units of one side (or of the whole device for
+    # the tails). The drawn width of a device is fingers x width x count.
+    # The sink half row lists units as kind and fingers: a and b are the
+    # fixed sinks of f1 and f2 (vbn), c and d the CMFB sinks (vcmfb). Each
+    # row holds that half and its mirror image, so per side a row draws
+    # the a and b fingers of the half together, and the same for c and d.
+    set size(load)  {2 10 1}
+    set size(casc)  {2 10 0.25}
+    set size(tail)  {2 10 1}
+    set size(out)   {2 10 0.5}
+    set size(drive) {2 5 0.2}
+    set size(fold)  {2 5 0.25}
+    set count(load)  4
+    set count(casc)  2
+    set count(tail)  8
+    set count(ctail) 5
+    set count(out)   8
+    set count(drive) 4
+    set count(fold)  2
+    set sink(w)    2.5
+    set sink(l)    1
+    set sink(half) {c2 a2 d1 b1 c2}
+
+    # ------------------------------------------------------------------------
     # PMOS mirrors and cascodes, vdd well
     # ------------------------------------------------------------------------
-    set load1 {p 2 10 1 p1 ib vdd}
-    set load2 {p 2 10 1 p2 ib vdd}
-    set casc1 {p 2 10 0.25 x1 vbpc p1}
-    set casc2 {p 2 10 0.25 x2 vbpc p2}
+    set load1 [list p {*}$size(load) p1 ib vdd]
+    set load2 [list p {*}$size(load) p2 ib vdd]
+    set casc1 [list p {*}$size(casc) x1 vbpc p1]
+    set casc2 [list p {*}$size(casc) x2 vbpc p2]
     row a 5 54.4 [list {p 2 10 1 ib ib vdd} {p 2 10 1 vbn ib vdd} \
-        {p 2 10 1 vbnc ib vdd} $load1 $load2 $load1 $load2 $load1 $load2 \
-        $load1 $load2 0.7 $casc1 $casc2 $casc1 $casc2 {p 1 2 1 vbpc vbpc vdd}]
+        {p 2 10 1 vbnc ib vdd} {*}[interleave $load1 $load2 $count(load)] \
+        0.7 {*}[interleave $casc1 $casc2 $count(casc)] {p 1 2 1 vbpc vbpc vdd}]
     track a vdd 0 {2.0}
     track a ib   1 {5.84}
     track a vbn  1
@@ -54,22 +81,24 @@ proc draw_ota {} {
     gates a ib   0
     gates a vbpc 0
 
-    set tail  {p 2 10 1 tail ib vdd}
-    set ctail {p 2 10 1 ctail ib vdd}
-    row b 5 41.2 [list $tail $tail $tail $tail $tail $tail $tail $tail \
-        $ctail $ctail $ctail $ctail $ctail]
+    set tail  [list p {*}$size(tail) tail ib vdd]
+    set ctail [list p {*}$size(tail) ctail ib vdd]
+    row b 5 41.2 [concat [lrepeat $count(tail) $tail] \
+                         [lrepeat $count(ctail) $ctail]]
     track b vdd 0 {2.0}
     track b tail  1
     track b ctail 2
     gates b ib    0
 
-    set out1 {p 2 10 0.5 outp ib vdd}
-    set out2 {p 2 10 0.5 outn ib vdd}
-    row c 5 28.0 [list $out1 $out2 $out1 $out2 $out1 $out2 $out1 $out2 \
-        $out2 $out1 $out2 $out1 $out2 $out1 $out2 $out1]
-    track c vdd 0 {2.0}
+    # Each output track lies between two vdd tracks.
+    set out1 [list p {*}$size(out) outp ib vdd]
+    set out2 [list p {*}$size(out) outn ib vdd]
+    row c 5 28.0 [centred $out1 $out2 $count(out)]
+    track c vdd  0
     track c outp 1
-    track c outn 2
+    track c vdd  2 {2.0}
+    track c outn 3 [list [column_x c outp 0] [column_x c outp end]]
+    track c vdd  4
     gates c ib   0
 
     foreach y {38.8 52.0 65.2} {
@@ -125,41 +154,59 @@ proc draw_ota {} {
     # ------------------------------------------------------------------------
     # NMOS sinks and bias
     # ------------------------------------------------------------------------
-    set cmfb1 {n 2 5 1 f1 vcmfb vss}
-    set cmfb2 {n 2 5 1 f2 vcmfb vss}
-    set sink1 {n 2 5 1 f1 vbn vss}
-    set sink2 {n 2 5 1 f2 vbn vss}
-    row n1 55 16.0 [list $cmfb1 $cmfb2 $sink1 $sink2 $cmfb1 $cmfb2 \
-        {n 1 5 1 f1 vbn vss} {n 1 5 1 f2 vbn vss} {n 1 5 1 f1 vcmfb vss} \
-        {n 1 5 1 f2 vcmfb vss} {n 1 5 1 nbr vbn vss} {n 1 5 1 vbpc vbn vss}]
-    track n1 vss   0
-    track n1 f1    1
-    track n1 f2    2
-    track n1 nbr   3 {77.79}
-    track n1 vbpc  3
-    gates n1 vbn   0
-    gates n1 vcmfb 1 {79.65 82.92}
-    tie p 54.7 87.5 21.8
+    # Common centroid over two rows, ABBA over BAAB, for both sink kinds
+    # about one point. The end dummies have every terminal on vss, so LVS
+    # drops them. xmb4 (nbr) and xmb7 (vbpc) close the rows, drawn as two
+    # fingers of the sink width.
+    set kinds [dict create a {f1 vbn} b {f2 vbn} c {f1 vcmfb} d {f2 vcmfb}]
+    set left  [list n 1 $sink(w) $sink(l) vss left vss]
+    set right [list n 1 $sink(w) $sink(l) vss right vss]
+    set upper [mirrored $sink(half) {a b b a c d d c}]
+    set lower [lmap unit $upper {string map {a b b a c d d c} $unit}]
+    foreach {name y order extra} [list s1 20.1 $upper vbpc s2 15.8 $lower nbr] {
+        set units [list $left]
+        foreach unit $order {
+            lassign [dict get $kinds [string index $unit 0]] drain gate
+            lappend units [list n [string range $unit 1 end] \
+                $sink(w) $sink(l) $drain $gate vss]
+        }
+        lappend units $right [list n 2 $sink(w) $sink(l) $extra vbn vss]
+        row $name 55 $y $units
+        track $name vss   0
+        track $name f1    1
+        track $name f2    2
+        track $name $extra 1 [expr {$extra eq "vbpc" ? 86.5 : ""}]
+        gates $name vbn   0
+        gates $name vcmfb 1 {79.65 82.92}
+        foreach side {left right} {
+            set x [stub_x $name $side]
+            gates $name $side 1
+            m4 $x [gate_level $name 1] [level $name 0] \
+                [list [gate_level $name 1] [level $name 0]]
+        }
+    }
+    set nbrx  [column_x s2 nbr]
+    set vbpcx 86.5
 
-    set drive1 {n 2 5 0.2 outp x1 vss}
-    set drive2 {n 2 5 0.2 outn x2 vss}
-    set fold1  {n 2 5 0.25 x1 vbnc f1}
-    set fold2  {n 2 5 0.25 x2 vbnc f2}
+    set drive1 [list n {*}$size(drive) outp x1 vss]
+    set drive2 [list n {*}$size(drive) outn x2 vss]
+    set fold1  [list n {*}$size(fold) x1 vbnc f1]
+    set fold2  [list n {*}$size(fold) x2 vbnc f2]
     set diode1 {n 1 6.25 1 ncd vcmfb vss}
     set diode2 {n 1 6.25 1 cd2 cd2 vss}
-    row n2 55 5.8 [list $drive1 $drive2 $drive1 $drive2 $drive1 $drive2 \
-        $drive1 $drive2 0.5 $fold1 $fold2 $fold1 $fold2 \
+    row n2 55 5.8 [list {*}[interleave $drive1 $drive2 $count(drive)] 0.5 \
+        {*}[interleave $fold1 $fold2 $count(fold)] \
         {n 1 5 0.25 vbn vbnc nbr} {n 2 6.25 0.25 vcmfb vbnc ncd} \
         {n 1 1 1 vbnc vbnc vss} $diode1 $diode2 $diode1 $diode2]
-    track n2 vss   0 {} 0 70
+    track n2 outp  0
+    track n2 vss   1 {} 0 70
     track n2 vss   0 {} 80 90
     track n2 x1    0
     track n2 vbn   0
     track n2 vcmfb 0
     track n2 vbnc  0 {80.94}
-    track n2 outp  1
     track n2 x2    1
-    track n2 nbr   1
+    track n2 nbr   3 [list $nbrx]
     track n2 ncd   1
     track n2 outn  2
     track n2 f1    2
@@ -200,9 +247,9 @@ proc draw_ota {} {
     part xrzb rppd 92.0 63.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
 
     # plate connections
-    top_plate    89.1 45.0 4.9 0
+    top_plate    89.1 54.0 4.9 0
     bottom_plate 92.0 36.0 1.0 0
-    top_plate    89.1 82.0 4.9 0
+    top_plate    89.1 86.5 4.9 0
     bottom_plate 92.0 66.0 1.0 0
     top_plate    96.0  3.6 0 4.4
     bottom_plate 104.0 5.6 0 1.4
@@ -235,9 +282,11 @@ proc draw_ota {} {
     # ------------------------------------------------------------------------
     # Top channel
     # ------------------------------------------------------------------------
-    set channel {tail 12.0 60.0 ctail 40.0 58.5 x1 42.81 90.5 x2 44.67 91.2 \
-        vbn 9.2 77.16 vbnc 13.0 75.0 vbpc 50.94 85.21 outp 20.0 89.1 \
-        outn 21.0 89.1}
+    # Each output track runs between two bias tracks. outn starts further
+    # left than outp to make up for the outp riser, which is longer.
+    set channel [list tail 12.0 60.0 ctail 40.0 57.5 x1 42.81 90.5 \
+        x2 44.67 91.2 vbnc 13.0 75.0 outp 20.0 89.1 vbpc 50.94 $vbpcx \
+        outn 14.0 89.1 vbn 9.2 77.16]
     set k 0
     foreach {net x0 x1} $channel {
         set track($net) [expr {67.2 + 0.8 * $k}]
@@ -255,7 +304,7 @@ proc draw_ota {} {
     m4 12.0 [level b 1] $track(tail)  [list [level b 1] $track(tail)]
     m4 13.0 [level a 1] $track(vbnc)  [list [level a 1] $track(vbnc)]
     m4 20.0 [level c 1] $track(outp)  [list [level c 1] $track(outp)]
-    m4 21.0 [level c 2] $track(outn)  [list [level c 2] $track(outn)]
+    m4 21.0 [level c 3] $track(outn)  [list [level c 3] $track(outn)]
     m4 40.0 [level b 2] $track(ctail) [list [level b 2] $track(ctail)]
     m4 42.81 [level a 4] $track(x1)   [list [level a 4] $track(x1)]
     m4 44.67 [level a 5] $track(x2)   [list [level a 5] $track(x2)]
@@ -263,8 +312,9 @@ proc draw_ota {} {
         [list [gate_level a 0] [level a 1] $track(vbpc)]
 
     # middle column
-    foreach x {59.24 84.0} {
-        m4 $x 0.9 22.3 [list 0.9 [level n2 0] 13.35 [level n1 0] 22.3]
+    foreach x {61.2 84.0} {
+        m4 $x 0.9 [level s1 0] [list 0.9 [level n2 [expr {$x < 70 ? 1 : 0}]] \
+            13.35 [level s2 0] [level s1 0]]
     }
     m4 60.0 [level e2 0] $track(tail) [list [level e2 0] 45.9 \
         [level e1 0] 59.9 $track(tail)]
@@ -274,30 +324,33 @@ proc draw_ota {} {
     m4 69.8 [level n2 0]  $track(x1) [list [level n2 0] $track(x1)]
     m4 67.5 [gate_level n2 1] $track(x2) [list [gate_level n2 1] $track(x2)]
     m4 72.9 [level n2 1]  $track(x2) [list [level n2 1] $track(x2)]
-    m4 56.5 [level n2 1] $track(outp) [list [level n2 1] $track(outp)]
-    m4 57.5 [level n2 2] $track(outn) [list [level n2 2] $track(outn)]
-    m4 58.5 [level f 0] $track(ctail) [list [level f 0] 31.3 $track(ctail)]
+    m4 56.5 [level n2 0] $track(outp) [list [level n2 0] $track(outp)]
+    m4 58.5 [level n2 2] $track(outn) [list [level n2 2] $track(outn)]
+    m4 57.5 [level f 0] $track(ctail) [list [level f 0] 31.3 $track(ctail)]
     m4 70.5 [level n2 2] [level e1 1] [list [level n2 2] \
-        [level n1 1] [level e2 1] [level e1 1]]
+        [level s2 1] [level s1 1] [level e2 1] [level e1 1]]
     m4 74.0 [level n2 3] [level e1 2] [list [level n2 3] \
-        [level n1 2] [level e2 2] [level e1 2]]
+        [level s2 2] [level s1 2] [level e2 2] [level e1 2]]
     m4 75.0 [gate_level n2 0] $track(vbnc) [list [gate_level n2 0] $track(vbnc)]
     m4 77.16 [level n2 0] $track(vbn) [list [level n2 0] \
-        [gate_level n1 0] $track(vbn)]
-    m4 77.79 [level n2 1] [level n1 3] [list [level n2 1] [level n1 3]]
+        [gate_level s2 0] [gate_level s1 0] $track(vbn)]
+    m4 $nbrx [level n2 3] [level s2 1] [list [level n2 3] [level s2 1]]
     m4 79.65 [level n2 0] [level f 1] [list [level n2 0] \
-        [gate_level n1 1] [level f 1]]
+        [gate_level s2 1] [gate_level s1 1] [level f 1]]
     m4 80.94 [gate_level n2 0] [level n2 0] [list [gate_level n2 0] [level n2 0]]
-    m4 82.92 [gate_level n2 0] [gate_level n1 1] [list [gate_level n2 0] [gate_level n1 1]]
-    m4 85.21 [level n1 3] $track(vbpc) [list [level n1 3] $track(vbpc)]
+    m4 82.92 [gate_level n2 0] [gate_level s1 1] [list [gate_level n2 0] \
+        [gate_level s2 1] [gate_level s1 1]]
+    m4 $vbpcx [level s1 1] $track(vbpc) [list [level s1 1] $track(vbpc)]
     m4 88.86 [gate_level n2 1] [level f 2] [list [gate_level n2 1] \
         [level n2 2] [level f 2]]
 
     # capacitor column
-    m4 89.1 45.0 $track(outp) [list $track(outp)]
-    m4 89.1 $track(outn) 82.0 [list $track(outn)]
+    m4 89.1 54.0 $track(outp) [list $track(outp)]
+    m4 89.1 $track(outn) 86.5 [list $track(outn)]
     m4 90.5 29.17 $track(x1) [list 29.17 $track(x1)]
-    m4 91.2 61.17 $track(x2) [list 61.17 $track(x2)]
+    # x2 runs on past its track beside the outn riser, as x1 runs beside
+    # the outp riser, so that both pairs see the same coupling.
+    m4 91.2 61.17 84.0 [list 61.17 $track(x2)]
 
     # ------------------------------------------------------------------------
     # Supplies and pins
@@ -305,8 +358,8 @@ proc draw_ota {} {
     rect m4 0.4 0.4 1.4 67.0
     cut via3 0.9 0.9 0.8 0.4
     rect m4 1.9 28.2 2.9 67.0
-    foreach row {a b c} {
-        cut via3 2.4 [level $row 0] 0.8 0.4
+    foreach {row i} {a 0 b 0 c 2} {
+        cut via3 2.4 [level $row $i] 0.8 0.4
     }
     foreach y {39.3 52.5 65.7} {
         cut via3 2.4 $y 0.8 0.4

@@ -62,7 +62,7 @@ The figures below were made by `signoff run` on `signoff/betony.toml` and `signo
 
 The stretch row on the corner judges the three nominal runs only; all 15 mismatch samples lie within 2% (0.9897 to 1.0087 MHz). Every figure of the table is that of the CI runs of 7c5644a and a2f704a to the digits given, except the comparator's two rows, whose bench now bisects to 16 uV (0.7621 mV against 0.7633, and 0.029 mV against 0.028, design notes, section 11). Between those runs and this one the bench clock became XSPICE's square source, the co-simulation tick 1 ns with a 2 ns output delay, the phase margins held codes with no calibration, and the supply runs shorter (design notes, section 11). The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot; the system bench found 10 at slow_cold. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The six planted faults of the two configurations were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), each Miller capacitor drawn as one cmim unit where it needs two (`tests/faults/miller_single_unit.patch`) by the core's differential phase margin (41.9 deg against 55, at fast_hot), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.49 to 6.54%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (14.7 to 14.8%), the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (94 failures), and the upper check ramp at k + 1 (`tests/faults/upper_check_next_code.patch`) by `logic_noisy_error` (15.62% of the noisy calibrations set cal_error). The logic bench judges the code exactly against the plant's threshold, checks the sample pulse and the outputs after calibration, and runs calibrations with a noisy comparator. The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (the command of `make mismatch` with -j 7, on the sources of 3fa1e3a, extracted core) is in `doc/mismatch.rst`: corner sigma 7.4 kHz at tt and 6.9 kHz at slow_cold, worst 1.0178 and 1.0179 MHz, with every sample's operating point found. The crossings of the ranges (`make crossings` at a41dde7, extracted core) are in `doc/crossings.rst`: every figure met its row, and the least differential phase margin is 58.12 deg at ss, 1.08 V, 85 C with bcs passives.
 
-The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
+The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. Each OTA's input pair and its NMOS fold sinks are common-centroid arrays with end dummies, and its two outputs are wired alike. The drawing helpers (rectangles, vias, device rows, ties, pins, MIM plates) are in `layout/draw.tcl`, which every cell script sources. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
 
 ![Core layout](doc/core_layout.png)
 
@@ -164,6 +164,6 @@ The datasheet is `doc/datasheet.rst`. The recorded runs below lie outside CI, an
 | `measure/` | Corner, gain and pole Q fit, the dominant pole pair of a section (`dominant.py`), THD over whole periods, Tian-probe phase margin. |
 | `tests/` | Tests of the measurements, of the dominant-pair fit and of betony4's figures, with their inputs in `tests/cases/`, and the planted faults of the sign-off in `tests/faults/`. |
 | `signoff/` | Sign-off configurations (`betony.toml` of kind models, `core.toml` of kind analog for the drawn core, `betony4.toml` of kind models for the fourth-order filter), the locked limits and the pending list. |
-| `layout/` | The Magic Tcl script of the core (`core.tcl`), `rppd_mark.py`, which adds EXTBlock over rppd, `render.py`, which draws `doc/core_layout.png`, and `own_rules.py`, the project's own count of LU.b and wide-metal spacing markers on the core's GDS. |
+| `layout/` | The Magic Tcl script of the core (`core.tcl`), the drawing helpers that it sources (`draw.tcl`), `rppd_mark.py`, which adds EXTBlock over rppd, `render.py`, which draws `doc/core_layout.png`, and `own_rules.py`, the project's own count of LU.b and wide-metal spacing markers on the core's GDS. |
 | `sweeps/` | Configurations and table generator of the recorded runs outside CI. |
 | `doc/` | Datasheet, design review, design notes, and the recorded runs: crossings, mismatch spread, drift and calibration sweep. |

@@ -66,7 +66,9 @@ cl2b     out2n 0    2p
 * ============================================================================
 * A failed meas keeps its old value, so each one starts from a sentinel and
 * a miss sets missed. Nothing is printed after the first miss, and the run
-* then exits 1.
+* then exits 1. The low range prints its offset, noise and unity-gain
+* frequency under names of their own: the offset statistic takes one value
+* a sample, and the noise and unity-gain rows hold for the high range.
 .control
 set num_threads=1
 let sentinel = -1e30
@@ -76,9 +78,11 @@ foreach range 1 0
   if $range eq 1
     set ugf_name = ugf_mhz
     set noise_name = noise_nv
+    set offset_name = offset_mv
   else
     set ugf_name = ugf_low_mhz
-    set noise_name = noise_nv
+    set noise_name = noise_low_nv
+    set offset_name = offset_low_mv
   end
 
   foreach point -0.4 0 0.4
@@ -135,7 +139,7 @@ foreach range 1 0
       else
         echo "$ugf_name = $&ugf1_mhz"
         echo "$ugf_name = $&ugf2_mhz"
-        echo "offset_mv = $os2_mv"
+        echo "$offset_name = $os2_mv"
         echo "ota1_offset_mv = $os1_mv"
         echo "cm_error_mv = $cm1_mv"
         echo "cm_error_mv = $cm2_mv"

@@ -77,10 +77,12 @@ foreach range 1 0
   alterparam hi_level = $range
   if $range eq 1
     set ugf_name = ugf_mhz
+    set gbw_name = gbw_mhz
     set noise_name = noise_nv
     set offset_name = offset_mv
   else
     set ugf_name = ugf_low_mhz
+    set gbw_name = gbw_low_mhz
     set noise_name = noise_low_nv
     set offset_name = offset_low_mv
   end
@@ -135,10 +137,26 @@ foreach range 1 0
       end
       let ugf1_mhz = ugf1 / 1e6
       let ugf2_mhz = ugf2 / 1e6
+
+* gain-bandwidth, DC gain times the -3 dB frequency
+      let corner1 = sentinel
+      let corner2 = sentinel
+      meas ac corner1 when gain1=dc_gain1-3 fall=1
+      meas ac corner2 when gain2=dc_gain2-3 fall=1
+      if corner1 eq sentinel
+        set missed
+      end
+      if corner2 eq sentinel
+        set missed
+      end
+      let gbw1_mhz = 10^(dc_gain1/20) * corner1 / 1e6
+      let gbw2_mhz = 10^(dc_gain2/20) * corner2 / 1e6
       if $?missed
       else
         echo "$ugf_name = $&ugf1_mhz"
         echo "$ugf_name = $&ugf2_mhz"
+        echo "$gbw_name = $&gbw1_mhz"
+        echo "$gbw_name = $&gbw2_mhz"
         echo "$offset_name = $os2_mv"
         echo "ota1_offset_mv = $os1_mv"
         echo "cm_error_mv = $cm1_mv"

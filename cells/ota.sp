@@ -10,72 +10,91 @@
 * Bias from ib
 * ============================================================================
 * pmos unit 20u/1u at 25 uA, near weak inversion so the tail keeps headroom
-xmb1  ib   ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
+xmb1  ib   ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
 
-* cascoded diode for vbn, nmos unit 5u/1u at 25 uA
-xmb2  vbn  ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
-xmb3  vbn  vbnc nbr  vss  sg13_lv_nmos w=5u   l=0.25u ng=1 as=1.7p  ad=1.7p  ps=10.7u pd=10.7u
-xmb4  nbr  vbn  vss  vss  sg13_lv_nmos w=5u   l=1u   ng=1  as=1.7p  ad=1.7p  ps=10.7u pd=10.7u
+* Cascoded diode for vbn, three 5u/2u fingers like the sinks it sets. Its
+* cascode runs at the fold cascodes' current density, so nbr sits at the
+* fold node's level and the sinks copy it in both ranges.
+xmb2  vbn  ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
+xmb3  vbn  vbnc nbr  vss  sg13_lv_nmos w=20u  l=0.25u ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
+xmb4  nbr  vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=3  as=3.6p  ad=3.6p  ps=11.4u pd=11.4u
 
-* nmos cascode gate, long device sets the fold node near 0.2 V
-xmb5  vbnc ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
-xmb6  vbnc vbnc vss  vss  sg13_lv_nmos w=1u   l=1u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NMOS cascode gate. The fold node sits near 0.22 V, above the sinks' Vdsat
+* of 0.17 V, and leaves the cascode 0.27 V under x1 (tt, high range). A
+* 1u/1.5u diode lifted the fold node at fast_hot until the cascode reached
+* triode under x1 and the gain fell to 48.5 dB.
+xmb5  vbnc ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
+xmb6  vbnc vbnc vss  vss  sg13_lv_nmos w=1.5u l=1u    ng=1  as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * pmos cascode gate
-xmb7  vbpc vbn  vss  vss  sg13_lv_nmos w=5u   l=1u   ng=1  as=1.7p  ad=1.7p  ps=10.7u pd=10.7u
-xmb8  vbpc vbpc vdd  vdd  sg13_lv_pmos w=2u   l=1u   ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb7  vbpc vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=3  as=3.6p  ad=3.6p  ps=11.4u pd=11.4u
+xmb8  vbpc vbpc vdd  vdd  sg13_lv_pmos w=2u   l=1u    ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ============================================================================
 * Input pair and tail
 * ============================================================================
 * Each pair well is tied to the tail, so the pair sees no body effect and
-* keeps its tail above 100 mV at slow_cold. The pair runs in weak inversion
-* at 100 uA per side, and the tail is 8 units (200 uA).
-xmt   tail ib   vdd  vdd  sg13_lv_pmos w=160u l=1u   ng=16 as=33.4p ad=30.4p ps=46.1u pd=6.08u
-xmi1  f1   inp  tail tail sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=46.1u pd=6.08u
-xmi2  f2   inn  tail tail sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=46.1u pd=6.08u
+* keeps its tail above 100 mV at slow_cold. The tail is 8 units (200 uA).
+* The pair is 48 fingers of 10u/0.5u a side, three times the old width: it
+* runs deeper in weak inversion (gm 2.2 mS at 92 uA), which lowers every
+* other device's share of noise and offset, and its own Pelgrom offset is
+* 0.2 mV differential.
+xmt   tail ib   vdd  vdd  sg13_lv_pmos w=160u l=1u    ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
+xmi1  f1   inp  tail tail sg13_lv_pmos w=480u l=0.5u  ng=48 as=94.2p ad=91.2p ps=58.8u pd=18.2u
+xmi2  f2   inn  tail tail sg13_lv_pmos w=480u l=0.5u  ng=48 as=94.2p ad=91.2p ps=58.8u pd=18.2u
 
 * ============================================================================
 * Folded cascode
 * ============================================================================
-* The fixed sink (75 uA) is kept below the pmos load (100 uA). With the pair
-* cut off by a high input common mode, x1 and x2 then rise and pull the
-* outputs down, so the filter cannot latch with its outputs at vdd.
-xmn1a f1   vbn   vss vss  sg13_lv_nmos w=15u  l=1u   ng=3  as=3.4p  ad=3.8p  ps=11.4u pd=1.52u
-xmn1b f2   vbn   vss vss  sg13_lv_nmos w=15u  l=1u   ng=3  as=3.4p  ad=3.8p  ps=11.4u pd=1.52u
-* cmfb sinks, 125 uA each, 2x the cmfb diode
-xmn2a f1   vcmfb vss vss  sg13_lv_nmos w=25u  l=1u   ng=5  as=5.4p  ad=5.7p  ps=12.1u pd=2.28u
-xmn2b f2   vcmfb vss vss  sg13_lv_nmos w=25u  l=1u   ng=5  as=5.4p  ad=5.7p  ps=12.1u pd=2.28u
-* cascodes, 100 uA each
-xmnca x1   vbnc  f1  vss  sg13_lv_nmos w=20u  l=0.25u ng=2 as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
-xmncb x2   vbnc  f2  vss  sg13_lv_nmos w=20u  l=0.25u ng=2 as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
-xmpca x1   vbpc  p1  vdd  sg13_lv_pmos w=40u  l=0.25u ng=4 as=10.6p ad=7.6p  ps=42u   pd=1.52u
-xmpcb x2   vbpc  p2  vdd  sg13_lv_pmos w=40u  l=0.25u ng=4 as=10.6p ad=7.6p  ps=42u   pd=1.52u
-* pmos loads, 4 units
-xmp3a p1   ib    vdd vdd  sg13_lv_pmos w=80u  l=1u   ng=8  as=18.2p ad=15.2p ps=43.4u pd=3.04u
-xmp3b p2   ib    vdd vdd  sg13_lv_pmos w=80u  l=1u   ng=8  as=18.2p ad=15.2p ps=43.4u pd=3.04u
+* The sinks are 5u/2u fingers at 8.3 uA, 24 a side (200 uA, the tail
+* current). At a fixed current their input-referred flicker falls with 1/L^2
+* and their offset with 1/L, so L = 2u quarters their flicker power and
+* halves their offset at about the old Vdsat.
+*
+* The fixed sink (75 uA, 9 fingers) is kept below the pmos load (100 uA).
+* With the pair cut off by a high input common mode, x1 and x2 then rise and
+* pull the outputs down, so the filter cannot latch with its outputs at vdd.
+xmn1a f1   vbn   vss vss  sg13_lv_nmos w=45u  l=2u    ng=9  as=9.3p  ad=9.3p  ps=13.7u pd=13.7u
+xmn1b f2   vbn   vss vss  sg13_lv_nmos w=45u  l=2u    ng=9  as=9.3p  ad=9.3p  ps=13.7u pd=13.7u
+* cmfb sinks, 125 uA each, 15 fingers at the cmfb diode's density
+xmn2a f1   vcmfb vss vss  sg13_lv_nmos w=75u  l=2u    ng=15 as=15p   ad=15p   ps=16u   pd=16u
+xmn2b f2   vcmfb vss vss  sg13_lv_nmos w=75u  l=2u    ng=15 as=15p   ad=15p   ps=16u   pd=16u
+* cascodes, 100 uA each, wide so that their Vdsat fits under x1 at fast_hot
+xmnca x1   vbnc  f1  vss  sg13_lv_nmos w=80u  l=0.25u ng=8  as=18.2p ad=15.2p ps=43.6u pd=3.04u
+xmncb x2   vbnc  f2  vss  sg13_lv_nmos w=80u  l=0.25u ng=8  as=18.2p ad=15.2p ps=43.6u pd=3.04u
+xmpca x1   vbpc  p1  vdd  sg13_lv_pmos w=40u  l=0.25u ng=4  as=10.6p ad=7.6p  ps=42.1u pd=1.52u
+xmpcb x2   vbpc  p2  vdd  sg13_lv_pmos w=40u  l=0.25u ng=4  as=10.6p ad=7.6p  ps=42.1u pd=1.52u
+* pmos loads, 100 uA each, 16 fingers of 10u/2u: four times the old gate
+* area at the same gm
+xmp3a p1   ib    vdd vdd  sg13_lv_pmos w=160u l=2u    ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
+xmp3b p2   ib    vdd vdd  sg13_lv_pmos w=160u l=2u    ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
 
 * ============================================================================
 * Output stage and compensation
 * ============================================================================
-* second stage, 16 pmos units (330 uA at tt, schematic, block run not kept)
-xmn5a outp x1    vss vss  sg13_lv_nmos w=40u  l=0.2u ng=4  as=10.6p ad=7.6p  ps=42u   pd=1.52u
-xmn5b outn x2    vss vss  sg13_lv_nmos w=40u  l=0.2u ng=4  as=10.6p ad=7.6p  ps=42u   pd=1.52u
-xmp5a outp ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=46.1u pd=6.08u
-xmp5b outn ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=46.1u pd=6.08u
+* Second stage, 16 pmos fingers (330 uA at tt). The nmos is 20u wide, half
+* the old width, so x1 sits 60 mV higher (0.42 V at fast_hot) and the fold
+* cascode keeps its Vdsat there.
+xmn5a outp x1    vss vss  sg13_lv_nmos w=20u  l=0.2u  ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
+xmn5b outn x2    vss vss  sg13_lv_nmos w=20u  l=0.2u  ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
+xmp5a outp ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u  ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
+xmp5b outn ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u  ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
 
-* nulling resistor near 1.1 kOhm, above 1/gm2 in both ranges. At 800 ohm
-* the extracted core lost about 4 deg of differential margin to its wiring,
-* mostly at the fold nodes.
+* Nulling resistor near 1.1 kOhm, above 1/gm2 in both ranges. At 1.25 kOhm
+* the high range's differential margin fell to 49.4 deg at slow_cold.
 xrza  x1   za   vss  rppd w=1u l=4.1u b=0
 xrzb  x2   zb   vss  rppd w=1u l=4.1u b=0
-* 1.5 pF Miller capacitor, two units each: cap_cmim is drawn up to 30 um a
-* side, and 2 x 16.52u x 30u keeps the 31.6 um square's carea and cperi
-* capacitance within 0.1%
-xcca1 outp za   cap_cmim w=16.52u l=30u
-xcca2 outp za   cap_cmim w=16.52u l=30u
-xccb1 outn zb   cap_cmim w=16.52u l=30u
-xccb2 outn zb   cap_cmim w=16.52u l=30u
+* Miller capacitor of three 18u x 30u cmim units a side (about 2.45 pF),
+* scaled with the pair's gm so that the gain-bandwidth in place stays near
+* the 140 MHz that the filter's Q and corner were fitted to. At 5.4 pF the
+* calibrated Q read 0.756 at tt, and at 2.0 pF the low range's margins fell
+* to 52.2 and 47.1 deg at fast_hot (schematic).
+xcca1 outp za   cap_cmim w=18u l=30u
+xcca2 outp za   cap_cmim w=18u l=30u
+xcca3 outp za   cap_cmim w=18u l=30u
+xccb1 outn zb   cap_cmim w=18u l=30u
+xccb2 outn zb   cap_cmim w=18u l=30u
+xccb3 outn zb   cap_cmim w=18u l=30u
 
 * ============================================================================
 * Common-mode feedback
@@ -86,12 +105,17 @@ xrsb  senn scm  vss  rppd w=0.5u l=190u b=0
 xcsa  senp scm  cap_cmim w=14.1u l=14.1u
 xcsb  senn scm  cap_cmim w=14.1u l=14.1u
 
-* Wide diodes at 62.5 uA keep the vcmfb pole well above the cm crossover.
-xmct  ctail ib    vdd   vdd   sg13_lv_pmos w=100u  l=1u    ng=10 as=22p   ad=19p   ps=44.1u pd=3.8u
-xmc1  vcmfb scm   ctail ctail sg13_lv_pmos w=50u   l=0.5u  ng=5  as=11p   ad=11.4p ps=22u   pd=2.28u
-xmc2  cd2   vcm   ctail ctail sg13_lv_pmos w=50u   l=0.5u  ng=5  as=11p   ad=11.4p ps=22u   pd=2.28u
-xmcd1 ncd   vcmfb vss   vss   sg13_lv_nmos w=12.5u l=1u    ng=2  as=4.25p ad=2.38p ps=26.4u pd=0.76u
-xmcc1 vcmfb vbnc  ncd   vss   sg13_lv_nmos w=12.5u l=0.25u ng=2  as=4.25p ad=2.38p ps=26.4u pd=0.76u
-xmcd2 cd2   cd2   vss   vss   sg13_lv_nmos w=12.5u l=1u    ng=2  as=4.25p ad=2.38p ps=26.4u pd=0.76u
+* The cmfb sinks load vcmfb with about six times the old gate area. The
+* diode runs at 200 uA (24 fingers, the sinks' density), 3.2 times the old
+* current, so the vcmfb pole keeps the common-mode margin at 53.0 deg in the
+* low range at fast_hot. The pair is 20 fingers wide so that its gm keeps
+* the output common mode within 8 mV of vcm at every corner.
+xmct  ctail ib    vdd   vdd   sg13_lv_pmos w=320u  l=1u    ng=32 as=63.8p ad=60.8p ps=52.8u pd=12.2u
+xmc1  vcmfb scm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=20 as=41p   ad=38p   ps=48.2u pd=7.6u
+xmc2  cd2   vcm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=20 as=41p   ad=38p   ps=48.2u pd=7.6u
+* diode and cascode at the sinks' and fold cascodes' current densities
+xmcd1 ncd   vcmfb vss   vss   sg13_lv_nmos w=120u  l=2u    ng=24 as=23.8p ad=22.8p ps=26.6u pd=9.12u
+xmcc1 vcmfb vbnc  ncd   vss   sg13_lv_nmos w=160u  l=0.25u ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
+xmcd2 cd2   cd2   vss   vss   sg13_lv_nmos w=120u  l=2u    ng=24 as=23.8p ad=22.8p ps=26.6u pd=9.12u
 
 .ends ota

@@ -45,6 +45,73 @@ netlist and run of each figure.
      - Capacitor-only nodes floated, and the 1 GOhm DC servo dropped volts on
        gate leakage.
      - 1 MOhm to the capacitor nodes and a 10 kOhm, 1 F servo in the bench.
+   * - OTA input noise of 18.2 nV/rtHz and OTA2 offset sigma of 0.64 mV at
+       tt (``ota`` runs ota_tt and ota_before_mc).
+     - Flicker noise and threshold mismatch of the fold sinks (40 um2 a side
+       at a gm of 0.7 of the pair's), the PMOS loads and the pair.
+     - Pair of 48 fingers of 10u/0.5u, sinks of 24 fingers of 5u/2u a side,
+       PMOS loads of 16 fingers of 10u/2u: 9.83 nV/rtHz and 0.453 mV (runs
+       ota_after_tt and ota_final_mc).
+   * - DC gain of 53.4 dB at fast_hot.
+     - x1 sat at 0.36 V, the second stage's Vgs, and left the NMOS fold
+       cascode in triode (Vds 0.10 V against a Vdsat of 0.17 V).
+     - Second-stage NMOS halved to 20u (x1 at 0.42 V) and the fold cascodes
+       widened to 80u: 63.1 dB.
+   * - With a 1u/1.5u cascode-gate diode the gain read 48.5 dB at fast_hot.
+     - The diode's overdrive grows with temperature faster than the sinks'
+       Vdsat, so the fold node rose to 0.39 V, 30 mV under x1.
+     - A 1.5u/1u diode: fold node at 0.27 V at fast_hot and 0.22 V at tt.
+   * - Output common mode 15.9 mV under vcm at slow_cold.
+     - The CMFB pair carried twice its old current in its old width, which
+       lifted ctail to 0.96 V and left the ctail source 0.12 V at 1.08 V.
+     - CMFB pair of 20 fingers of 10u/0.5u: -3.1 mV at slow_cold with a
+       250 uA ctail, -7.7 mV with the 400 uA that the common-mode margin
+       needed later (row below).
+   * - Calibrated Q of 0.756 at tt with a 5.4 pF Miller capacitor
+       (``ac_high``).
+     - The capacitor had been sized to bring OTA2's unity-gain frequency
+       into 110 to 250 MHz, which left a gain-bandwidth of about 64 MHz
+       against the 140 MHz the filter was fitted to.
+     - Miller capacitor scaled with the pair's gm (rows below).
+   * - Low-range phase margins of 52.2 deg (differential) and 47.1 deg
+       (common mode) at fast_hot, with a 2.0 pF Miller capacitor and a
+       950 ohm nulling resistor.
+     - The second pole and the vcmfb pole, which carries about six times
+       the old sink gate area, sat too near the crossover.
+     - 2.45 pF (three 18u x 30u units), 1.1 kOhm, and the CMFB diode at
+       200 uA (ctail 400 uA): 59.3 and 53.0 deg. The gain-bandwidth in the
+       ``ota`` bench is 119 MHz at tt, against 140 MHz before, and the
+       calibrated Q 0.7149 at tt.
+   * - High-range differential margin of 49.4 deg at slow_cold with a
+       1.25 kOhm nulling resistor.
+     - At slow_cold the high range loses margin as the resistor grows (72.3,
+       61.0 and 49.4 deg for 3.6, 4.1 and 4.6 um), while the low range at
+       fast_hot gains (57.5 deg at 4.1 um, 59.6 at 4.6 um, with 2.25 pF).
+     - 4.1 um (1.1 kOhm), with the Miller capacitor raised from 2.25 to
+       2.45 pF for the low range.
+   * - Unity-gain frequency of 97.6 MHz (OTA1) and 408.0 MHz (OTA2) at tt,
+       86.3 to 118.5 and 295.4 to 550.3 MHz over corners, against 110 to
+       250 MHz.
+     - The bench loads OTA1 with 10.2 pF to ground, which the filter does not
+       (its own capacitor goes to the virtual ground), and OTA2 with 2 pF.
+       The old OTA read 108.5 and 366 MHz. Without that 10.2 pF its gain
+       stayed above unity up to 1 GHz, held up by the nulling resistor's
+       feed-forward. No Miller capacitor brings both OTAs into the window
+       and keeps the gain-bandwidth that Q needs.
+     - None yet. The bench prints the gain-bandwidth (``gbw_mhz``) beside it.
+       Listed in ``signoff/pending``.
+   * - Input noise of 15.9 nV/rtHz in the low range at tt.
+     - Thermal noise of the pair and the PMOS loads at a quarter of the
+       current.
+     - None. The low range prints as ``noise_low_nv``. The output-noise row
+       is judged in the high range.
+   * - In the low range at slow_cold the fold node sits at 91 mV, 12 mV under
+       the sinks' Vdsat, and OTA2's offset sigma is 0.51 mV in the low range.
+     - The cascode-gate diode's overdrive falls with the square root of the
+       current, while the sinks' Vdsat nears its weak-inversion floor, and
+       the sinks' gm rises against the pair's.
+     - None. A narrower diode puts the cascode in triode at fast_hot (row
+       above). The gain there is 69.8 dB and the common mode within 3.8 mV.
 
 2. Passive network
 ==================
@@ -878,3 +945,10 @@ deliberate test bug. The benches ran by ``signoff sim`` at the corner named
        (``tests/faults/miller_single_unit.patch``).
      - The core's ``stability`` read 42.525 deg at tt against 55 and
        exited 1.
+   * - Every fold sink and the diodes that it mirrors at L = 0.5u, W/L four
+       times at the same current (schematic core).
+     - ``ota`` at tt read 14.44 nV/rtHz against 12, and ``ota_noise`` missed.
+   * - The AC sweep of ``benches/ota.sp`` stopped at 10 MHz, under every
+       unity-gain frequency (schematic core).
+     - ``ota`` at tt printed "a measure failed" with no figure and exited 1,
+       and every row of the bench read not measured.

@@ -36,11 +36,9 @@ rf1b     out1n s1b  {r_unit} noisy=0
 cf1a     out1p in1n {c_unit}
 cf1b     out1n s1b  {c_unit}
 
-* next stage, input resistor and integrating capacitor
+* R2 into the next integrator's virtual ground
 rl1a     out1p vcm  {r_unit} noisy=0
 rl1b     out1n vcm  {r_unit} noisy=0
-cl1a     out1p 0    {c_unit}
-cl1b     out1n 0    {c_unit}
 
 * ============================================================================
 * OTA2 as an inverting stage
@@ -76,12 +74,10 @@ let sentinel = -1e30
 foreach range 1 0
   alterparam hi_level = $range
   if $range eq 1
-    set ugf_name = ugf_mhz
     set gbw_name = gbw_mhz
     set noise_name = noise_nv
     set offset_name = offset_mv
   else
-    set ugf_name = ugf_low_mhz
     set gbw_name = gbw_low_mhz
     set noise_name = noise_low_nv
     set offset_name = offset_low_mv
@@ -125,20 +121,10 @@ foreach range 1 0
 
     if $point eq 0
 * unity-gain frequency, offset and output common mode
-      let ugf1 = sentinel
-      let ugf2 = sentinel
-      meas ac ugf1 when gain1=0 fall=1
-      meas ac ugf2 when gain2=0 fall=1
-      if ugf1 eq sentinel
-        set missed
-      end
-      if ugf2 eq sentinel
-        set missed
-      end
-      let ugf1_mhz = ugf1 / 1e6
-      let ugf2_mhz = ugf2 / 1e6
-
-* gain-bandwidth, DC gain times the -3 dB frequency
+* The unity-gain frequency is that of the single-pole fit, DC gain times
+* the -3 dB frequency, as the model's ft. Above the second stage's pole the
+* pair's current flows through the Miller capacitor into the load, so with
+* a resistive load the in-place gain never falls through unity.
       let corner1 = sentinel
       let corner2 = sentinel
       meas ac corner1 when gain1=dc_gain1-3 fall=1
@@ -153,8 +139,6 @@ foreach range 1 0
       let gbw2_mhz = 10^(dc_gain2/20) * corner2 / 1e6
       if $?missed
       else
-        echo "$ugf_name = $&ugf1_mhz"
-        echo "$ugf_name = $&ugf2_mhz"
         echo "$gbw_name = $&gbw1_mhz"
         echo "$gbw_name = $&gbw2_mhz"
         echo "$offset_name = $os2_mv"

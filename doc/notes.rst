@@ -91,15 +91,18 @@ netlist and run of each figure.
        2.45 pF for the low range.
    * - Unity-gain frequency of 97.6 MHz (OTA1) and 408.0 MHz (OTA2) at tt,
        86.3 to 118.5 and 295.4 to 550.3 MHz over corners, against 110 to
-       250 MHz.
-     - The bench loads OTA1 with 10.2 pF to ground, which the filter does not
-       (its own capacitor goes to the virtual ground), and OTA2 with 2 pF.
-       The old OTA read 108.5 and 366 MHz. Without that 10.2 pF its gain
-       stayed above unity up to 1 GHz, held up by the nulling resistor's
-       feed-forward. No Miller capacitor brings both OTAs into the window
-       and keeps the gain-bandwidth that Q needs.
-     - None yet. The bench prints the gain-bandwidth (``gbw_mhz``) beside it.
-       Listed in ``signoff/pending``.
+       250 MHz, read as the gain's fall through unity.
+     - The bench loaded OTA1 with 10.2 pF to ground, which the filter does
+       not (OTA1 drives R2 into the next virtual ground, and its own
+       capacitor goes to its summing node). With a resistive load the gain
+       never falls through unity, because above the second stage's pole the
+       pair's current flows through the Miller capacitor into the load
+       (1 GHz sweep). No Miller capacitor brought both crossings into the
+       window and kept the gain-bandwidth that Q needs.
+     - OTA1 loaded by R2 alone, and the unity-gain frequency read as the
+       model's ft, DC gain times the -3 dB frequency (``gbw_mhz``): 117.6 to
+       128.3 MHz over tt, slow_cold and fast_hot, 119.8 at tt (``ota`` run
+       ota_fix, schematic core).
    * - Input noise of 15.9 nV/rtHz in the low range at tt.
      - Thermal noise of the pair and the PMOS loads at a quarter of the
        current.
@@ -969,7 +972,11 @@ deliberate test bug. The benches ran by ``signoff sim`` at the corner named
    * - Every fold sink and the diodes that it mirrors at L = 0.5u, W/L four
        times at the same current (schematic core).
      - ``ota`` at tt read 14.44 nV/rtHz against 12, and ``ota_noise`` missed.
-   * - The AC sweep of ``benches/ota.sp`` stopped at 10 MHz, under every
-       unity-gain frequency (schematic core).
+   * - The AC sweep of ``benches/ota.sp`` started at 100 kHz, above the
+       10 Hz point of the DC gain (schematic core).
      - ``ota`` at tt printed "a measure failed" with no figure and exited 1,
        and every row of the bench read not measured.
+   * - Each Miller capacitor doubled, six 18u x 30u units a side (schematic
+       core).
+     - ``ota`` at tt read 60.41 MHz against at least 110, and
+       ``ota_unity_gain`` missed.

@@ -916,6 +916,15 @@ they are good to some 10%.
      - ``make signoff`` was a loop.
      - The configurations run side by side, betony and betony4 on four
        cores each and the core on one (``SHARES`` in the Makefile).
+   * - The quiet OTA, drawn in 10 um PMOS and 5 to 7.5 um NMOS fingers,
+       gave an extracted core of about twice the old 419 MOS devices.
+     - The extracted netlist holds one device for each drawn finger, and
+       device evaluation is most of a transient's time. A copy of
+       ac_high's calibration run at fast_hot, cut to 3 us, took 20.3 s with
+       the old core and 32.5 s with each of its fingers split in two (hand
+       runs of a copied run folder, one core each, side by side).
+     - PMOS fingers of 20 um and NMOS fingers of 7.5 to 15 um, which keep the
+       extracted core near its old device count.
 
 12. Sign-off checks shown to fail
 =================================

@@ -19,8 +19,10 @@
 * rhi into rlo against 85 uA in the string, which lowers that ratio by 3.9 %
 * (nodal solution of the loaded string). Both are ratios of rppd, so they track over
 * corners. The comparator's lag at the ramp rate adds its own share, and
-* the 4.1 % was set from the calibrated corner at tt (0.995 MHz, ac_high,
-* schematic) rather than from these terms alone.
+* the 4.1 % was set from the calibrated corner at tt rather than from these
+* terms alone. It was kept for the OTA of 119 MHz with R1 refitted: 0.9974
+* MHz at tt, 1.0020 MHz at slow_cold and 0.9948 MHz at fast_hot (ac_high,
+* schematic core).
 .param rmid   = {1.041*runit}
 .param lmid   = {(rmid - 70e-6/wunit)*(wunit + 0.012e-6)/260}
 .param s_dec  = {(sqrt(0.0256 + 6*2000) - 0.16)/3*1u}

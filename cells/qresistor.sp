@@ -10,16 +10,17 @@
 * One branch per Q code (q1 q0). R1 = Q R, with R = 15.12 kOhm in the high
 * range and 154.3 kOhm in the low range, less the lift in the dominant pole
 * pair's Q that finite OTA bandwidth gives at that Q. Each lift is the mean
-* of sections A and B in place in betony4, from dominant-pair fits of a
-* held-code AC run at tt (code 31, the calibrated code at tt; extracted core,
-* network schematics). A and B differ by 0.015 % of Q at most, so one value
-* centres both. After predistortion every fitted Q lies within 0.01 % of its
-* code's value in both sections and both ranges, in the same kind of run.
+* of sections A and B in place in betony4, from the dominant-pair fits of
+* the betony4 bench at tt (calibrated code 32, schematic core, OTA of
+* 119 MHz): every branch of the earlier fit was divided by one plus the Q
+* error read on it. A and B differ by 0.02 % of Q at most, so one value
+* centres both. After the refit every section's Q lies within 0.05 % of its
+* code's value in both ranges, in the same bench.
 *                                               Q lift at Q R, high and low
-.param rhigh0 = 7.4945k    rlow0 = 76.969k    $ Q 0.5000, +0.88 % and +0.24 %
-.param rhigh1 = 8.1057k    rlow1 = 83.302k    $ Q 0.5412, +0.96 % and +0.25 %
-.param rhigh2 = 10.560k    rlow2 = 108.79k    $ Q 0.7071, +1.26 % and +0.30 %
-.param rhigh3 = 19.329k    rlow3 = 200.66k    $ Q 1.3066, +2.26 % and +0.48 %
+.param rhigh0 = 7.4802k    rlow0 = 76.839k    $ Q 0.5000, +1.07 % and +0.40 %
+.param rhigh1 = 8.0881k    rlow1 = 83.144k    $ Q 0.5412, +1.17 % and +0.44 %
+.param rhigh2 = 10.527k    rlow2 = 108.50k    $ Q 0.7071, +1.56 % and +0.56 %
+.param rhigh3 = 19.211k    rlow3 = 199.67k    $ Q 1.3066, +2.84 % and +0.97 %
 
 * segment geometry, as in the resistor cell
 .param whigh  = 3u

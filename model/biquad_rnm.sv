@@ -30,9 +30,9 @@ module biquad_rnm #(
   parameter real R_LOW       = 154311.0,
   parameter real R1_LOW      = 107703.0,
 
-  // capacitor bank, per side: C_FIXED from the model bench, C_UNIT and
-  // C_ROUND the design values of capbank.sp
-  parameter real C_FIXED     = 7.560e-12,
+  // capacitor bank, per side: the design values of capbank.sp (the model
+  // bench measures C_FIXED on the block and passes its own)
+  parameter real C_FIXED     = 7.812e-12,
   parameter real C_UNIT      = 84.0e-15,
   parameter real C_ROUND     = 42.0e-15,
 

@@ -118,10 +118,10 @@ below.
      - 15.12 kOhm
      - 154.3 kOhm
    * - R1 (predistorted for the OTA bandwidth)
-     - 10.33 kOhm
-     - 107.7 kOhm
+     - 10.25 kOhm
+     - 107.28 kOhm
    * - C1, C2
-     - 7.56 pF + code x 84 fF, plus 42 fF while filtering
+     - 7.812 pF + code x 84 fF, plus 42 fF while filtering
      - same
    * - OTA current, each
      - 1.5 mA
@@ -577,7 +577,7 @@ on the extracted core, are listed below.
      - 15160, 10356, 154311, 107703 ohm
      - resistor cells with their range gates
    * - ``C_FIXED``, ``C_UNIT``, ``C_ROUND``
-     - 7.560 pF, 84 fF, 42 fF
+     - 7.812 pF, 84 fF, 42 fF
      - bank capacitance, C = C_FIXED + code C_UNIT + rnd C_ROUND
    * - ``DRIVE_RATIO``, ``THRESHOLD_RATIO``
      - 0.24297, 0.49495

@@ -250,6 +250,65 @@ netlist and run of each figure.
        was always false.
      - ``>`` is an output redirect, and ``eq`` compares vectors.
      - ``gt``, and numeric loop variables.
+   * - With the OTA redesigned for noise and offset (in-place
+       gain-bandwidth 119 MHz at tt against 140), Q read 0.7149 in the high
+       range at tt (code 30, 1.0055 MHz) and 0.7099 in the low range
+       (``ac_high`` and ``ac_low``, schematic core).
+     - The lower bandwidth raises the Q lift that the plain second-order
+       fit reads, to 4.30% in the high range and 1.70% in the low range.
+     - R1 is 10.25 kOhm and 107.28 kOhm. Q then read 0.7071 in both ranges
+       at tt, 0.7067 at slow_cold and 0.7076 at fast_hot, and the
+       calibrated corner 0.9974, 1.0020 and 0.9948 MHz, so the ladder ratio
+       was kept. Over the crossings Q spans 0.6999 (ss_bcs_cold) to 0.7175
+       (ff_wcs_hot), the upper end just under the limit of 0.7176
+       (``ac_high`` of the crossings, schematic core).
+   * - On the bank of 7.56 pF betony calibrated from code 8 (ff_wcs_hot) to
+       58 (ss_bcs_cold), and betony4 two to three codes higher, up to 61,
+       against the window of codes 5 to 58 that keeps every nominal code
+       some 3.8 sigma of mismatch from either end of the bank.
+     - The fixed part was set for betony alone, and betony4's tap shunts
+       raise its calibrated capacitance by 1.8%.
+     - ``cfix`` is 7812 fF, three codes more, and every code fell by exactly
+       three, with the corner and Q unchanged to the digits printed. The
+       window is filled with no code to spare (table below).
+
+The calibrated codes before and after the bank was re-centred are given
+below, from ``ac_high`` for betony and the ``betony4`` bench, each at its
+corner or crossing (schematic core, OTA of 119 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - betony, 7560 fF
+     - betony4, 7560 fF
+     - betony, 7812 fF
+     - betony4, 7812 fF
+   * - ff_wcs_hot
+     - 8
+     - 10
+     - 5
+     - 7
+   * - slow_cold
+     - 9
+     - 11
+     - 6
+     - 8
+   * - tt
+     - 30
+     - 33
+     - 27
+     - 30
+   * - fast_hot
+     - 57
+     - 60
+     - 54
+     - 57
+   * - ss_bcs_cold
+     - 58
+     - 61
+     - 55
+     - 58
 
 5. Start-up, power-up order and crossings
 =========================================
@@ -751,6 +810,20 @@ the extracted core, or from hand runs of the same decks in copied folders.
        clone of 1dfa9d2 then read every stability4 case at every corner,
        with the slow_cold margins of the CI run of 8756e6b to the digits
        printed, and every other figure as in the CI run of 7c5644a.
+   * - With the OTA of 119 MHz each section's dominant-pair Q read +0.17 to
+       +0.61% over its code's value at tt, and the Butterworth corner 1.0117
+       MHz at code 32, against betony's 0.9974 MHz at code 30 (``betony4``
+       bench, schematic core).
+     - The lower bandwidth lifts the dominant pair's Q more, most at Q
+       1.3066, and the corner follows both sections' Q. The tap shunts were
+       set for the earlier OTA.
+     - Each R1 branch was divided by one plus its Q error, after which
+       every section's Q lay within 0.05% of its code's value in both
+       ranges at tt. The shunts are 31.9 kOhm, a rise of 1.8%, one code
+       step more than the 1.0% of 58.4 kOhm, which read code 33 and 1.0002
+       MHz at tt, 1.0090 MHz at slow_cold, 1.0020 MHz at fast_hot and
+       1.0048 MHz at ss_bcs_cold, the worst Q error -0.80% at ss_bcs_cold and
+       +0.68% at ff_wcs_hot.
 
 10. Fourth-order checks shown to fail
 =====================================

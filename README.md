@@ -82,18 +82,18 @@ The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generat
                                            cal_logic --> c[5:0], cal, reset, sample, strobe
 ```
 
-Each section's R1 is four parallel rppd branches per half, one per Q code, each with its high-range segment, its low-range segment and its own select gates at the virtual-ground side, decoded from the code and the range pin by a few transistors in the cell, so none of these gates sees signal swing. An unselected branch carries no current. The loop selector in series with R2 does see signal swing, 0.24 to 0.56 V near f0 at the Butterworth code, where its on-resistance reaches 748 ohm at slow_cold (design review finding 26). The THD case near f0/3 that would show it is not built yet (`thd4_near_corner` in `signoff/pending`). A branch is Q times R (R = 15.12 kOhm in the high range, 154.3 kOhm in the low range), less the lift that the OTAs' finite bandwidth gives the dominant pole pair's Q at that Q. The lifts are the mean of both sections from dominant-pair fits of a held-code AC run at tt (code 31, extracted core, network schematics), and are given in `cells/qresistor.sp` beside each value.
+Each section's R1 is four parallel rppd branches per half, one per Q code, each with its high-range segment, its low-range segment and its own select gates at the virtual-ground side, decoded from the code and the range pin by a few transistors in the cell, so none of these gates sees signal swing. An unselected branch carries no current. The loop selector in series with R2 does see signal swing, 0.24 to 0.56 V near f0 at the Butterworth code, where its on-resistance reaches 748 ohm at slow_cold (design review finding 26). The THD case near f0/3 that would show it is not built yet (`thd4_near_corner` in `signoff/pending`). A branch is Q times R (R = 15.12 kOhm in the high range, 154.3 kOhm in the low range), less the lift that the OTAs' finite bandwidth gives the dominant pole pair's Q at that Q. The lifts are the mean of both sections from the dominant-pair fits of the `betony4` bench at tt (calibrated code 32, schematic core, OTA of 119 MHz), and are given in `cells/qresistor.sp` beside each value.
 
 | Code (q1 q0) | Q | Response with the other section's code | R1, high range | R1, low range | Q lift taken out, high and low |
 |---|---|---|---|---|---|
-| 00 | 0.5000 | 00 + 00: critically damped, -3 dB at 0.435 f0 | 7.4945 kOhm | 76.969 kOhm | 0.88% and 0.24% |
-| 01 | 0.5412 | with 11: Butterworth, -3 dB at f0 | 8.1057 kOhm | 83.302 kOhm | 0.96% and 0.25% |
-| 10 | 0.7071 | 10 + 10: Linkwitz-Riley, -3 dB at 0.802 f0 | 10.560 kOhm | 108.79 kOhm | 1.26% and 0.30% |
-| 11 | 1.3066 | with 01: Butterworth | 19.329 kOhm | 200.66 kOhm | 2.26% and 0.48% |
+| 00 | 0.5000 | 00 + 00: critically damped, -3 dB at 0.435 f0 | 7.4802 kOhm | 76.839 kOhm | 1.07% and 0.40% |
+| 01 | 0.5412 | with 11: Butterworth, -3 dB at f0 | 8.0881 kOhm | 83.144 kOhm | 1.17% and 0.44% |
+| 10 | 0.7071 | 10 + 10: Linkwitz-Riley, -3 dB at 0.802 f0 | 10.527 kOhm | 108.50 kOhm | 1.56% and 0.56% |
+| 11 | 1.3066 | with 01: Butterworth | 19.211 kOhm | 199.67 kOhm | 2.84% and 0.97% |
 
 A section's Q and pole frequency are those of its dominant pole pair, from `measure/dominant.py`, which fits 1/H as a cubic up to three times the -90 deg point, so that the OTAs' extra poles are not read as Q (design review finding 19). Section A is fitted from the input to its own output, section B from A's output to the filter's output. `betony`'s locked rows keep the plain second-order fit, and `ac_high` prints the dominant pair beside it.
 
-The code sets R2 C in proportion to the ladder's ratio of ramp drive to threshold, which was set for betony's -3 dB corner. betony's R1 is not predistorted, so at its calibrated code its dominant pair has Q 0.692 and its -3 dB corner lies 2.3% under the pair's pole frequency; betony4's corner lies on its pairs' pole frequency. On betony's ratio alone betony4 calibrated 1.7% high at tt and 3.0% high at slow_cold (CI run of 8756e6b, design review finding 23). `calresistor` shunts the two ladder units between the drive and threshold taps with 58.4 kOhm of rppd each, which raises the drive against the threshold by 1.0% in betony4 alone. A rise of 2.2% put the corner where betony's lies, but the fast_hot code at 61, one code under the 63 that sets cal_error (CI run of 18168e8), so the rise splits the margin between the slow_cold corner and the fast_hot code. The front end brings its threshold taps out for the shunts, and betony leaves them open.
+The code sets R2 C in proportion to the ladder's ratio of ramp drive to threshold, which was set for betony's -3 dB corner. betony's R1 is predistorted for the plain second-order fit, so at its calibrated code its dominant pair has Q 0.688 and its -3 dB corner lies 2.7% under the pair's pole frequency (`ac_high` at tt, schematic core); betony4's corner lies on its pairs' pole frequency. On betony's ratio alone betony4 calibrated 1.7% high at tt and 3.0% high at slow_cold (CI run of 8756e6b, design review finding 23). `calresistor` shunts the two ladder units between the drive and threshold taps with 31.9 kOhm of rppd each, which raises the drive against the threshold by 1.8% in betony4 alone and puts its corner beside betony's: code 33 and 1.0002 MHz at tt against betony's code 30 and 0.9974 MHz on the bank of 7.56 pF (`betony4` and `ac_high` at tt, schematic core, OTA of 119 MHz). The rise puts betony4 two to three codes above betony at every corner, which the re-centred bank takes (design notes, section 4). The front end brings its threshold taps out for the shunts, and betony leaves them open.
 
 The figures below come from `signoff run signoff/betony4.toml` in the CI run of d101f0f (section 2), with the corners of the lock written in `signoff/betony4.toml`. The benches simulate the extracted core in both sections, with the network's cells as schematics; the Netlist column says "extracted core" for these. The `betony4` bench runs one calibration transient with `cal_logic` per corner and mismatch sample, then every AC case and the noise from that code. `stability4` holds codes 0, 63 and 32 with no calibration, and `betony4_held` sweeps both sections at every Q code in the high range at code 32 held, with no calibration.
 

@@ -601,6 +601,18 @@ names a make target.
        ``code_load`` while calibrating, the check failed at each of the six
        pin cycles on the RTL and on the gates (``signoff sim`` of the logic
        bench); on the product it passes, with 515 checks on each netlist.
+   * - With the bank's fixed part three codes higher, ``logic_checks`` read
+       4806 against its floor of 4828, with no failure.
+     - The RC sweep placed its plants at fixed capacitance scales, so one of
+       them left the band of threshold codes 2 to 61 that is calibrated
+       again with noise (63 noisy calibrations against 64).
+     - The sweep runs from 0.74 to 1.46 times the scale at which the
+       plant's threshold sits at mid-bank, so it follows the bank, and over
+       31 points, because the code step is now a smaller share of the bank
+       and the sweep spans some 83 codes against 81: 64 noisy calibrations
+       and 4902 checks, the floor raised to that count (``logic`` at tt).
+       On patched copies the upper check at k + 1 read 7.81% against 5%
+       and the trial bit shift 162 failures.
 
 8. Logic bench checks
 =====================

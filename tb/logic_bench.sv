@@ -275,11 +275,17 @@ module logic_bench;
   // ==========================================================================
   // RC across the bank and beyond both ends, at three comparator offsets.
   // Plants with threshold codes of 2 to 61 are calibrated again with noise.
+  // The sweep runs from 0.74 to 1.46 times the capacitance scale at which
+  // the plant's threshold sits at mid-bank, so that it follows the bank's
+  // fixed part.
   task automatic rc_sweep(input int points, input int noisy_repeats);
-    real scale;
+    real scale, centre;
     real offsets [3] = '{-3.0 * SIGMA, 0.0, 3.0 * SIGMA};
+    set_plant(1.0, 0.0);
+    centre = (dut.analog.C_FIXED + dut.analog.C_UNIT * plant_code)
+           / (dut.analog.C_FIXED + dut.analog.C_UNIT * 31.5);
     for (int point = 0; point < points; point++) begin
-      scale = 0.74 * (1.46 / 0.74) ** (real'(point) / (points - 1));
+      scale = centre * 0.74 * (1.46 / 0.74) ** (real'(point) / (points - 1));
       foreach (offsets[index]) begin
         label = $sformatf("rc %.4f offset %.1f mV", scale, offsets[index] * 1e3);
         set_plant(scale, offsets[index]);
@@ -383,7 +389,7 @@ module logic_bench;
 
   initial begin
     if (!$value$plusargs("rc_points=%d", rc_points))
-      rc_points = 30;
+      rc_points = 31;
     if (!$value$plusargs("noisy_repeats=%d", noisy_repeats))
       noisy_repeats = 1;
     verbose = $test$plusargs("verbose");

@@ -87,8 +87,9 @@ demo: all
 # ============================================================================
 # Recorded runs outside CI
 # ============================================================================
-# Shortest block benches at the crossings of the ranges, extracted core, and
-# betony4's calibrated and stability benches
+# Shortest block benches at the crossings of the ranges, extracted core,
+# betony4's calibrated and stability benches, and betony4's THD with a tone
+# near f0/3 at slow_cold
 CROSSINGS := slow_cold_high,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 # signoff sim exits non-zero on a missed row too; every bench still runs, the
 # table marks the misses, and the target fails at the end.
@@ -102,6 +103,8 @@ crossings: all
 	    signoff sim sweeps/crossings4.toml $$bench --corner $(CROSSINGS) --samples 0 -j 6 \
 	        > build/crossings/$$bench.txt || { echo "crossings: $$bench exited non-zero"; status=1; }; \
 	done; \
+	signoff sim sweeps/thd4_near_corner.toml thd4_near_corner --corner slow_cold --samples 0 \
+	    > build/crossings/thd4_near_corner.txt || { echo "crossings: thd4_near_corner exited non-zero"; status=1; }; \
 	$(PYTHON) sweeps/crossings_table.py build/crossings/*.txt > doc/crossings.rst || status=1; \
 	exit $$status
 

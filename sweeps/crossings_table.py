@@ -19,6 +19,7 @@ FIGURES = {
     "betony4": ["code", "cal_error", "fc_high_hz", "fc_low_hz", "gain_db", "q_error_pct",
                 "f0_error_pct", "stop_db"],
     "stability4": ["pm_dm_deg", "pm_cm_deg"],
+    "thd4_near_corner": ["code", "thd_dbc"],
 }
 # betony's rows are locked; betony4's are the project's own, in its configuration
 LIMITS = ["signoff/betony.limits.toml", "signoff/betony4.toml"]
@@ -34,6 +35,8 @@ def limits():
             continue
         low, high = bounds.get(row["figure"], (None, None))
         bounds[row["figure"]] = (row.get("min", low), row.get("max", high))
+    # the tone near f0/3 is judged against the limit of betony4's THD row
+    bounds["thd4_near_corner.thd_dbc"] = bounds["thd4.thd_dbc"]
     return bounds
 
 
@@ -63,14 +66,14 @@ def judge(value, bound):
     return " (missed)" if missed else ""
 
 
-def section(title, benches, bounds, table):
+def section(title, sentence, benches, bounds, table):
     columns = [f"{bench}.{name}" for bench in benches for name in FIGURES[bench]]
     columns = [c for c in columns if any(c in figures for figures in table.values())]
     corners = [corner for corner, figures in table.items() if any(c in figures for c in columns)]
     if not columns:
         return
     print(f"{title}\n{'=' * len(title)}\n")
-    print(f"The crossings of {title.split('. ')[1]} are given in the following table.\n")
+    print(f"{sentence}\n")
     print(".. list-table::\n   :header-rows: 1\n")
     print("   * - Corner")
     for column in columns:
@@ -99,8 +102,15 @@ def main(paths):
     print("with no mismatch samples. A range a..b is the least and greatest")
     print("value over the cases that the bench prints. A figure outside the limit of its")
     print("row (betony's locked rows, betony4's own) is marked missed.\n")
-    section("1. betony", ["headroom", "offset", "offset_shift", "ac_high", "stability"], bounds, table)
-    section("2. betony4", ["betony4", "stability4"], bounds, table)
+    section("1. betony", "The crossings of betony are given in the following table.",
+            ["headroom", "offset", "offset_shift", "ac_high", "stability"], bounds, table)
+    section("2. betony4", "The crossings of betony4 are given in the following table.",
+            ["betony4", "stability4"], bounds, table)
+    section("3. betony4 THD near f0/3",
+            "One THD run of betony4 with a 300 kHz tone (0.3 f0, three periods in the FFT window) was\n"
+            "made at slow_cold, where the loop selector carries section A's output with its largest\n"
+            "change of on-resistance. It is judged against the limit of betony4's THD row.",
+            ["thd4_near_corner"], bounds, table)
 
 if __name__ == "__main__":
     main(sys.argv[1:])

@@ -12,12 +12,12 @@
 * pmos unit 20u/1u at 25 uA, near weak inversion so the tail keeps headroom
 xmb1  ib   ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
 
-* Cascoded diode for vbn, three 5u/2u fingers like the sinks it sets. Its
+* Cascoded diode for vbn, two 7.5u/2u fingers like the sinks it sets. Its
 * cascode runs at the fold cascodes' current density, so nbr sits at the
 * fold node's level and the sinks copy it in both ranges.
 xmb2  vbn  ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
 xmb3  vbn  vbnc nbr  vss  sg13_lv_nmos w=20u  l=0.25u ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
-xmb4  nbr  vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=3  as=3.6p  ad=3.6p  ps=11.4u pd=11.4u
+xmb4  nbr  vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=2  as=3.6p  ad=3.6p  ps=11.4u pd=11.4u
 
 * NMOS cascode gate. The fold node sits near 0.22 V, above the sinks' Vdsat
 * of 0.17 V, and leaves the cascode 0.27 V under x1 (tt, high range). A
@@ -27,7 +27,7 @@ xmb5  vbnc ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=2  as=6.8p  ad=3.8p  ps
 xmb6  vbnc vbnc vss  vss  sg13_lv_nmos w=1.5u l=1u    ng=1  as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * pmos cascode gate
-xmb7  vbpc vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=3  as=3.6p  ad=3.6p  ps=11.4u pd=11.4u
+xmb7  vbpc vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=2  as=3.6p  ad=3.6p  ps=11.4u pd=11.4u
 xmb8  vbpc vbpc vdd  vdd  sg13_lv_pmos w=2u   l=1u    ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ============================================================================
@@ -46,19 +46,21 @@ xmi2  f2   inn  tail tail sg13_lv_pmos w=480u l=0.5u  ng=48 as=94.2p ad=91.2p ps
 * ============================================================================
 * Folded cascode
 * ============================================================================
-* The sinks are 5u/2u fingers at 8.3 uA, 24 a side (200 uA, the tail
+* The sinks are 7.5u/2u fingers at 12.5 uA, 16 a side (200 uA, the tail
 * current). At a fixed current their input-referred flicker falls with 1/L^2
 * and their offset with 1/L, so L = 2u quarters their flicker power and
-* halves their offset at about the old Vdsat.
+* halves their offset at about the old Vdsat. The fingers are 7.5u rather
+* than 5u because 9 and 15 fingers a side cannot be split evenly over the
+* two rows of the common-centroid array; the totals are unchanged.
 *
-* The fixed sink (75 uA, 9 fingers) is kept below the pmos load (100 uA).
+* The fixed sink (75 uA, 6 fingers) is kept below the pmos load (100 uA).
 * With the pair cut off by a high input common mode, x1 and x2 then rise and
 * pull the outputs down, so the filter cannot latch with its outputs at vdd.
-xmn1a f1   vbn   vss vss  sg13_lv_nmos w=45u  l=2u    ng=9  as=9.3p  ad=9.3p  ps=13.7u pd=13.7u
-xmn1b f2   vbn   vss vss  sg13_lv_nmos w=45u  l=2u    ng=9  as=9.3p  ad=9.3p  ps=13.7u pd=13.7u
-* cmfb sinks, 125 uA each, 15 fingers at the cmfb diode's density
-xmn2a f1   vcmfb vss vss  sg13_lv_nmos w=75u  l=2u    ng=15 as=15p   ad=15p   ps=16u   pd=16u
-xmn2b f2   vcmfb vss vss  sg13_lv_nmos w=75u  l=2u    ng=15 as=15p   ad=15p   ps=16u   pd=16u
+xmn1a f1   vbn   vss vss  sg13_lv_nmos w=45u  l=2u    ng=6  as=9.3p  ad=9.3p  ps=13.7u pd=13.7u
+xmn1b f2   vbn   vss vss  sg13_lv_nmos w=45u  l=2u    ng=6  as=9.3p  ad=9.3p  ps=13.7u pd=13.7u
+* cmfb sinks, 125 uA each, 10 fingers at the cmfb diode's density
+xmn2a f1   vcmfb vss vss  sg13_lv_nmos w=75u  l=2u    ng=10 as=15p   ad=15p   ps=16u   pd=16u
+xmn2b f2   vcmfb vss vss  sg13_lv_nmos w=75u  l=2u    ng=10 as=15p   ad=15p   ps=16u   pd=16u
 * cascodes, 100 uA each, wide so that their Vdsat fits under x1 at fast_hot
 xmnca x1   vbnc  f1  vss  sg13_lv_nmos w=80u  l=0.25u ng=8  as=18.2p ad=15.2p ps=43.6u pd=3.04u
 xmncb x2   vbnc  f2  vss  sg13_lv_nmos w=80u  l=0.25u ng=8  as=18.2p ad=15.2p ps=43.6u pd=3.04u
@@ -106,7 +108,7 @@ xcsa  senp scm  cap_cmim w=14.1u l=14.1u
 xcsb  senn scm  cap_cmim w=14.1u l=14.1u
 
 * The cmfb sinks load vcmfb with about six times the old gate area. The
-* diode runs at 200 uA (24 fingers, the sinks' density), 3.2 times the old
+* diode runs at 200 uA (16 fingers, the sinks' density), 3.2 times the old
 * current, so the vcmfb pole keeps the common-mode margin at 53.0 deg in the
 * low range at fast_hot. The pair is 20 fingers wide so that its gm keeps
 * the output common mode within 8 mV of vcm at every corner.
@@ -114,8 +116,8 @@ xmct  ctail ib    vdd   vdd   sg13_lv_pmos w=320u  l=1u    ng=32 as=63.8p ad=60.
 xmc1  vcmfb scm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=20 as=41p   ad=38p   ps=48.2u pd=7.6u
 xmc2  cd2   vcm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=20 as=41p   ad=38p   ps=48.2u pd=7.6u
 * diode and cascode at the sinks' and fold cascodes' current densities
-xmcd1 ncd   vcmfb vss   vss   sg13_lv_nmos w=120u  l=2u    ng=24 as=23.8p ad=22.8p ps=26.6u pd=9.12u
+xmcd1 ncd   vcmfb vss   vss   sg13_lv_nmos w=120u  l=2u    ng=16 as=23.8p ad=22.8p ps=26.6u pd=9.12u
 xmcc1 vcmfb vbnc  ncd   vss   sg13_lv_nmos w=160u  l=0.25u ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
-xmcd2 cd2   cd2   vss   vss   sg13_lv_nmos w=120u  l=2u    ng=24 as=23.8p ad=22.8p ps=26.6u pd=9.12u
+xmcd2 cd2   cd2   vss   vss   sg13_lv_nmos w=120u  l=2u    ng=16 as=23.8p ad=22.8p ps=26.6u pd=9.12u
 
 .ends ota

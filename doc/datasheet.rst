@@ -666,7 +666,8 @@ of R (``tests/faults/r1_copied.patch``) moves the corner by 14.7 to 14.8%.
 =========
 
 The drawn core holds the two OTAs with their common-mode feedback and Miller
-networks and the bias block, 29511 um2 in all. It is drawn by
+networks and the bias block, 42308 um2 in all (``core.area_um2`` of
+``signoff run signoff/core.toml``). It is drawn by
 ``layout/core.tcl`` from the kit's device generators, with each input pair a
 common-centroid quad in its own tail-tied n-well and OTA1 and OTA2 mirrored
 about the bias column. The NMOS fold sinks of each OTA, fixed and CMFB
@@ -677,7 +678,7 @@ made by ``layout/render.py``.
 Two planted faults of the drawn core are run by each sign-off: the bias
 block's substrate ties left out (``tests/faults/missing_tie.patch``), caught
 by the LU.b count, and each Miller capacitor drawn as one cmim unit where it
-needs two (``tests/faults/miller_single_unit.patch``), caught by the
+needs three (``tests/faults/miller_single_unit.patch``), caught by the
 differential phase margin of ``signoff/core.toml``.
 
 .. image:: core_layout.png

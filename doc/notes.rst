@@ -441,6 +441,26 @@ of copied run folders, except where a row names a CI run or a make target.
        66.23 at slow_cold and 60.18 at fast_hot, against 63.39, 66.14 and
        60.12 before; the least common-mode margin is 60.56 deg at fast_hot
        against 59.05.
+   * - The core redrawn for the quiet OTA misses ``pm_differential``:
+       49.68 deg at slow_cold and 53.99 deg at fast_hot, with 58.02 deg at
+       tt (run ``build/signoff/core_new``, extracted core). The schematic
+       core reads 61.96 and 59.27 deg at the same corners (run
+       ``build/signoff/stab_schematic``, ``signoff sim signoff/core.toml
+       stability --schematic``).
+     - The worst loop is OTA1's, differential, high range, code 63, whose
+       crossover moves from 317 MHz (schematic) to 264 MHz (extracted), and
+       OTA2 loses the same 12 deg. The larger devices spread the OTA over
+       172 by 100 um, and the critical nodes carry long wiring: ``x1``
+       94.0 fF against 63.1 fF before, the fold nodes ``f1`` and ``f2``
+       197.5 and 184.8 fF (``signoff extract signoff/core.toml core``).
+       The ``x1`` wire runs the length of the bottom NMOS row from the
+       fold cascodes to the second-stage NMOS, and up 86 um to the PMOS
+       cascodes at the far end of the load row.
+     - Open. The placement is to be compacted around ``x1``, ``x2``,
+       ``f1`` and ``f2``: second-stage NMOS beside the fold cascodes, the
+       PMOS cascodes above them, and the nulling resistors beside ``x1``.
+       The outputs of each OTA are wired alike (``out1p`` 113.10 fF and
+       ``out1n`` 111.21 fF, the same for OTA2).
 
 7. Model, logic and flow
 ========================

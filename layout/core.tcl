@@ -14,13 +14,13 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # ============================================================================
 # Pins (cell origin at the lower left, bias column to the left):
 #   vss   Metal3         y 9.6 to 10.4, left edge to its Metal4 strap at x 0.9
-#   vdd   Metal3         y 46.6 to 47.4, left edge to its Metal4 strap at x 2.4
-#   ib    Metal3         y 26.0, left edge
-#   vcm   Metal3         y 23.45, left edge
-#   inp   Metal4         x 63.0, top edge
-#   inn   Metal4         x 64.0, top edge
-#   outp  Metal4         x 30.0, top edge
-#   outn  Metal4         x 31.0, top edge
+#   vdd   Metal3         y 74.1 to 74.9, left edge to its Metal4 strap at x 2.4
+#   ib    Metal3         y 41.55, left edge
+#   vcm   Metal3         y 42.5, left edge
+#   inp   Metal4         x 25.0, top edge
+#   inn   Metal4         x 26.0, top edge
+#   outp  Metal4         x 106.5, top edge
+#   outn  Metal4         x 107.3, top edge
 #   senp  Metal4         x 6.0, bottom edge
 #   senn  Metal4         x 33.6, bottom edge
 #   scm   Metal4         x 19.8, bottom edge (label only, for the sense
@@ -42,86 +42,146 @@ proc draw_ota {} {
     # fixed sinks of f1 and f2 (vbn), c and d the CMFB sinks (vcmfb). Each
     # row holds that half and its mirror image, so per side a row draws
     # the a and b fingers of the half together, and the same for c and d.
-    set size(load)  {2 10 1}
+    # The CMFB diodes and the vbn mirror use the sink unit as well.
+    set size(bias)  {2 10 1}
+    set size(load)  {2 10 2}
     set size(casc)  {2 10 0.25}
     set size(tail)  {2 10 1}
     set size(out)   {2 10 0.5}
+    set size(in)    {6 10 0.5}
+    set size(cmfb)  {4 10 0.5}
     set size(drive) {2 5 0.2}
-    set size(fold)  {2 5 0.25}
-    set count(load)  4
+    set size(fold)  {2 10 0.25}
+    set size(cc)    {2 10 0.25}
+    set count(load)  8
     set count(casc)  2
     set count(tail)  8
-    set count(ctail) 5
+    set count(ctail) 16
     set count(out)   8
-    set count(drive) 4
-    set count(fold)  2
-    set sink(w)    2.5
-    set sink(l)    1
+    set count(cmfb)  5
+    set count(drive) 2
+    set count(fold)  4
+    set count(cc)    8
+    set count(diode) 4
+    set sink(w)    7.5
+    set sink(l)    2
     set sink(half) {c2 a2 d1 b1 c2}
 
     # ------------------------------------------------------------------------
-    # PMOS mirrors and cascodes, vdd well
+    # Floorplan
+    # ------------------------------------------------------------------------
+    set base(n2)  6.5
+    set base(s2)  21.0
+    set base(s1)  31.2
+    set base(e2)  45.0
+    set base(e1)  59.6
+    set base(b)   74.0
+    set base(a)   87.2
+    set right  57.0
+    set top    100.0
+    set edge   112.0
+
+    # Metal4 risers
+    set rise(ib)    4.6
+    set rise(vbn)   9.2
+    set rise(vbnc)  13.0
+    set rise(f1)    15.5
+    set rise(f2)    16.3
+    set rise(tail)  20.0
+    set rise(inp)   25.0
+    set rise(inn)   26.0
+    set rise(vbpc)  56.25
+    set rise(nbr)   58.7
+    set rise(ibc)   60.0
+    set rise(ncd)   62.0
+    set rise(vcmfb) 64.0
+    set rise(cd2)   66.0
+    set rise(scm)   68.0
+    set rise(vcm)   69.0
+    set rise(ctail) 70.0
+    set rise(x1)    74.7
+    set rise(x2)    75.35
+    set rise(vss)   84.0
+    set rise(vdd)   93.5
+    set rise(outp)  106.5
+    set rise(outn)  107.3
+    set rise(rz)    110.0
+
+    # ------------------------------------------------------------------------
+    # PMOS mirrors, loads and cascodes, vdd well
     # ------------------------------------------------------------------------
     set load1 [list p {*}$size(load) p1 ib vdd]
     set load2 [list p {*}$size(load) p2 ib vdd]
     set casc1 [list p {*}$size(casc) x1 vbpc p1]
     set casc2 [list p {*}$size(casc) x2 vbpc p2]
-    row a 5 54.4 [list {p 2 10 1 ib ib vdd} {p 2 10 1 vbn ib vdd} \
-        {p 2 10 1 vbnc ib vdd} {*}[interleave $load1 $load2 $count(load)] \
-        0.7 {*}[interleave $casc1 $casc2 $count(casc)] {p 1 2 1 vbpc vbpc vdd}]
-    track a vdd 0 {2.0}
-    track a ib   1 {5.84}
+    row a 5 $base(a) [list [list p {*}$size(bias) ib ib vdd] \
+        [list p {*}$size(bias) vbn ib vdd] [list p {*}$size(bias) vbnc ib vdd] \
+        {*}[interleave $load1 $load2 $count(load)] 0.7 \
+        {*}[interleave $casc1 $casc2 $count(casc)] {p 1 2 1 vbpc vbpc vdd}]
+    set vbpcx [expr {[stub_x a vbpc end] + 0.65}]
+    track a vdd  0 {2.0}
+    track a ib   1 [list $rise(ib)]
     track a vbn  1
     track a vbnc 1
-    track a vbpc 1 {50.94}
+    track a vbpc 1 [list $rise(vbpc) $vbpcx]
     track a p1   2
     track a p2   3
-    track a x1   4
-    track a x2   5
-    gates a ib   0
-    gates a vbpc 0
+    track a x1   4 [list $rise(x1)]
+    track a x2   5 [list $rise(x2)]
+    gates a ib   0 [list $rise(ib)]
+    gates a vbpc 0 [list $vbpcx]
+    m4 $vbpcx [gate_level a 0] [level a 1] [list [gate_level a 0] [level a 1]]
 
     set tail  [list p {*}$size(tail) tail ib vdd]
     set ctail [list p {*}$size(tail) ctail ib vdd]
-    row b 5 41.2 [concat [lrepeat $count(tail) $tail] \
-                         [lrepeat $count(ctail) $ctail]]
-    track b vdd 0 {2.0}
-    track b tail  1
-    track b ctail 2
-    gates b ib    0
+    row b 5 $base(b) [concat [lrepeat $count(tail) $tail] \
+                          [lrepeat $count(ctail) $ctail]]
+    track b vdd   0 [list 2.0 $rise(vdd)]
+    track b tail  1 [list $rise(tail)]
+    track b ctail 2 [list $rise(ctail)]
+    gates b ib    0 [list $rise(ib) $rise(ibc)]
 
     # Each output track lies between two vdd tracks.
     set out1 [list p {*}$size(out) outp ib vdd]
     set out2 [list p {*}$size(out) outn ib vdd]
-    row c 5 28.0 [centred $out1 $out2 $count(out)]
-    track c vdd  0
-    track c outp 1
-    track c vdd  2 {2.0}
-    track c outn 3 [list [column_x c outp 0] [column_x c outp end]]
-    track c vdd  4
-    gates c ib   0
+    row c $right $base(e1) [centred $out1 $out2 $count(out)]
+    track c vdd  0 [list $rise(vdd)]
+    track c outp 1 [list $rise(outp)]
+    track c vdd  2 [list $rise(vdd)]
+    track c outn 3 [list [column_x c outp 0] $rise(outn)]
+    track c vdd  4 [list $rise(vdd)]
+    gates c ib   0 [list $rise(ibc)]
 
-    foreach y {38.8 52.0 65.2} {
-        tie n 4.7 52.4 $y
-        m3 [expr {$y + 0.5}] 1.9 5.0 0.8
+    set ends(b) [expr {$base(b) + 10.8}]
+    set ends(a) [expr {$base(a) + 10.8}]
+    set ends(c) [expr {$base(e1) + 10.8}]
+    tie n 4.7 86.2 $ends(b)
+    tie n 4.7 [expr {[column_x a vdd end] + 0.45}] $ends(a)
+    tie n [expr {$right - 0.3}] 95.1 $ends(c)
+    foreach row {a b} {
+        m3 [expr {$ends($row) + 0.5}] 1.9 5.0 0.8
     }
-    rect nwell 4.4 27.5 52.7 66.6
+    rect nwell 4.4 [expr {$base(b) - 0.5}] [expr {[column_x a vdd end] + 0.75}] \
+        [expr {$ends(a) + 1.3}]
+    rect nwell [expr {$right - 0.6}] [expr {$base(e1) - 0.5}] 95.4 [expr {$base(b)}]
 
     # ------------------------------------------------------------------------
     # Input quad, tail well
     # ------------------------------------------------------------------------
     # Common centroid ABBA over BAAB; the end dummies have every terminal on
     # the tail, so LVS drops them.
-    set in1 {p 2 10 0.5 f1 inp tail}
-    set in2 {p 2 10 0.5 f2 inn tail}
-    row e1 55 48.6 [list {p 1 10 0.5 tail left tail} $in1 $in2 $in2 $in1 \
-        $in1 $in2 $in2 $in1 {p 1 10 0.5 tail right tail}]
-    row e2 55 34.6 [list {p 1 10 0.5 tail left tail} $in2 $in1 $in1 $in2 \
-        $in2 $in1 $in1 $in2 {p 1 10 0.5 tail right tail}]
+    set in1 [list p {*}$size(in) f1 inp tail]
+    set in2 [list p {*}$size(in) f2 inn tail]
+    set left  {p 1 10 0.5 tail left tail}
+    set right_dummy {p 1 10 0.5 tail right tail}
+    set quad1 [list $in1 $in2 $in2 $in1]
+    set quad2 [list $in2 $in1 $in1 $in2]
+    set ends(e) [row e1 5 $base(e1) [list $left {*}$quad1 {*}$quad1 $right_dummy]]
+    row e2 5 $base(e2) [list $left {*}$quad2 {*}$quad2 $right_dummy]
     foreach row {e1 e2} {
-        track $row tail 0
-        track $row f1   1
-        track $row f2   2 [expr {$row eq "e1" ? 74.0 : ""}]
+        track $row tail 0 [list $rise(tail)]
+        track $row f1   1 [list $rise(f1)]
+        track $row f2   2 [list $rise(f2)]
         gates $row left  0
         gates $row right 0
         gates $row inp  0
@@ -132,254 +192,254 @@ proc draw_ota {} {
                 [list [gate_level $row 0] [level $row 0]]
         }
     }
-    tie n 54.7 77.2 45.4
-    tie n 54.7 77.2 59.4
-    rect nwell 54.4 34.1 77.5 60.8
+    set well $ends(e)
+    tie n 4.7 [expr {$well - 0.3}] [expr {$base(e2) + 10.8}]
+    tie n 4.7 [expr {$well - 0.3}] $ends(c)
+    rect nwell 4.4 [expr {$base(e2) - 0.5}] $well [expr {$ends(c) + 1.3}]
 
     # ------------------------------------------------------------------------
     # CMFB pair, ctail well
     # ------------------------------------------------------------------------
-    set sense {p 2 5 0.5 vcmfb scm ctail}
-    set refer {p 2 5 0.5 cd2 vcm ctail}
-    row f 55 25.0 [list $sense $refer $sense $refer $sense $refer \
-        $sense $refer $sense $refer]
-    track f ctail 0
-    track f vcmfb 1 {79.65}
-    track f cd2   2 {88.86}
-    gates f scm   0 {19.8}
-    gates f vcm   1 {0.15}
-    tie n 54.7 79.0 30.8
-    rect nwell 54.4 24.5 79.3 32.2
+    set sense [list p {*}$size(cmfb) vcmfb scm ctail]
+    set refer [list p {*}$size(cmfb) cd2 vcm ctail]
+    set ends(f) [row f $right $base(e2) [interleave $sense $refer $count(cmfb)]]
+    track f ctail 0 [list $rise(ctail)]
+    track f vcmfb 1 [list $rise(vcmfb)]
+    track f cd2   2 [list $rise(cd2)]
+    gates f scm   0 [list $rise(scm)]
+    gates f vcm   1 [list $rise(vcm)]
+    tie n [expr {$right - 0.3}] [expr {$ends(f)}] [expr {$base(e2) + 10.8}]
+    rect nwell [expr {$right - 0.6}] [expr {$base(e2) - 0.5}] \
+        [expr {$ends(f) + 0.3}] [expr {$base(e2) + 12.1}]
 
     # ------------------------------------------------------------------------
-    # NMOS sinks and bias
+    # NMOS sinks, CMFB diodes and bias
     # ------------------------------------------------------------------------
     # Common centroid over two rows, ABBA over BAAB, for both sink kinds
     # about one point. The end dummies have every terminal on vss, so LVS
-    # drops them. xmb4 (nbr) and xmb7 (vbpc) close the rows, drawn as two
-    # fingers of the sink width.
+    # drops them. xmb7 (vbpc) and xmb4 (nbr) follow the sinks, and the CMFB
+    # diodes close the rows, interleaved and swapped from row to row.
     set kinds [dict create a {f1 vbn} b {f2 vbn} c {f1 vcmfb} d {f2 vcmfb}]
-    set left  [list n 1 $sink(w) $sink(l) vss left vss]
-    set right [list n 1 $sink(w) $sink(l) vss right vss]
+    set dummy [list n 1 $sink(w) $sink(l) vss]
+    set diode1 [list n 2 $sink(w) $sink(l) ncd vcmfb vss]
+    set diode2 [list n 2 $sink(w) $sink(l) cd2 cd2 vss]
     set upper [mirrored $sink(half) {a b b a c d d c}]
     set lower [lmap unit $upper {string map {a b b a c d d c} $unit}]
-    foreach {name y order extra} [list s1 20.1 $upper vbpc s2 15.8 $lower nbr] {
-        set units [list $left]
+    foreach {name order extra diodes} [list \
+            s1 $upper vbpc [interleave $diode1 $diode2 $count(diode)] \
+            s2 $lower nbr  [interleave $diode2 $diode1 $count(diode)]] {
+        set units [list [linsert $dummy 5 left vss]]
         foreach unit $order {
             lassign [dict get $kinds [string index $unit 0]] drain gate
             lappend units [list n [string range $unit 1 end] \
                 $sink(w) $sink(l) $drain $gate vss]
         }
-        lappend units $right [list n 2 $sink(w) $sink(l) $extra vbn vss]
-        row $name 55 $y $units
-        track $name vss   0
-        track $name f1    1
-        track $name f2    2
-        track $name $extra 1 [expr {$extra eq "vbpc" ? 86.5 : ""}]
-        gates $name vbn   0
-        gates $name vcmfb 1 {79.65 82.92}
+        lappend units [linsert $dummy 5 right vss] \
+            [list n 2 $sink(w) $sink(l) $extra vbn vss] {*}$diodes
+        set ends(s) [row $name 5 $base($name) $units]
+        track $name vss    0 [list 0.9 $rise(vss)]
+        track $name f1     1 [list $rise(f1)]
+        track $name f2     2 [list $rise(f2)]
+        track $name $extra 1 [list $rise($extra)]
+        track $name ncd    1 [list $rise(ncd)]
+        track $name cd2    2 [list $rise(cd2)]
+        gates $name vbn    0 [list $rise(vbn)]
+        gates $name vcmfb  1 [list $rise(vcmfb)]
+        gates $name cd2    2 [list $rise(cd2)]
         foreach side {left right} {
             set x [stub_x $name $side]
-            gates $name $side 1
-            m4 $x [gate_level $name 1] [level $name 0] \
-                [list [gate_level $name 1] [level $name 0]]
+            gates $name $side 2
+            m4 $x [gate_level $name 2] [level $name 0] \
+                [list [gate_level $name 2] [level $name 0]]
         }
     }
-    set nbrx  [column_x s2 nbr]
-    set vbpcx 86.5
 
     set drive1 [list n {*}$size(drive) outp x1 vss]
     set drive2 [list n {*}$size(drive) outn x2 vss]
     set fold1  [list n {*}$size(fold) x1 vbnc f1]
     set fold2  [list n {*}$size(fold) x2 vbnc f2]
-    set diode1 {n 1 6.25 1 ncd vcmfb vss}
-    set diode2 {n 1 6.25 1 cd2 cd2 vss}
-    row n2 55 5.8 [list {*}[interleave $drive1 $drive2 $count(drive)] 0.5 \
-        {*}[interleave $fold1 $fold2 $count(fold)] \
-        {n 1 5 0.25 vbn vbnc nbr} {n 2 6.25 0.25 vcmfb vbnc ncd} \
-        {n 1 1 1 vbnc vbnc vss} $diode1 $diode2 $diode1 $diode2]
-    track n2 outp  0
-    track n2 vss   1 {} 0 70
-    track n2 vss   0 {} 80 90
-    track n2 x1    0
-    track n2 vbn   0
-    track n2 vcmfb 0
-    track n2 vbnc  0 {80.94}
-    track n2 x2    1
-    track n2 nbr   3 [list $nbrx]
-    track n2 ncd   1
-    track n2 outn  2
-    track n2 f1    2
-    track n2 cd2   2 {88.86}
-    track n2 f2    3
-    gates n2 x1    0
-    gates n2 vbnc  0
-    gates n2 vcmfb 0
-    gates n2 cd2   1
-    gates n2 x2    1
-    tie p 54.7 90.2 12.85
+    set cc     [list n {*}$size(cc) vcmfb vbnc ncd]
+    set x 5.0
+    foreach unit [list {n 1 1.5 1} {*}[lrepeat [expr {2 * $count(fold)}] $fold1] \
+            {n 2 10 0.25}] {
+        lassign $unit kind nf w l
+        set x [expr {$x + $nf * ($l + 0.38) + 0.6}]
+    }
+    set units [lrepeat $count(cc) $cc]
+    lappend units 1.2 {*}[interleave $drive1 $drive2 $count(drive)]
+    set gap [expr {$right + 3.0 - $x}]
+    row n2 5 $base(n2) [list {n 1 1.5 1 vss vbnc vbnc} \
+        {*}[interleave $fold1 $fold2 $count(fold)] {n 2 10 0.25 vbn vbnc nbr} \
+        $gap {*}$units]
+    set diodex [column_x n2 vbnc 0]
+    set drivex [column_x n2 outp 0]
+    track n2 vss   0 {0.9} -1e9 [expr {$diodex - 0.5}]
+    track n2 vbnc  0 {} [expr {$diodex - 0.5}] [expr {$diodex + 0.5}]
+    track n2 x1    0 [list $rise(x1)] -1e9 [expr {$drivex - 1.0}]
+    track n2 x2    1 [list $rise(x2)]
+    track n2 f1    2 [list $rise(f1)]
+    track n2 f2    3 [list $rise(f2)]
+    track n2 vcmfb 4 [list $rise(vcmfb)]
+    track n2 ncd   5 [list $rise(ncd)]
+    track n2 vbn   6 [list $rise(vbn)]
+    track n2 nbr   7 [list $rise(nbr)]
+    # Each output track lies between two vss tracks.
+    foreach i {0 2 4} {
+        track n2 vss $i [list $rise(vss)] [expr {$drivex - 1.0}] 1e9
+    }
+    track n2 outp  1 [list $rise(outp)] [expr {$drivex - 1.0}] 1e9
+    track n2 outn  3 [list [expr {$drivex - 0.15}] $rise(outn)] \
+        [expr {$drivex - 1.0}] 1e9
+    gates n2 vbnc  0 [list $diodex $rise(vbnc)]
+    gates n2 x1    1 [list $rise(x1)]
+    gates n2 x2    2 [list $rise(x2)]
+    m4 $diodex [gate_level n2 0] [level n2 0] [list [gate_level n2 0] [level n2 0]]
 
-    # substrate tie along the bottom edge
-    tie p 0.6 91.0 0.4
+    # substrate ties between the NMOS rows and along the bottom edge
+    set tiex [expr {$ends(s) + 0.3}]
+    foreach y [list [expr {$base(n2) + 10.8}] [expr {$base(s1) + 8.3}]] {
+        tie p 4.7 $tiex $y
+        m3 [expr {$y + 0.5}] 0.4 5.0 0.8
+        cut via3 0.9 [expr {$y + 0.5}] 0.8 0.4
+    }
+    tie p 0.6 [expr {$edge - 1.0}] 0.4
     rect m3 0.4 0.5 1.0 1.3
 
     # ------------------------------------------------------------------------
     # Nulling resistors and MIM capacitors
     # ------------------------------------------------------------------------
-    # cap_cmim stops at 30 um, so each Miller capacitor is two 16.52 by
-    # 30 um units side by side with bridged plates.
-    set edge 93.0
-    foreach {cap y} {xcca 24.5 xccb 57.2} {
-        foreach unit {1 2} {
-            set x [expr {$edge + 8.86 + ($unit - 1) * 19.22}]
-            part ${cap}$unit cap_cmim $x [expr {$y + 15.6}] \
-                w 16.52 l 30 doports 0
+    # cap_cmim stops at 30 um, so each Miller capacitor is three 18 by 30 um
+    # units in a row with bridged plates.
+    set units {1 2 3}
+    set mim [expr {$edge + 0.6}]
+    foreach {cap y0} {xcca 23.5 xccb 56.5} {
+        foreach unit $units {
+            set x [expr {$mim + 9.0 + ($unit - 1) * 20.7}]
+            part ${cap}$unit cap_cmim $x [expr {$y0 + 15.0}] w 18 l 30 doports 0
         }
-        rect m6 [expr {$edge + 16.0}] [expr {$y + 13.6}] \
-            [expr {$edge + 21.0}] [expr {$y + 17.6}]
-        rect m5 [expr {$edge + 17.0}] [expr {$y + 2.0}] \
-            [expr {$edge + 20.0}] [expr {$y + 6.0}]
+        foreach unit [lrange $units 1 end] {
+            set x [expr {$mim + ($unit - 1) * 20.7}]
+            rect m6 [expr {$x - 3.82}] [expr {$y0 + 13.0}] \
+                [expr {$x + 1.18}] [expr {$y0 + 17.0}]
+            rect m5 [expr {$x - 2.82}] [expr {$y0 + 2.0}] \
+                [expr {$x + 0.18}] [expr {$y0 + 6.0}]
+        }
     }
-    foreach {cap x} {xcsa 100.65 xcsb 117.65} {
+    foreach {cap x} [list xcsa [expr {$mim + 7.05}] xcsb [expr {$mim + 24.05}]] {
         part $cap cap_cmim $x 14.65 w 14.1 l 14.1 doports 0
     }
-    part xrza rppd 92.0 31.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
-    part xrzb rppd 92.0 63.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
 
     # plate connections
-    top_plate    89.1 54.0 4.9 0
-    bottom_plate 92.0 36.0 1.0 0
-    top_plate    89.1 86.5 4.9 0
-    bottom_plate 92.0 66.0 1.0 0
-    top_plate    96.0  3.6 0 4.4
-    bottom_plate 104.0 5.6 0 1.4
-    top_plate    113.0 3.6 0 4.4
-    bottom_plate 121.0 5.6 0 1.4
+    set hook [expr {$mim + 0.4}]
+    top_plate    $rise(outp) 52.0 [expr {$hook - 1.0 - $rise(outp)}] 0
+    top_plate    $rise(outn) 85.0 [expr {$hook - 1.0 - $rise(outn)}] 0
+    top_plate    [expr {$mim + 2.4}] 3.6 0 4.4
+    bottom_plate [expr {$mim + 10.4}] 5.6 0 1.4
+    top_plate    [expr {$mim + 19.4}] 3.6 0 4.4
+    bottom_plate [expr {$mim + 27.4}] 5.6 0 1.4
 
     # nulling resistors: x side below, plate side above
-    foreach {y top} {31.5 36.0 63.5 66.0} {
-        stack 92.0 [expr {$y + 2.33}] 1 4
-        m4 92.0 [expr {$y + 2.33}] $top {} 0.4
-        stack 92.0 [expr {$y - 2.33}] 1 3
+    foreach {name low} [list xrza [level s2 7] xrzb [level c 9]] {
+        set y0 [expr {$low + 2.33}]
+        part $name rppd $rise(rz) $y0 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
+        stack $rise(rz) [expr {$y0 + 2.33}] 1 4
+        bottom_plate $rise(rz) [expr {$y0 + 2.33}] [expr {$edge - $rise(rz)}] 0
+        stack $rise(rz) $low 1 3
     }
-    m3 29.17 90.35 92.2
-    m3 61.17 91.05 92.2
+    m3 [level s2 7] [expr {$rise(x1) - 0.15}] [expr {$rise(rz) + 0.2}]
+    m3 [level c 9]  [expr {$rise(x2) - 0.15}] [expr {$rise(rz) + 0.2}]
 
     # ------------------------------------------------------------------------
     # Bottom channel: senp, senn, scm
     # ------------------------------------------------------------------------
-    m3 2.0 5.85 96.15
-    m3 2.7 33.45 113.15
-    m3 3.4 18.45 121.15
-    m4 96.0 2.0 3.6 {2.0}
-    m4 113.0 2.7 3.6 {2.7}
-    m4 104.0 3.4 5.6 {3.4}
-    m4 121.0 3.4 5.6 {3.4}
-    m4 19.8 0 24.15 {3.4 24.15}
+    m3 2.0 5.85 [expr {$mim + 2.55}]
+    m3 2.7 33.45 [expr {$mim + 19.55}]
+    m3 3.4 18.45 [expr {$mim + 27.55}]
+    m4 [expr {$mim + 2.4}] 2.0 3.6 {2.0}
+    m4 [expr {$mim + 19.4}] 2.7 3.6 {2.7}
+    m4 [expr {$mim + 10.4}] 3.4 5.6 {3.4}
+    m4 [expr {$mim + 27.4}] 3.4 5.6 {3.4}
+    m4 19.8 0 3.4 {3.4}
     rect m4 19.65 0 19.95 0.5
     label scm c m4
-
-    # ------------------------------------------------------------------------
-    # Top channel
-    # ------------------------------------------------------------------------
-    # Each output track runs between two bias tracks. outn starts further
-    # left than outp to make up for the outp riser, which is longer.
-    set channel [list tail 12.0 60.0 ctail 40.0 57.5 x1 42.81 90.5 \
-        x2 44.67 91.2 vbnc 13.0 75.0 outp 20.0 89.1 vbpc 50.94 $vbpcx \
-        outn 14.0 89.1 vbn 9.2 77.16]
-    set k 0
-    foreach {net x0 x1} $channel {
-        set track($net) [expr {67.2 + 0.8 * $k}]
-        m3 $track($net) [expr {$x0 - 0.15}] [expr {$x1 + 0.15}]
-        incr k
-    }
+    m4 $rise(scm) 3.4 [gate_level f 0] [list 3.4 [gate_level f 0]]
 
     # ------------------------------------------------------------------------
     # Vertical wiring, Metal4
     # ------------------------------------------------------------------------
-    # left column
-    m4 5.84 26.0 [level a 1] [list 26.0 [gate_level c 0] \
-        [gate_level b 0] [gate_level a 0] [level a 1]]
-    m4 9.2  [level a 1] $track(vbn)   [list [level a 1] $track(vbn)]
-    m4 12.0 [level b 1] $track(tail)  [list [level b 1] $track(tail)]
-    m4 13.0 [level a 1] $track(vbnc)  [list [level a 1] $track(vbnc)]
-    m4 20.0 [level c 1] $track(outp)  [list [level c 1] $track(outp)]
-    m4 21.0 [level c 3] $track(outn)  [list [level c 3] $track(outn)]
-    m4 40.0 [level b 2] $track(ctail) [list [level b 2] $track(ctail)]
-    m4 42.81 [level a 4] $track(x1)   [list [level a 4] $track(x1)]
-    m4 44.67 [level a 5] $track(x2)   [list [level a 5] $track(x2)]
-    m4 50.94 [gate_level a 0] $track(vbpc) \
-        [list [gate_level a 0] [level a 1] $track(vbpc)]
-
-    # middle column
-    foreach x {61.2 84.0} {
-        m4 $x 0.9 [level s1 0] [list 0.9 [level n2 [expr {$x < 70 ? 1 : 0}]] \
-            13.35 [level s2 0] [level s1 0]]
+    set tie(s) [expr {$base(s1) + 8.8}]
+    set tie(n) [expr {$base(n2) + 11.3}]
+    set tie(e) [expr {$base(e2) + 11.3}]
+    set tie(c) [expr {$ends(c) + 0.5}]
+    m4 $rise(ib) 41.55 [level a 1] [list 41.55 [gate_level b 0] \
+        [gate_level a 0] [level a 1]]
+    m4 $rise(ibc) [gate_level c 0] [gate_level b 0] \
+        [list [gate_level c 0] [gate_level b 0]]
+    m4 $rise(vbn) [level n2 6] [level a 1] [list [level n2 6] \
+        [gate_level s2 0] [gate_level s1 0] [level a 1]]
+    m4 $rise(vbnc) [gate_level n2 0] [level a 1] \
+        [list [gate_level n2 0] [level a 1]]
+    foreach net {f1 f2} i {1 2} j {2 3} {
+        m4 $rise($net) [level n2 $j] [level e1 $i] [list [level n2 $j] \
+            [level s2 $i] [level s1 $i] [level e2 $i] [level e1 $i]]
     }
-    m4 60.0 [level e2 0] $track(tail) [list [level e2 0] 45.9 \
-        [level e1 0] 59.9 $track(tail)]
-    m4 63.0 [gate_level e2 0] 88.4 [list [gate_level e2 0] [gate_level e1 0]]
-    m4 64.0 [gate_level e2 1] 88.4 [list [gate_level e2 1] [gate_level e1 1]]
-    m4 66.0 [gate_level n2 0] $track(x1) [list [gate_level n2 0] $track(x1)]
-    m4 69.8 [level n2 0]  $track(x1) [list [level n2 0] $track(x1)]
-    m4 67.5 [gate_level n2 1] $track(x2) [list [gate_level n2 1] $track(x2)]
-    m4 72.9 [level n2 1]  $track(x2) [list [level n2 1] $track(x2)]
-    m4 56.5 [level n2 0] $track(outp) [list [level n2 0] $track(outp)]
-    m4 58.5 [level n2 2] $track(outn) [list [level n2 2] $track(outn)]
-    m4 57.5 [level f 0] $track(ctail) [list [level f 0] 31.3 $track(ctail)]
-    m4 70.5 [level n2 2] [level e1 1] [list [level n2 2] \
-        [level s2 1] [level s1 1] [level e2 1] [level e1 1]]
-    m4 74.0 [level n2 3] [level e1 2] [list [level n2 3] \
-        [level s2 2] [level s1 2] [level e2 2] [level e1 2]]
-    m4 75.0 [gate_level n2 0] $track(vbnc) [list [gate_level n2 0] $track(vbnc)]
-    m4 77.16 [level n2 0] $track(vbn) [list [level n2 0] \
-        [gate_level s2 0] [gate_level s1 0] $track(vbn)]
-    m4 $nbrx [level n2 3] [level s2 1] [list [level n2 3] [level s2 1]]
-    m4 79.65 [level n2 0] [level f 1] [list [level n2 0] \
+    m4 $rise(tail) [level e2 0] [level b 1] [list [level e2 0] $tie(e) \
+        [level e1 0] $tie(c) [level b 1]]
+    foreach net {inp inn} j {0 1} {
+        m4 $rise($net) [gate_level e2 $j] $top \
+            [list [gate_level e2 $j] [gate_level e1 $j]]
+    }
+    m4 $rise(vbpc) [level s1 1] [level a 1] [list [level s1 1] [level a 1]]
+    m4 $rise(nbr) [level n2 7] [level s2 1] [list [level n2 7] [level s2 1]]
+    m4 $rise(ncd) [level n2 5] [level s1 1] [list [level n2 5] \
+        [level s2 1] [level s1 1]]
+    m4 $rise(vcmfb) [level n2 4] [level f 1] [list [level n2 4] \
         [gate_level s2 1] [gate_level s1 1] [level f 1]]
-    m4 80.94 [gate_level n2 0] [level n2 0] [list [gate_level n2 0] [level n2 0]]
-    m4 82.92 [gate_level n2 0] [gate_level s1 1] [list [gate_level n2 0] \
-        [gate_level s2 1] [gate_level s1 1]]
-    m4 $vbpcx [level s1 1] $track(vbpc) [list [level s1 1] $track(vbpc)]
-    m4 88.86 [gate_level n2 1] [level f 2] [list [gate_level n2 1] \
-        [level n2 2] [level f 2]]
-
-    # capacitor column
-    m4 89.1 54.0 $track(outp) [list $track(outp)]
-    m4 89.1 $track(outn) 86.5 [list $track(outn)]
-    m4 90.5 29.17 $track(x1) [list 29.17 $track(x1)]
-    # x2 runs on past its track beside the outn riser, as x1 runs beside
-    # the outp riser, so that both pairs see the same coupling.
-    m4 91.2 61.17 84.0 [list 61.17 $track(x2)]
+    m4 $rise(cd2) [gate_level s2 2] [level f 2] [list [gate_level s2 2] \
+        [level s2 2] [gate_level s1 2] [level s1 2] [level f 2]]
+    m4 $rise(vcm) 42.5 [gate_level f 1] [list 42.5 [gate_level f 1]]
+    m4 $rise(ctail) [level f 0] [level b 2] [list [level f 0] $tie(e) \
+        [level b 2]]
+    m4 $rise(x1) [gate_level n2 1] [level a 4] [list [gate_level n2 1] \
+        [level n2 0] [level s2 7] [level a 4]]
+    m4 $rise(x2) [gate_level n2 2] [level a 5] [list [gate_level n2 2] \
+        [level n2 1] [level c 9] [level a 5]]
+    m4 $rise(vss) 0.9 $tie(s) [list 0.9 [level n2 0] [level n2 2] \
+        [level n2 4] $tie(n) \
+        [level s2 0] [level s1 0] $tie(s)]
+    m4 $rise(vdd) [level c 0] [level b 0] [list [level c 0] [level c 2] \
+        [level c 4] $tie(c) [level b 0]]
+    foreach net {outp outn} i {1 3} j {1 3} {
+        m4 $rise($net) [level n2 $j] $top [list [level n2 $j] [level c $i]]
+    }
 
     # ------------------------------------------------------------------------
     # Supplies and pins
     # ------------------------------------------------------------------------
-    rect m4 0.4 0.4 1.4 67.0
+    rect m4 0.4 0.4 1.4 [expr {$tie(s) + 0.4}]
     cut via3 0.9 0.9 0.8 0.4
-    rect m4 1.9 28.2 2.9 67.0
-    foreach {row i} {a 0 b 0 c 2} {
-        cut via3 2.4 [level $row $i] 0.8 0.4
+    foreach row {n2 s2 s1} {
+        cut via3 0.9 [level $row 0] 0.8 0.4
     }
-    foreach y {39.3 52.5 65.7} {
-        cut via3 2.4 $y 0.8 0.4
+    rect m4 1.9 [expr {$base(b) - 0.2}] 2.9 [expr {$ends(a) + 1.0}]
+    foreach row {a b} {
+        cut via3 2.4 [level $row 0] 0.8 0.4
+        cut via3 2.4 [expr {$ends($row) + 0.5}] 0.8 0.4
     }
-    m3 26.0 0 6.0
-    m4 30.0 $track(outp) 88.4 [list $track(outp)]
-    m4 31.0 $track(outn) 88.4 [list $track(outn)]
+    m3 41.55 0 [expr {$rise(ib) + 0.15}]
+    m3 42.5 0 [expr {$rise(vcm) + 0.15}]
     m4 6.0  0 2.0 {2.0}
     m4 33.6 0 2.7 {2.7}
 
     cut via3 0.9 10.0 0.8 0.4
-    cut via3 2.4 47.0 0.8 0.4
     pin vss  m3 0.0  9.6 1.4 10.4
-    pin vdd  m3 0.0 46.6 2.9 47.4
-    pin ib   m3 0.0 25.8 0.5 26.2
-    pin vcm  m3 0.0 [expr {[gate_level f 1] - 0.2}] 0.5 [expr {[gate_level f 1] + 0.2}]
-    pin inp  m4 62.85 87.9 63.15 88.4
-    pin inn  m4 63.85 87.9 64.15 88.4
-    pin outp m4 29.85 87.9 30.15 88.4
-    pin outn m4 30.85 87.9 31.15 88.4
+    pin vdd  m3 0.0 [expr {[level b 0] - 0.4}] 2.9 [expr {[level b 0] + 0.4}]
+    pin ib   m3 0.0 41.35 0.5 41.75
+    pin vcm  m3 0.0 42.3 0.5 42.7
+    foreach net {inp inn outp outn} {
+        pin $net m4 [expr {$rise($net) - 0.15}] [expr {$top - 0.5}] \
+            [expr {$rise($net) + 0.15}] $top
+    }
     pin senp m4 5.85 0 6.15 0.5
     pin senn m4 33.45 0 33.75 0.5
 }

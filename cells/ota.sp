@@ -9,25 +9,26 @@
 * ============================================================================
 * Bias from ib
 * ============================================================================
-* pmos unit 20u/1u at 25 uA, near weak inversion so the tail keeps headroom
-xmb1  ib   ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
+* pmos unit 20u/1u at 25 uA, near weak inversion so the tail keeps headroom.
+* Every pmos and most nmos are drawn in 20u fingers, one extracted device each.
+xmb1  ib   ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 
-* Cascoded diode for vbn, two 7.5u/2u fingers like the sinks it sets. Its
+* Cascoded diode for vbn, one 15u/2u finger at the sinks' density. Its
 * cascode runs at the fold cascodes' current density, so nbr sits at the
 * fold node's level and the sinks copy it in both ranges.
-xmb2  vbn  ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
-xmb3  vbn  vbnc nbr  vss  sg13_lv_nmos w=20u  l=0.25u ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
-xmb4  nbr  vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=2  as=3.6p  ad=3.6p  ps=11.4u pd=11.4u
+xmb2  vbn  ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+xmb3  vbn  vbnc nbr  vss  sg13_lv_nmos w=20u  l=0.25u ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+xmb4  nbr  vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=1  as=5.1p  ad=5.1p  ps=30.68u pd=30.68u
 
 * NMOS cascode gate. The fold node sits near 0.22 V, above the sinks' Vdsat
 * of 0.17 V, and leaves the cascode 0.27 V under x1 (tt, high range). A
 * 1u/1.5u diode lifted the fold node at fast_hot until the cascode reached
 * triode under x1 and the gain fell to 48.5 dB.
-xmb5  vbnc ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
+xmb5  vbnc ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 xmb6  vbnc vbnc vss  vss  sg13_lv_nmos w=1.5u l=1u    ng=1  as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * pmos cascode gate
-xmb7  vbpc vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=2  as=3.6p  ad=3.6p  ps=11.4u pd=11.4u
+xmb7  vbpc vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=1  as=5.1p  ad=5.1p  ps=30.68u pd=30.68u
 xmb8  vbpc vbpc vdd  vdd  sg13_lv_pmos w=2u   l=1u    ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ============================================================================
@@ -35,13 +36,13 @@ xmb8  vbpc vbpc vdd  vdd  sg13_lv_pmos w=2u   l=1u    ng=1  as=0.68p ad=0.68p ps
 * ============================================================================
 * Each pair well is tied to the tail, so the pair sees no body effect and
 * keeps its tail above 100 mV at slow_cold. The tail is 8 units (200 uA).
-* The pair is 48 fingers of 10u/0.5u a side, three times the old width: it
+* The pair is 24 fingers of 20u/0.5u a side, three times the old width: it
 * runs deeper in weak inversion (gm 2.2 mS at 92 uA), which lowers every
 * other device's share of noise and offset, and its own Pelgrom offset is
 * 0.2 mV differential.
-xmt   tail ib   vdd  vdd  sg13_lv_pmos w=160u l=1u    ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
-xmi1  f1   inp  tail tail sg13_lv_pmos w=480u l=0.5u  ng=48 as=94.2p ad=91.2p ps=58.8u pd=18.2u
-xmi2  f2   inn  tail tail sg13_lv_pmos w=480u l=0.5u  ng=48 as=94.2p ad=91.2p ps=58.8u pd=18.2u
+xmt   tail ib   vdd  vdd  sg13_lv_pmos w=160u l=1u    ng=8  as=36.4p ad=30.4p ps=83.6u pd=3.04u
+xmi1  f1   inp  tail tail sg13_lv_pmos w=480u l=0.5u  ng=24 as=97.2p ad=91.2p ps=89.7u pd=9.12u
+xmi2  f2   inn  tail tail sg13_lv_pmos w=480u l=0.5u  ng=24 as=97.2p ad=91.2p ps=89.7u pd=9.12u
 
 * ============================================================================
 * Folded cascode
@@ -62,30 +63,31 @@ xmn1b f2   vbn   vss vss  sg13_lv_nmos w=45u  l=2u    ng=6  as=9.3p  ad=9.3p  ps
 xmn2a f1   vcmfb vss vss  sg13_lv_nmos w=75u  l=2u    ng=10 as=15p   ad=15p   ps=16u   pd=16u
 xmn2b f2   vcmfb vss vss  sg13_lv_nmos w=75u  l=2u    ng=10 as=15p   ad=15p   ps=16u   pd=16u
 * cascodes, 100 uA each, wide so that their Vdsat fits under x1 at fast_hot
-xmnca x1   vbnc  f1  vss  sg13_lv_nmos w=80u  l=0.25u ng=8  as=18.2p ad=15.2p ps=43.6u pd=3.04u
-xmncb x2   vbnc  f2  vss  sg13_lv_nmos w=80u  l=0.25u ng=8  as=18.2p ad=15.2p ps=43.6u pd=3.04u
-xmpca x1   vbpc  p1  vdd  sg13_lv_pmos w=40u  l=0.25u ng=4  as=10.6p ad=7.6p  ps=42.1u pd=1.52u
-xmpcb x2   vbpc  p2  vdd  sg13_lv_pmos w=40u  l=0.25u ng=4  as=10.6p ad=7.6p  ps=42.1u pd=1.52u
-* pmos loads, 100 uA each, 16 fingers of 10u/2u: four times the old gate
+xmnca x1   vbnc  f1  vss  sg13_lv_nmos w=80u  l=0.25u ng=4  as=21.2p ad=15.2p ps=82.1u pd=1.52u
+xmncb x2   vbnc  f2  vss  sg13_lv_nmos w=80u  l=0.25u ng=4  as=21.2p ad=15.2p ps=82.1u pd=1.52u
+xmpca x1   vbpc  p1  vdd  sg13_lv_pmos w=40u  l=0.25u ng=2  as=13.6p ad=7.6p  ps=81.4u pd=0.76u
+xmpcb x2   vbpc  p2  vdd  sg13_lv_pmos w=40u  l=0.25u ng=2  as=13.6p ad=7.6p  ps=81.4u pd=0.76u
+* pmos loads, 100 uA each, 8 fingers of 20u/2u: four times the old gate
 * area at the same gm
-xmp3a p1   ib    vdd vdd  sg13_lv_pmos w=160u l=2u    ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
-xmp3b p2   ib    vdd vdd  sg13_lv_pmos w=160u l=2u    ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
+xmp3a p1   ib    vdd vdd  sg13_lv_pmos w=160u l=2u    ng=8  as=36.4p ad=30.4p ps=83.6u pd=3.04u
+xmp3b p2   ib    vdd vdd  sg13_lv_pmos w=160u l=2u    ng=8  as=36.4p ad=30.4p ps=83.6u pd=3.04u
 
 * ============================================================================
 * Output stage and compensation
 * ============================================================================
-* Second stage, 16 pmos fingers (330 uA at tt). The nmos is 20u wide, half
+* Second stage, 8 pmos fingers (330 uA at tt). The nmos is 20u wide, half
 * the old width, so x1 sits 60 mV higher (0.42 V at fast_hot) and the fold
 * cascode keeps its Vdsat there.
-xmn5a outp x1    vss vss  sg13_lv_nmos w=20u  l=0.2u  ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
-xmn5b outn x2    vss vss  sg13_lv_nmos w=20u  l=0.2u  ng=2  as=6.8p  ad=3.8p  ps=41.4u pd=0.76u
-xmp5a outp ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u  ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
-xmp5b outn ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u  ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
+xmn5a outp x1    vss vss  sg13_lv_nmos w=20u  l=0.2u  ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+xmn5b outn x2    vss vss  sg13_lv_nmos w=20u  l=0.2u  ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+xmp5a outp ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u  ng=8  as=36.4p ad=30.4p ps=83.6u pd=3.04u
+xmp5b outn ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u  ng=8  as=36.4p ad=30.4p ps=83.6u pd=3.04u
 
-* Nulling resistor near 1.1 kOhm, above 1/gm2 in both ranges. At 1.25 kOhm
-* the high range's differential margin fell to 49.4 deg at slow_cold.
-xrza  x1   za   vss  rppd w=1u l=4.1u b=0
-xrzb  x2   zb   vss  rppd w=1u l=4.1u b=0
+* Nulling resistor near 1.2 kOhm, above 1/gm2 in both ranges. On the drawn
+* core the high range at fast_hot held 54.2 deg with 4.1u and the low range
+* at slow_cold fell to 53.6 deg with 4.6u, so 4.4u sits between the two.
+xrza  x1   za   vss  rppd w=1u l=4.4u b=0
+xrzb  x2   zb   vss  rppd w=1u l=4.4u b=0
 * Miller capacitor of three 18u x 30u cmim units a side (about 2.45 pF),
 * scaled with the pair's gm so that the gain-bandwidth in place stays near
 * the 140 MHz that the filter's Q and corner were fitted to. At 5.4 pF the
@@ -108,16 +110,16 @@ xcsa  senp scm  cap_cmim w=14.1u l=14.1u
 xcsb  senn scm  cap_cmim w=14.1u l=14.1u
 
 * The cmfb sinks load vcmfb with about six times the old gate area. The
-* diode runs at 200 uA (16 fingers, the sinks' density), 3.2 times the old
+* diode runs at 200 uA (8 fingers of 15u, the sinks' density), 3.2 times the old
 * current, so the vcmfb pole keeps the common-mode margin at 53.0 deg in the
-* low range at fast_hot. The pair is 20 fingers wide so that its gm keeps
+* low range at fast_hot. The pair is 10 fingers of 20u so that its gm keeps
 * the output common mode within 8 mV of vcm at every corner.
-xmct  ctail ib    vdd   vdd   sg13_lv_pmos w=320u  l=1u    ng=32 as=63.8p ad=60.8p ps=52.8u pd=12.2u
-xmc1  vcmfb scm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=20 as=41p   ad=38p   ps=48.2u pd=7.6u
-xmc2  cd2   vcm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=20 as=41p   ad=38p   ps=48.2u pd=7.6u
+xmct  ctail ib    vdd   vdd   sg13_lv_pmos w=320u  l=1u    ng=16 as=66.8p ad=60.8p ps=86.7u pd=6.08u
+xmc1  vcmfb scm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=10 as=44p   ad=38p   ps=84.4u pd=3.8u
+xmc2  cd2   vcm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=10 as=44p   ad=38p   ps=84.4u pd=3.8u
 * diode and cascode at the sinks' and fold cascodes' current densities
-xmcd1 ncd   vcmfb vss   vss   sg13_lv_nmos w=120u  l=2u    ng=16 as=23.8p ad=22.8p ps=26.6u pd=9.12u
-xmcc1 vcmfb vbnc  ncd   vss   sg13_lv_nmos w=160u  l=0.25u ng=16 as=33.4p ad=30.4p ps=46.7u pd=6.08u
-xmcd2 cd2   cd2   vss   vss   sg13_lv_nmos w=120u  l=2u    ng=16 as=23.8p ad=22.8p ps=26.6u pd=9.12u
+xmcd1 ncd   vcmfb vss   vss   sg13_lv_nmos w=120u  l=2u    ng=8  as=27.3p ad=22.8p ps=63.6u pd=3.04u
+xmcc1 vcmfb vbnc  ncd   vss   sg13_lv_nmos w=160u  l=0.25u ng=8  as=36.4p ad=30.4p ps=83.6u pd=3.04u
+xmcd2 cd2   cd2   vss   vss   sg13_lv_nmos w=120u  l=2u    ng=8  as=27.3p ad=22.8p ps=63.6u pd=3.04u
 
 .ends ota

@@ -666,19 +666,23 @@ of R (``tests/faults/r1_copied.patch``) moves the corner by 14.7 to 14.8%.
 =========
 
 The drawn core holds the two OTAs with their common-mode feedback and Miller
-networks and the bias block, 42308 um2 in all (``core.area_um2`` of
-``signoff run signoff/core.toml``). It is drawn by
+networks and the bias block, 407.4 by 110.7 um or 45079 um2 in all
+(``core.area_um2`` of ``signoff run signoff/core.toml``). It is drawn by
 ``layout/core.tcl`` from the kit's device generators, with each input pair a
 common-centroid quad in its own tail-tied n-well and OTA1 and OTA2 mirrored
 about the bias column. The NMOS fold sinks of each OTA, fixed and CMFB
 controlled, are one common-centroid array over two rows with a dummy finger
-at each row end, and both outputs of an OTA are wired alike. The picture is
-made by ``layout/render.py``.
+at each row end, and both outputs of an OTA are wired alike. The PMOS
+devices are drawn in 20 um fingers, so the extracted core holds 449 MOS
+devices. The input quad, the sinks and the fold cascodes share one band, and
+the second-stage NMOS, the PMOS cascodes and the nulling resistors are
+placed at the fold cascodes, which keeps ``x1`` and ``x2`` near 35 fF of
+wiring. The picture is made by ``layout/render.py``.
 
 Two planted faults of the drawn core are run by each sign-off: the bias
 block's substrate ties left out (``tests/faults/missing_tie.patch``), caught
-by the LU.b count, and each Miller capacitor drawn as one cmim unit where it
-needs three (``tests/faults/miller_single_unit.patch``), caught by the
+by the LU.b count, and each Miller capacitor drawn with two of its three
+cmim units (``tests/faults/miller_single_unit.patch``), caught by the
 differential phase margin of ``signoff/core.toml``.
 
 .. image:: core_layout.png

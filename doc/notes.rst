@@ -456,11 +456,29 @@ of copied run folders, except where a row names a CI run or a make target.
        The ``x1`` wire runs the length of the bottom NMOS row from the
        fold cascodes to the second-stage NMOS, and up 86 um to the PMOS
        cascodes at the far end of the load row.
-     - Open. The placement is to be compacted around ``x1``, ``x2``,
-       ``f1`` and ``f2``: second-stage NMOS beside the fold cascodes, the
-       PMOS cascodes above them, and the nulling resistors beside ``x1``.
-       The outputs of each OTA are wired alike (``out1p`` 113.10 fF and
-       ``out1n`` 111.21 fF, the same for OTA2).
+     - The core was redrawn in 20 um PMOS fingers (CMFB diodes 15 um),
+       449 MOS devices against 793, with the fold node on one band (input
+       quad, sinks and fold cascodes on one base), the second-stage NMOS
+       beside the fold cascodes, the PMOS cascodes right above them and the
+       nulling resistors beside them. The wiring fell to 35.2 fF on ``x1``,
+       124.2 and 120.4 fF on ``f1`` and ``f2``, 67.5 and 66.9 fF on
+       ``out1p`` and ``out1n`` (the same for OTA2). The low range then
+       read 64.9 deg at slow_cold, but the high range at fast_hot only
+       54.2 deg (run ``build/signoff/stab_d4.1``), so ``xrza`` and ``xrzb``
+       were lengthened from 4.1u to 4.4u. Run ``build/signoff/core_final``
+       (extracted core) reads 59.0 deg at tt, 58.3 at slow_cold and 55.4
+       at fast_hot. At 4.6u the low range fell to 53.6 deg at slow_cold.
+   * - The redrawn core misses ``ota_gain``: 57.65 dB at fast_hot against
+       60 (run ``build/signoff/ota_rz44``, extracted core), with 62.24 dB at
+       tt against 67.18 before.
+     - The CMFB diodes and the vbn and vbpc diodes (``xmb4``, ``xmb7``) in
+       15 um fingers mirror sinks of 7.5 um fingers, and the width
+       dependence of the model shifts the fold currents. On the schematic
+       core at fast_hot the gain reads 60.65 dB with all four in 7.5 um
+       fingers, 59.09 dB with ``xmb4`` and ``xmb7`` alone and 59.96 dB with
+       the CMFB diodes alone.
+     - Open. All four are to be drawn in 7.5 um fingers like the sinks,
+       on two rows under the sinks, about 485 MOS devices in all.
 
 7. Model, logic and flow
 ========================
@@ -982,10 +1000,10 @@ deliberate test bug. The benches ran by ``signoff sim`` at the corner named
    * - The least loop gain at the sweep start read wrongly in
        ``stability_post.py``, two ways.
      - One test of ``test_stability_post.py`` failed each time.
-   * - Each Miller capacitor drawn as one cmim unit
+   * - Each Miller capacitor drawn with two of its three cmim units
        (``tests/faults/miller_single_unit.patch``).
-     - The core's ``stability`` read 42.525 deg at tt against 55 and
-       exited 1.
+     - ``signoff run signoff/core.toml`` read 46.096 deg at fast_hot
+       against 55 (run ``build/signoff/core_final``).
    * - Every fold sink and the diodes that it mirrors at L = 0.5u, W/L four
        times at the same current (schematic core).
      - ``ota`` at tt read 14.44 nV/rtHz against 12, and ``ota_noise`` missed.

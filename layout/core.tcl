@@ -14,13 +14,13 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # ============================================================================
 # Pins (cell origin at the lower left, bias column to the left):
 #   vss   Metal3         y 9.6 to 10.4, left edge to its Metal4 strap at x 0.9
-#   vdd   Metal3         y 74.1 to 74.9, left edge to its Metal4 strap at x 2.4
+#   vdd   Metal3         on the tail row's vdd track, left edge to x 2.4
 #   ib    Metal3         y 41.55, left edge
 #   vcm   Metal3         y 42.5, left edge
 #   inp   Metal4         x 25.0, top edge
 #   inn   Metal4         x 26.0, top edge
-#   outp  Metal4         x 106.5, top edge
-#   outn  Metal4         x 107.3, top edge
+#   outp  Metal4         beside the second-stage NMOS, top edge
+#   outn  Metal4         beside the second-stage NMOS, top edge
 #   senp  Metal4         x 6.0, bottom edge
 #   senn  Metal4         x 33.6, bottom edge
 #   scm   Metal4         x 19.8, bottom edge (label only, for the sense
@@ -37,31 +37,26 @@ proc draw_ota {} {
     # ------------------------------------------------------------------------
     # Each size is {fingers width length} of one generator unit, and each
     # count is the number of units of one side (or of the whole device for
-    # the tails). The drawn width of a device is fingers x width x count.
-    # The sink half row lists units as kind and fingers: a and b are the
-    # fixed sinks of f1 and f2 (vbn), c and d the CMFB sinks (vcmfb). Each
-    # row holds that half and its mirror image, so per side a row draws
-    # the a and b fingers of the half together, and the same for c and d.
-    # The CMFB diodes and the vbn mirror use the sink unit as well.
-    set size(bias)  {2 10 1}
-    set size(load)  {2 10 2}
-    set size(casc)  {2 10 0.25}
-    set size(tail)  {2 10 1}
-    set size(out)   {2 10 0.5}
-    set size(in)    {6 10 0.5}
-    set size(cmfb)  {4 10 0.5}
-    set size(drive) {2 5 0.2}
-    set size(fold)  {2 10 0.25}
-    set size(cc)    {2 10 0.25}
-    set count(load)  8
-    set count(casc)  2
-    set count(tail)  8
-    set count(ctail) 16
-    set count(out)   8
+    # the tails). Two-finger units put the drain of the signal node in the
+    # middle column, so that node has one diffusion column per unit.
+    set size(bias)  {1 20 1}
+    set size(load)  {2 20 2}
+    set size(casc)  {2 20 0.25}
+    set size(tail)  {2 20 1}
+    set size(out)   {2 20 0.5}
+    set size(in)    {6 20 0.5}
+    set size(cmfb)  {2 20 0.5}
+    set size(drive) {1 20 0.2}
+    set size(fold)  {2 20 0.25}
+    set size(cc)    {2 20 0.25}
+    set size(diode) {2 15 2}
+    set count(load)  4
+    set count(tail)  4
+    set count(ctail) 8
+    set count(out)   4
     set count(cmfb)  5
-    set count(drive) 2
-    set count(fold)  4
-    set count(cc)    8
+    set count(fold)  2
+    set count(cc)    4
     set count(diode) 4
     set sink(w)    7.5
     set sink(l)    2
@@ -70,182 +65,113 @@ proc draw_ota {} {
     # ------------------------------------------------------------------------
     # Floorplan
     # ------------------------------------------------------------------------
-    set base(n2)  6.5
-    set base(s2)  21.0
-    set base(s1)  31.2
-    set base(e2)  45.0
-    set base(e1)  59.6
-    set base(b)   74.0
-    set base(a)   87.2
-    set right  57.0
-    set top    100.0
-    set edge   112.0
+    # Band 1 holds the fold node: input quad, sinks and fold cascodes side by
+    # side on one base, so f1 and f2 run on one track each. The second-stage
+    # NMOS sits at the fold cascodes, the PMOS cascodes right above them in
+    # band 2 and the nulling resistors beside them, which keeps x1 and x2 short.
+    set base(d)  6.5
+    set base(1)  26.0
+    set base(s1) 36.2
+    set base(2)  50.6
+    set base(3)  79.2
+    set top    102.0
+    set edge   121.0
+    set start(sink)  36.5
+    set start(fold)  87.0
+    set start(cmfb)  58.0
 
     # Metal4 risers
     set rise(ib)    4.6
-    set rise(vbn)   9.2
-    set rise(vbnc)  13.0
-    set rise(f1)    15.5
-    set rise(f2)    16.3
     set rise(tail)  20.0
     set rise(inp)   25.0
     set rise(inn)   26.0
-    set rise(vbpc)  56.25
-    set rise(nbr)   58.7
-    set rise(ibc)   60.0
-    set rise(ncd)   62.0
-    set rise(vcmfb) 64.0
-    set rise(cd2)   66.0
-    set rise(scm)   68.0
-    set rise(vcm)   69.0
-    set rise(ctail) 70.0
-    set rise(x1)    74.7
-    set rise(x2)    75.35
-    set rise(vss)   84.0
-    set rise(vdd)   93.5
-    set rise(outp)  106.5
-    set rise(outn)  107.3
-    set rise(rz)    110.0
+    set rise(f1)    32.8
+    set rise(f2)    33.6
+    set rise(vbn)   34.4
+    set rise(vcmfb) 35.2
+    set rise(ibc)   48.6
+    set rise(vdda)  49.4
+    set rise(ctail) 55.4
+    set rise(cd2)   56.2
+    set rise(vcm)   57.0
+    set rise(scm)   82.6
+    set rise(vss)   86.2
+    set rise(vcmfb2) 87.4
+    set rise(ncd)   88.2
+    set rise(vbnc)  89.0
+    set rise(vbn2)  89.8
+    set rise(nbr)   90.6
+    set rise(vbpc)  91.4
+    set rise(vdd)   110.0
+    set rise(zb)    115.5
 
     # ------------------------------------------------------------------------
-    # PMOS mirrors, loads and cascodes, vdd well
-    # ------------------------------------------------------------------------
-    set load1 [list p {*}$size(load) p1 ib vdd]
-    set load2 [list p {*}$size(load) p2 ib vdd]
-    set casc1 [list p {*}$size(casc) x1 vbpc p1]
-    set casc2 [list p {*}$size(casc) x2 vbpc p2]
-    row a 5 $base(a) [list [list p {*}$size(bias) ib ib vdd] \
-        [list p {*}$size(bias) vbn ib vdd] [list p {*}$size(bias) vbnc ib vdd] \
-        {*}[interleave $load1 $load2 $count(load)] 0.7 \
-        {*}[interleave $casc1 $casc2 $count(casc)] {p 1 2 1 vbpc vbpc vdd}]
-    set vbpcx [expr {[stub_x a vbpc end] + 0.65}]
-    track a vdd  0 {2.0}
-    track a ib   1 [list $rise(ib)]
-    track a vbn  1
-    track a vbnc 1
-    track a vbpc 1 [list $rise(vbpc) $vbpcx]
-    track a p1   2
-    track a p2   3
-    track a x1   4 [list $rise(x1)]
-    track a x2   5 [list $rise(x2)]
-    gates a ib   0 [list $rise(ib)]
-    gates a vbpc 0 [list $vbpcx]
-    m4 $vbpcx [gate_level a 0] [level a 1] [list [gate_level a 0] [level a 1]]
-
-    set tail  [list p {*}$size(tail) tail ib vdd]
-    set ctail [list p {*}$size(tail) ctail ib vdd]
-    row b 5 $base(b) [concat [lrepeat $count(tail) $tail] \
-                          [lrepeat $count(ctail) $ctail]]
-    track b vdd   0 [list 2.0 $rise(vdd)]
-    track b tail  1 [list $rise(tail)]
-    track b ctail 2 [list $rise(ctail)]
-    gates b ib    0 [list $rise(ib) $rise(ibc)]
-
-    # Each output track lies between two vdd tracks.
-    set out1 [list p {*}$size(out) outp ib vdd]
-    set out2 [list p {*}$size(out) outn ib vdd]
-    row c $right $base(e1) [centred $out1 $out2 $count(out)]
-    track c vdd  0 [list $rise(vdd)]
-    track c outp 1 [list $rise(outp)]
-    track c vdd  2 [list $rise(vdd)]
-    track c outn 3 [list [column_x c outp 0] $rise(outn)]
-    track c vdd  4 [list $rise(vdd)]
-    gates c ib   0 [list $rise(ibc)]
-
-    set ends(b) [expr {$base(b) + 10.8}]
-    set ends(a) [expr {$base(a) + 10.8}]
-    set ends(c) [expr {$base(e1) + 10.8}]
-    tie n 4.7 86.2 $ends(b)
-    tie n 4.7 [expr {[column_x a vdd end] + 0.45}] $ends(a)
-    tie n [expr {$right - 0.3}] 95.1 $ends(c)
-    foreach row {a b} {
-        m3 [expr {$ends($row) + 0.5}] 1.9 5.0 0.8
-    }
-    rect nwell 4.4 [expr {$base(b) - 0.5}] [expr {[column_x a vdd end] + 0.75}] \
-        [expr {$ends(a) + 1.3}]
-    rect nwell [expr {$right - 0.6}] [expr {$base(e1) - 0.5}] 95.4 [expr {$base(b)}]
-
-    # ------------------------------------------------------------------------
-    # Input quad, tail well
+    # Band 1: input quad e2, sinks, fold cascodes and second-stage NMOS
     # ------------------------------------------------------------------------
     # Common centroid ABBA over BAAB; the end dummies have every terminal on
     # the tail, so LVS drops them.
-    set in1 [list p {*}$size(in) f1 inp tail]
-    set in2 [list p {*}$size(in) f2 inn tail]
-    set left  {p 1 10 0.5 tail left tail}
-    set right_dummy {p 1 10 0.5 tail right tail}
+    set in1 [list p {*}$size(in) tail inp f1]
+    set in2 [list p {*}$size(in) tail inn f2]
+    set left  {p 1 20 0.5 tail left tail}
+    set right {p 1 20 0.5 tail right tail}
     set quad1 [list $in1 $in2 $in2 $in1]
     set quad2 [list $in2 $in1 $in1 $in2]
-    set ends(e) [row e1 5 $base(e1) [list $left {*}$quad1 {*}$quad1 $right_dummy]]
-    row e2 5 $base(e2) [list $left {*}$quad2 {*}$quad2 $right_dummy]
+    # The quad's tracks run over the middle of its fingers, where alone its
+    # stripes reach Metal2.
+    set well [row e2 5 $base(1) [list $left {*}$quad2 $right] 35]
+    row e1 5 $base(2) [list $left {*}$quad1 $right] 35
+    set quad(tail) 13
+    set quad(f1)   9
+    set quad(f2)   11
     foreach row {e1 e2} {
-        track $row tail 0 [list $rise(tail)]
-        track $row f1   1 [list $rise(f1)]
-        track $row f2   2 [list $rise(f2)]
+        track $row tail $quad(tail) [list $rise(tail)]
+        track $row f1   $quad(f1) [list $rise(f1)]
+        track $row f2   $quad(f2) [list $rise(f2)]
         gates $row left  0
         gates $row right 0
-        gates $row inp  0
-        gates $row inn  1
+        gates $row inp  0 [list $rise(inp)]
+        gates $row inn  1 [list $rise(inn)]
         foreach side {left right} {
             set x [stub_x $row $side]
-            m4 $x [gate_level $row 0] [level $row 0] \
-                [list [gate_level $row 0] [level $row 0]]
+            m4 $x [gate_level $row 0] [level $row $quad(tail)] \
+                [list [gate_level $row 0] [level $row $quad(tail)]]
         }
     }
-    set well $ends(e)
-    tie n 4.7 [expr {$well - 0.3}] [expr {$base(e2) + 10.8}]
-    tie n 4.7 [expr {$well - 0.3}] $ends(c)
-    rect nwell 4.4 [expr {$base(e2) - 0.5}] $well [expr {$ends(c) + 1.3}]
 
-    # ------------------------------------------------------------------------
-    # CMFB pair, ctail well
-    # ------------------------------------------------------------------------
-    set sense [list p {*}$size(cmfb) vcmfb scm ctail]
-    set refer [list p {*}$size(cmfb) cd2 vcm ctail]
-    set ends(f) [row f $right $base(e2) [interleave $sense $refer $count(cmfb)]]
-    track f ctail 0 [list $rise(ctail)]
-    track f vcmfb 1 [list $rise(vcmfb)]
-    track f cd2   2 [list $rise(cd2)]
-    gates f scm   0 [list $rise(scm)]
-    gates f vcm   1 [list $rise(vcm)]
-    tie n [expr {$right - 0.3}] [expr {$ends(f)}] [expr {$base(e2) + 10.8}]
-    rect nwell [expr {$right - 0.6}] [expr {$base(e2) - 0.5}] \
-        [expr {$ends(f) + 0.3}] [expr {$base(e2) + 12.1}]
+    # A 20 um row needs a well tie on both sides for LU.a.
+    set ends(e0) [expr {$base(1) - 4.2}]
+    set ends(e2) [expr {$base(1) + 20.8}]
+    set ends(e1) [expr {$base(2) + 20.8}]
+    foreach row {e0 e1 e2} {
+        tie n 4.7 [expr {$well - 0.3}] $ends($row)
+    }
+    rect nwell 4.4 [expr {$ends(e0) - 0.3}] $well [expr {$ends(e1) + 1.3}]
 
-    # ------------------------------------------------------------------------
-    # NMOS sinks, CMFB diodes and bias
-    # ------------------------------------------------------------------------
-    # Common centroid over two rows, ABBA over BAAB, for both sink kinds
-    # about one point. The end dummies have every terminal on vss, so LVS
-    # drops them. xmb7 (vbpc) and xmb4 (nbr) follow the sinks, and the CMFB
-    # diodes close the rows, interleaved and swapped from row to row.
+    # Sinks: common centroid over two rows, ABBA over BAAB, for both sink
+    # kinds about one point. The end dummies have every terminal on vss, so
+    # LVS drops them.
     set kinds [dict create a {f1 vbn} b {f2 vbn} c {f1 vcmfb} d {f2 vcmfb}]
     set dummy [list n 1 $sink(w) $sink(l) vss]
-    set diode1 [list n 2 $sink(w) $sink(l) ncd vcmfb vss]
-    set diode2 [list n 2 $sink(w) $sink(l) cd2 cd2 vss]
     set upper [mirrored $sink(half) {a b b a c d d c}]
     set lower [lmap unit $upper {string map {a b b a c d d c} $unit}]
-    foreach {name order extra diodes} [list \
-            s1 $upper vbpc [interleave $diode1 $diode2 $count(diode)] \
-            s2 $lower nbr  [interleave $diode2 $diode1 $count(diode)]] {
+    foreach {name order y} [list s1 $upper $base(s1) s2 $lower $base(1)] {
         set units [list [linsert $dummy 5 left vss]]
         foreach unit $order {
             lassign [dict get $kinds [string index $unit 0]] drain gate
-            lappend units [list n [string range $unit 1 end] \
-                $sink(w) $sink(l) $drain $gate vss]
+            set fingers [string range $unit 1 end]
+            if {$fingers == 2} {
+                lappend units [list n 2 $sink(w) $sink(l) vss $gate $drain]
+            } else {
+                lappend units [list n 1 $sink(w) $sink(l) $drain $gate vss]
+            }
         }
-        lappend units [linsert $dummy 5 right vss] \
-            [list n 2 $sink(w) $sink(l) $extra vbn vss] {*}$diodes
-        set ends(s) [row $name 5 $base($name) $units]
-        track $name vss    0 [list 0.9 $rise(vss)]
-        track $name f1     1 [list $rise(f1)]
-        track $name f2     2 [list $rise(f2)]
-        track $name $extra 1 [list $rise($extra)]
-        track $name ncd    1 [list $rise(ncd)]
-        track $name cd2    2 [list $rise(cd2)]
-        gates $name vbn    0 [list $rise(vbn)]
-        gates $name vcmfb  1 [list $rise(vcmfb)]
-        gates $name cd2    2 [list $rise(cd2)]
+        lappend units [linsert $dummy 5 right vss]
+        row $name $start(sink) $y $units
+        track $name vss 0 [list $rise(vss)]
+        track $name f1  1 [list $rise(f1)]
+        track $name f2  5 [list $rise(f2)]
+        gates $name vbn   0 [list $rise(vbn)]
+        gates $name vcmfb 1 [list $rise(vcmfb)]
         foreach side {left right} {
             set x [stub_x $name $side]
             gates $name $side 2
@@ -254,55 +180,146 @@ proc draw_ota {} {
         }
     }
 
-    set drive1 [list n {*}$size(drive) outp x1 vss]
+    # Fold row: vbn cascode, CMFB cascode, fold cascodes, second stage
+    set fold1  [list n {*}$size(fold) f1 vbnc x1]
+    set fold2  [list n {*}$size(fold) f2 vbnc x2]
+    set drive1 [list n {*}$size(drive) vss x1 outp]
     set drive2 [list n {*}$size(drive) outn x2 vss]
-    set fold1  [list n {*}$size(fold) x1 vbnc f1]
-    set fold2  [list n {*}$size(fold) x2 vbnc f2]
     set cc     [list n {*}$size(cc) vcmfb vbnc ncd]
-    set x 5.0
-    foreach unit [list {n 1 1.5 1} {*}[lrepeat [expr {2 * $count(fold)}] $fold1] \
-            {n 2 10 0.25}] {
-        lassign $unit kind nf w l
-        set x [expr {$x + $nf * ($l + 0.38) + 0.6}]
-    }
-    set units [lrepeat $count(cc) $cc]
-    lappend units 1.2 {*}[interleave $drive1 $drive2 $count(drive)]
-    set gap [expr {$right + 3.0 - $x}]
-    row n2 5 $base(n2) [list {n 1 1.5 1 vss vbnc vbnc} \
-        {*}[interleave $fold1 $fold2 $count(fold)] {n 2 10 0.25 vbn vbnc nbr} \
-        $gap {*}$units]
-    set diodex [column_x n2 vbnc 0]
-    set drivex [column_x n2 outp 0]
-    track n2 vss   0 {0.9} -1e9 [expr {$diodex - 0.5}]
-    track n2 vbnc  0 {} [expr {$diodex - 0.5}] [expr {$diodex + 0.5}]
-    track n2 x1    0 [list $rise(x1)] -1e9 [expr {$drivex - 1.0}]
-    track n2 x2    1 [list $rise(x2)]
-    track n2 f1    2 [list $rise(f1)]
-    track n2 f2    3 [list $rise(f2)]
-    track n2 vcmfb 4 [list $rise(vcmfb)]
-    track n2 ncd   5 [list $rise(ncd)]
-    track n2 vbn   6 [list $rise(vbn)]
-    track n2 nbr   7 [list $rise(nbr)]
-    # Each output track lies between two vss tracks.
-    foreach i {0 2 4} {
-        track n2 vss $i [list $rise(vss)] [expr {$drivex - 1.0}] 1e9
-    }
-    track n2 outp  1 [list $rise(outp)] [expr {$drivex - 1.0}] 1e9
-    track n2 outn  3 [list [expr {$drivex - 0.15}] $rise(outn)] \
-        [expr {$drivex - 1.0}] 1e9
-    gates n2 vbnc  0 [list $diodex $rise(vbnc)]
-    gates n2 x1    1 [list $rise(x1)]
-    gates n2 x2    2 [list $rise(x2)]
-    m4 $diodex [gate_level n2 0] [level n2 0] [list [gate_level n2 0] [level n2 0]]
+    set units [list {n 1 20 0.25 vbn vbnc nbr} {*}[lrepeat $count(cc) $cc]]
+    set start(casc) [expr {$start(fold) + 0.93 + 0.3 + $count(cc) * 1.86}]
+    # Spacers between the fold units keep the f1 and f2 stripes apart.
+    lappend units $fold1 1.0 $fold2 1.0 $fold1 1.0 $fold2 $drive1 $drive2
+    set ends(n) [row n $start(fold) $base(1) $units]
+    set rise(rza) [expr {$ends(n) + 2.2}]
+    set rise(rzb) [expr {$rise(rza) + 1.8}]
+    set rise(outp) [expr {[column_x n outp] - 0.1}]
+    set rise(outn) [expr {[column_x n outn] + 0.1}]
+    set rise(x1)   [expr {$rise(outp) - 0.8}]
+    set rise(x2)   [expr {$rise(outn) + 0.8}]
+    track n vss   0 [list $rise(vss)]
+    track n f1    1 [list $rise(f1)]
+    track n f2    5 [list $rise(f2)]
+    track n x1    3 [list $rise(x1) $rise(rza)]
+    track n vcmfb 6 [list $rise(vcmfb2)]
+    track n outp 12 [list $rise(outp)]
+    track n outn 12 [list $rise(outn)]
+    track n ncd   7 [list $rise(ncd)]
+    track n vbn   8 [list $rise(vbn2)]
+    track n nbr   9 [list $rise(nbr)]
+    track n x2   11 [list $rise(x2) $rise(rzb)]
+    gates n vbnc  0 [list $rise(vbnc)]
+    gates n x1    1 [list $rise(x1)]
+    gates n x2    2 [list $rise(x2)]
 
-    # substrate ties between the NMOS rows and along the bottom edge
-    set tiex [expr {$ends(s) + 0.3}]
-    foreach y [list [expr {$base(n2) + 10.8}] [expr {$base(s1) + 8.3}]] {
-        tie p 4.7 $tiex $y
-        m3 [expr {$y + 0.5}] 0.4 5.0 0.8
-        cut via3 0.9 [expr {$y + 0.5}] 0.8 0.4
+    # ------------------------------------------------------------------------
+    # Band 0: CMFB diodes and NMOS bias
+    # ------------------------------------------------------------------------
+    set diode1 [list n {*}$size(diode) vss vcmfb ncd]
+    set diode2 [list n {*}$size(diode) vss cd2 cd2]
+    row d $start(sink) $base(d) [list \
+        {*}[interleave $diode1 $diode2 $count(diode)] \
+        {n 1 15 2 nbr vbn vss} {n 1 15 2 vbpc vbn vss} {n 1 1.5 1 vss vbnc vbnc}]
+    set diodex [column_x d vbnc 0]
+    track d vss   0 [list $rise(vss)] -1e9 [expr {$diodex - 0.5}]
+    track d vbnc  0 [list $rise(vbnc)] [expr {$diodex - 0.5}] 1e9
+    track d ncd   1 [list $rise(ncd)]
+    track d cd2   2 [list $rise(cd2)]
+    track d nbr   3 [list $rise(nbr)]
+    track d vbpc  4 [list $rise(vbpc)]
+    gates d vcmfb 0 [list $rise(vcmfb) $rise(vcmfb2)]
+    gates d cd2   1 [list $rise(cd2)]
+    gates d vbnc  1 [list $rise(vbnc)]
+    gates d vbn   2 [list $rise(vbn) $rise(vbn2)]
+
+    # ------------------------------------------------------------------------
+    # Band 2: PMOS loads, cascodes and second stage, vdd well
+    # ------------------------------------------------------------------------
+    # The PMOS cascodes stand right above the fold cascodes. Each output
+    # track lies between two vdd tracks.
+    set load1 [list p {*}$size(load) vdd ib p1]
+    set load2 [list p {*}$size(load) vdd ib p2]
+    set casc1 [list p {*}$size(casc) p1 vbpc x1]
+    set casc2 [list p {*}$size(casc) p2 vbpc x2]
+    set out1  [list p {*}$size(out) vdd ib outp]
+    set out2  [list p {*}$size(out) vdd ib outn]
+    set start(a) [expr {$start(casc) - 2 * $count(load) * 5.36 - 2.68}]
+    set ends(a) [row a $start(a) $base(2) [list {p 1 2 1 vbpc vbpc vdd} 0.7 \
+        {*}[interleave $load1 $load2 $count(load)] \
+        $casc1 1.0 $casc2 0.7 {*}[centred $out1 $out2 $count(out)]]]
+    set bpcx [column_x a vbpc 0]
+    track a vdd  0 [list $rise(vdda) $rise(vdd)]
+    track a vbpc 1 {} -1e9 [expr {$bpcx + 0.5}]
+    track a p1   1 {} [expr {$bpcx + 0.5}] [expr {$start(casc) + 2.0}]
+    track a outp 1 [list $rise(outp)] [expr {$start(casc) + 2.0}] 1e9
+    track a p2   2 {} -1e9 [expr {$start(casc) + 4.5}]
+    track a vdd  2 [list $rise(vdd)] [expr {$start(casc) + 4.5}] 1e9
+    track a outn 3 [list [column_x a outp 0] $rise(outn)]
+    track a vdd  4 [list $rise(vdd)] [expr {$start(casc) + 4.5}] 1e9
+    track a x1   5 [list $rise(x1)]
+    track a x2   6 [list $rise(x2)]
+    gates a ib   0 [list $rise(ibc)]
+    gates a vbpc 1 [list $bpcx $rise(vbpc)]
+    m4 $bpcx [gate_level a 1] [level a 1] [list [gate_level a 1] [level a 1]]
+    foreach y [list $ends(e2) $ends(e1)] {
+        tie n [expr {$start(a) - 1.5}] [expr {$ends(a) - 0.3}] $y
     }
+    rect nwell [expr {$start(a) - 1.8}] [expr {$ends(e2) - 0.3}] \
+        $ends(a) [expr {$ends(e1) + 1.3}]
+
+    # ------------------------------------------------------------------------
+    # Band 3: tails and PMOS bias, vdd well; CMFB pair, ctail well
+    # ------------------------------------------------------------------------
+    set tail  [list p {*}$size(tail) vdd ib tail]
+    set ctail [list p {*}$size(tail) vdd ib ctail]
+    set ends(b) [row b 5 $base(3) [list {*}[lrepeat $count(tail) $tail] \
+        {*}[lrepeat $count(ctail) $ctail] [list p {*}$size(bias) ib ib vdd] \
+        [list p {*}$size(bias) vbn ib vdd] [list p {*}$size(bias) vbnc ib vdd]]]
+    track b vdd   0 [list 2.0 $rise(vdda)]
+    track b tail  1 [list $rise(tail)]
+    track b ctail 2 [list $rise(ctail)]
+    track b ib    3 [list $rise(ib)]
+    track b vbn   4 [list $rise(vbn)]
+    track b vbnc  5 [list $rise(vbnc)]
+    gates b ib    0 [list $rise(ib) $rise(ibc)]
+
+    set sense [list p {*}$size(cmfb) ctail scm vcmfb]
+    set refer [list p {*}$size(cmfb) ctail vcm cd2]
+    set ends(f) [row f $start(cmfb) $base(3) [interleave $sense $refer $count(cmfb)]]
+    track f ctail 0 [list $rise(ctail)]
+    track f vcmfb 1 [list $rise(vcmfb)]
+    track f cd2   2 [list $rise(cd2)]
+    gates f scm   0 [list $rise(scm)]
+    gates f vcm   1 [list $rise(vcm)]
+
+    set ends(3) [expr {$base(3) + 20.8}]
+    set ends(b0) [expr {$base(3) - 4.4}]
+    foreach y [list $ends(b0) $ends(3)] {
+        tie n 4.7 [expr {$ends(b) - 0.3}] $y
+        tie n [expr {$start(cmfb) - 3.0}] [expr {$ends(f) - 0.3}] $y
+        m3 [expr {$y + 0.5}] 1.9 5.0 0.8
+    }
+    rect nwell 4.4 [expr {$ends(b0) - 0.3}] $ends(b) [expr {$ends(3) + 1.3}]
+    rect nwell [expr {$start(cmfb) - 3.3}] [expr {$ends(b0) - 0.3}] \
+        $ends(f) [expr {$ends(3) + 1.3}]
+
+    # ------------------------------------------------------------------------
+    # Substrate ties
+    # ------------------------------------------------------------------------
+    set tie(d) [expr {$base(d) + 15.8}]
+    set tie(s) [expr {$base(s1) + 8.3}]
+    tie p [expr {$start(sink) - 1.3}] [expr {$edge - 1.0}] $tie(d)
+    tie p [expr {$start(sink) - 0.3}] [expr {$start(fold) - 0.35}] $tie(s)
     tie p 0.6 [expr {$edge - 1.0}] 0.4
+
+    # The far end of the fold row lies beyond 20 um of the row ties, so a
+    # strip tie stands beside it, strapped to the last vss column.
+    set x [expr {$ends(n) + 0.2}]
+    tie_strip p $x [expr {$base(1) + 0.2}] [expr {$x + 0.16}] [expr {$base(1) + 19.8}]
+    rect m1 [expr {$x - 0.05}] [expr {$base(1) + 0.1}] [expr {$x + 0.21}] \
+        [expr {$base(1) + 19.9}]
+    rect m1 [expr {[column_x n vss end] - 0.1}] [expr {$base(1) + 0.3}] \
+        [expr {$x + 0.16}] [expr {$base(1) + 0.8}]
     rect m3 0.4 0.5 1.0 1.3
 
     # ------------------------------------------------------------------------
@@ -312,7 +329,7 @@ proc draw_ota {} {
     # units in a row with bridged plates.
     set units {1 2 3}
     set mim [expr {$edge + 0.6}]
-    foreach {cap y0} {xcca 23.5 xccb 56.5} {
+    foreach {cap y0} {xcca 25.0 xccb 58.0} {
         foreach unit $units {
             set x [expr {$mim + 9.0 + ($unit - 1) * 20.7}]
             part ${cap}$unit cap_cmim $x [expr {$y0 + 15.0}] w 18 l 30 doports 0
@@ -331,23 +348,31 @@ proc draw_ota {} {
 
     # plate connections
     set hook [expr {$mim + 0.4}]
-    top_plate    $rise(outp) 52.0 [expr {$hook - 1.0 - $rise(outp)}] 0
+    top_plate    $rise(outp) 45.0 [expr {$hook - 1.0 - $rise(outp)}] 0
     top_plate    $rise(outn) 85.0 [expr {$hook - 1.0 - $rise(outn)}] 0
     top_plate    [expr {$mim + 2.4}] 3.6 0 4.4
     bottom_plate [expr {$mim + 10.4}] 5.6 0 1.4
     top_plate    [expr {$mim + 19.4}] 3.6 0 4.4
     bottom_plate [expr {$mim + 27.4}] 5.6 0 1.4
 
-    # nulling resistors: x side below, plate side above
-    foreach {name low} [list xrza [level s2 7] xrzb [level c 9]] {
-        set y0 [expr {$low + 2.33}]
-        part $name rppd $rise(rz) $y0 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
-        stack $rise(rz) [expr {$y0 + 2.33}] 1 4
-        bottom_plate $rise(rz) [expr {$y0 + 2.33}] [expr {$edge - $rise(rz)}] 0
-        stack $rise(rz) $low 1 3
+    # Nulling resistors beside the second stage, x side below. The xccb side
+    # climbs on Metal5 along the capacitor column to clear the outp plate pad.
+    set rzl 4.4
+    set reach [expr {$rzl / 2.0 + 0.28}]
+    set low(rza) [level n 3]
+    set low(rzb) [level n 11]
+    foreach {name rz} {xrza rza xrzb rzb} {
+        set y0 [expr {$low($rz) + $reach}]
+        set x  $rise($rz)
+        part $name rppd $x $y0 w 1 l $rzl bar 0 guard 0 vias 0 doports 0
+        stack $x [expr {$y0 + $reach}] 1 4
+        stack $x $low($rz) 1 3
+        set high($rz) [expr {$y0 + $reach}]
     }
-    m3 [level s2 7] [expr {$rise(x1) - 0.15}] [expr {$rise(rz) + 0.2}]
-    m3 [level c 9]  [expr {$rise(x2) - 0.15}] [expr {$rise(rz) + 0.2}]
+    bottom_plate $rise(rza) $high(rza) [expr {$edge - $rise(rza)}] 0
+    bottom_plate $rise(rzb) $high(rzb) [expr {$rise(zb) - $rise(rzb)}] 0
+    rect m5 [expr {$rise(zb) - 0.6}] $high(rzb) [expr {$rise(zb) + 0.6}] 60.6
+    rect m5 [expr {$rise(zb) - 0.6}] 59.4 [expr {$edge + 0.6}] 60.6
 
     # ------------------------------------------------------------------------
     # Bottom channel: senp, senn, scm
@@ -367,64 +392,64 @@ proc draw_ota {} {
     # ------------------------------------------------------------------------
     # Vertical wiring, Metal4
     # ------------------------------------------------------------------------
-    set tie(s) [expr {$base(s1) + 8.8}]
-    set tie(n) [expr {$base(n2) + 11.3}]
-    set tie(e) [expr {$base(e2) + 11.3}]
-    set tie(c) [expr {$ends(c) + 0.5}]
-    m4 $rise(ib) 41.55 [level a 1] [list 41.55 [gate_level b 0] \
-        [gate_level a 0] [level a 1]]
-    m4 $rise(ibc) [gate_level c 0] [gate_level b 0] \
-        [list [gate_level c 0] [gate_level b 0]]
-    m4 $rise(vbn) [level n2 6] [level a 1] [list [level n2 6] \
-        [gate_level s2 0] [gate_level s1 0] [level a 1]]
-    m4 $rise(vbnc) [gate_level n2 0] [level a 1] \
-        [list [gate_level n2 0] [level a 1]]
-    foreach net {f1 f2} i {1 2} j {2 3} {
-        m4 $rise($net) [level n2 $j] [level e1 $i] [list [level n2 $j] \
-            [level s2 $i] [level s1 $i] [level e2 $i] [level e1 $i]]
+    set tie(e2) [expr {$ends(e2) + 0.5}]
+    set tie(e1) [expr {$ends(e1) + 0.5}]
+    set tie(3)  [expr {$ends(3) + 0.5}]
+    set tie(e0) [expr {$ends(e0) + 0.5}]
+    set tie(b0) [expr {$ends(b0) + 0.5}]
+    foreach net {f1 f2} i {1 5} {
+        m4 $rise($net) [level s2 $i] [level e1 $quad($net)] [list [level s2 $i] \
+            [level e2 $quad($net)] [level s1 $i] [level e1 $quad($net)]]
     }
-    m4 $rise(tail) [level e2 0] [level b 1] [list [level e2 0] $tie(e) \
-        [level e1 0] $tie(c) [level b 1]]
+    m4 $rise(tail) $tie(e0) [level b 1] [list $tie(e0) [level e2 $quad(tail)] \
+        $tie(e2) [level e1 $quad(tail)] $tie(e1) [level b 1]]
     foreach net {inp inn} j {0 1} {
         m4 $rise($net) [gate_level e2 $j] $top \
             [list [gate_level e2 $j] [gate_level e1 $j]]
     }
-    m4 $rise(vbpc) [level s1 1] [level a 1] [list [level s1 1] [level a 1]]
-    m4 $rise(nbr) [level n2 7] [level s2 1] [list [level n2 7] [level s2 1]]
-    m4 $rise(ncd) [level n2 5] [level s1 1] [list [level n2 5] \
-        [level s2 1] [level s1 1]]
-    m4 $rise(vcmfb) [level n2 4] [level f 1] [list [level n2 4] \
+    m4 $rise(ib) 41.55 [level b 3] [list 41.55 [gate_level b 0] [level b 3]]
+    m4 $rise(ibc) [gate_level a 0] [gate_level b 0] \
+        [list [gate_level a 0] [gate_level b 0]]
+    m4 $rise(vdda) $tie(e2) [level b 0] [list $tie(e2) [level a 0] $tie(e1) \
+        $tie(b0) [level b 0]]
+    m4 $rise(vdd) $tie(e2) $tie(e1) [list $tie(e2) [level a 0] [level a 2] \
+        [level a 4] $tie(e1)]
+    m4 $rise(vbn) [gate_level d 2] [level b 4] [list [gate_level d 2] \
+        [gate_level s2 0] [gate_level s1 0] [level b 4]]
+    m4 $rise(vbn2) [gate_level d 2] [level n 8] [list [gate_level d 2] [level n 8]]
+    m4 $rise(vcmfb) [gate_level d 0] [level f 1] [list [gate_level d 0] \
         [gate_level s2 1] [gate_level s1 1] [level f 1]]
-    m4 $rise(cd2) [gate_level s2 2] [level f 2] [list [gate_level s2 2] \
-        [level s2 2] [gate_level s1 2] [level s1 2] [level f 2]]
+    m4 $rise(vcmfb2) [gate_level d 0] [level n 6] [list [gate_level d 0] [level n 6]]
+    m4 $rise(ncd) [level d 1] [level n 7] [list [level d 1] [level n 7]]
+    m4 $rise(nbr) [level d 3] [level n 9] [list [level d 3] [level n 9]]
+    m4 $rise(cd2) [gate_level d 1] [level f 2] [list [gate_level d 1] \
+        [level d 2] [level f 2]]
+    m4 $rise(vbnc) [gate_level d 1] [level b 5] [list [gate_level d 1] \
+        [level d 0] [gate_level n 0] [level b 5]]
+    m4 $rise(vbpc) [level d 4] [gate_level a 1] [list [level d 4] [gate_level a 1]]
     m4 $rise(vcm) 42.5 [gate_level f 1] [list 42.5 [gate_level f 1]]
-    m4 $rise(ctail) [level f 0] [level b 2] [list [level f 0] $tie(e) \
-        [level b 2]]
-    m4 $rise(x1) [gate_level n2 1] [level a 4] [list [gate_level n2 1] \
-        [level n2 0] [level s2 7] [level a 4]]
-    m4 $rise(x2) [gate_level n2 2] [level a 5] [list [gate_level n2 2] \
-        [level n2 1] [level c 9] [level a 5]]
-    m4 $rise(vss) 0.9 $tie(s) [list 0.9 [level n2 0] [level n2 2] \
-        [level n2 4] $tie(n) \
-        [level s2 0] [level s1 0] $tie(s)]
-    m4 $rise(vdd) [level c 0] [level b 0] [list [level c 0] [level c 2] \
-        [level c 4] $tie(c) [level b 0]]
-    foreach net {outp outn} i {1 3} j {1 3} {
-        m4 $rise($net) [level n2 $j] $top [list [level n2 $j] [level c $i]]
+    m4 $rise(ctail) $tie(b0) $tie(3) [list $tie(b0) [level f 0] [level b 2] $tie(3)]
+    m4 $rise(x1) [gate_level n 1] [level a 5] [list [gate_level n 1] \
+        [level n 3] [level a 5]]
+    m4 $rise(x2) [gate_level n 2] [level a 6] [list [gate_level n 2] \
+        [level n 11] [level a 6]]
+    m4 $rise(vss) 0.9 [expr {$tie(s) + 0.5}] [list 0.9 [level d 0] \
+        [expr {$tie(d) + 0.5}] [level s2 0] [level s1 0] [expr {$tie(s) + 0.5}]]
+    foreach net {outp outn} i {1 3} {
+        m4 $rise($net) [level n 12] $top [list [level n 12] [level a $i]]
     }
+    # outn reaches down over its own column to match the load that the
+    # sense capacitors and the zb strap put on outp
+    m4 $rise(outn) 30.0 [level n 12]
 
     # ------------------------------------------------------------------------
     # Supplies and pins
     # ------------------------------------------------------------------------
-    rect m4 0.4 0.4 1.4 [expr {$tie(s) + 0.4}]
+    rect m4 0.4 0.4 1.4 10.4
     cut via3 0.9 0.9 0.8 0.4
-    foreach row {n2 s2 s1} {
-        cut via3 0.9 [level $row 0] 0.8 0.4
-    }
-    rect m4 1.9 [expr {$base(b) - 0.2}] 2.9 [expr {$ends(a) + 1.0}]
-    foreach row {a b} {
-        cut via3 2.4 [level $row 0] 0.8 0.4
-        cut via3 2.4 [expr {$ends($row) + 0.5}] 0.8 0.4
+    rect m4 1.9 [expr {$tie(b0) - 0.4}] 2.9 [expr {$tie(3) + 0.4}]
+    foreach y [list $tie(b0) [level b 0] $tie(3)] {
+        cut via3 2.4 $y 0.8 0.4
     }
     m3 41.55 0 [expr {$rise(ib) + 0.15}]
     m3 42.5 0 [expr {$rise(vcm) + 0.15}]

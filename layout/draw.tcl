@@ -138,8 +138,11 @@ proc at {name key} {
 # the list is extra space. Metal2 stripes of every column reach metal3
 # tracks drawn over the diffusion (level i at y + 0.5 + 0.8 i). Each gate
 # strap has a metal2 stub down to a gate track below (level j at
-# y - 0.85 - 0.7 j). Returns the x after the last unit.
-proc row {name x y units} {
+# y - 0.85 - 0.7 j). A cover below 100 keeps the Via1 and Metal2 of every
+# column to that share of the finger about its middle, which takes the
+# stripe coupling off long fingers; the tracks must then lie in that band.
+# Returns the x after the last unit.
+proc row {name x y units {cover 100}} {
     global row_columns row_stubs row_y unit_count
     set row_columns($name) {}
     set row_stubs($name) {}
@@ -154,7 +157,7 @@ proc row {name x y units} {
         set width [expr {$nf * $pitch + 0.3}]
         # Via1 coverage is cut back so that the Metal2 stripes keep 0.21 um
         # from the Metal2 gate strap, which the generator draws closer.
-        set pct [expr {int(100.0 * ($w - 0.4) / ($w - 0.15))}]
+        set pct [expr {min($cover, int(100.0 * ($w - 0.4) / ($w - 0.15)))}]
         place "${name}_[incr unit_count]" sg13_lv_${kind}mos \
             [expr {$x + $width / 2.0}] [expr {$y + $w / 2.0 - 0.095}] 0 \
             w $w l $l nf $nf topc 0 botc 1 conn_gates 1 guard 0 doports 0 \

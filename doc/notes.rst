@@ -1002,7 +1002,7 @@ deliberate test bug. The benches ran by ``signoff sim`` at the corner named
      - One test of ``test_stability_post.py`` failed each time.
    * - Each Miller capacitor drawn with two of its three cmim units
        (``tests/faults/miller_single_unit.patch``).
-     - ``signoff run signoff/core.toml`` read 46.096 deg at fast_hot
+     - ``signoff run signoff/core.toml`` read 46.095 deg at fast_hot
        against 55 (run ``build/signoff/core_final``).
    * - Every fold sink and the diodes that it mirrors at L = 0.5u, W/L four
        times at the same current (schematic core).

@@ -13,22 +13,26 @@
 * Every pmos and most nmos are drawn in 20u fingers, one extracted device each.
 xmb1  ib   ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 
-* Cascoded diode for vbn, one 15u/2u finger at the sinks' density. Its
-* cascode runs at the fold cascodes' current density, so nbr sits at the
-* fold node's level and the sinks copy it in both ranges.
+* Cascoded diode for vbn, two 7.5u/2u fingers at the sinks' density. Every
+* device of the sink mirror is drawn in the sinks' own finger width, because
+* the narrow-width dependence of the model otherwise moves the mirror ratio
+* over the corners. Its cascode runs at the fold cascodes' current density,
+* so nbr sits at the fold node's level and the sinks copy it in both ranges.
 xmb2  vbn  ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 xmb3  vbn  vbnc nbr  vss  sg13_lv_nmos w=20u  l=0.25u ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
-xmb4  nbr  vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=1  as=5.1p  ad=5.1p  ps=30.68u pd=30.68u
+xmb4  nbr  vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=2  as=5.1p  ad=2.85p ps=31.4u  pd=0.76u
 
 * NMOS cascode gate. The fold node sits near 0.22 V, above the sinks' Vdsat
 * of 0.17 V, and leaves the cascode 0.27 V under x1 (tt, high range). A
 * 1u/1.5u diode lifted the fold node at fast_hot until the cascode reached
-* triode under x1 and the gain fell to 48.5 dB.
+* triode under x1 and the gain fell to 48.5 dB. The diode is 1.75u wide
+* for the gain at fast_hot: 61.6 dB against 60.6 dB at 1.5u and 60.4 dB at
+* 2u (ota bench, schematic).
 xmb5  vbnc ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
-xmb6  vbnc vbnc vss  vss  sg13_lv_nmos w=1.5u l=1u    ng=1  as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmb6  vbnc vbnc vss  vss  sg13_lv_nmos w=1.75u l=1u  ng=1  as=0.6p  ad=0.6p  ps=4.18u pd=4.18u
 
-* pmos cascode gate
-xmb7  vbpc vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=1  as=5.1p  ad=5.1p  ps=30.68u pd=30.68u
+* pmos cascode gate, its sink in two 7.5u/2u fingers like xmb4
+xmb7  vbpc vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=2  as=5.1p  ad=2.85p ps=31.4u  pd=0.76u
 xmb8  vbpc vbpc vdd  vdd  sg13_lv_pmos w=2u   l=1u    ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ============================================================================
@@ -110,16 +114,16 @@ xcsa  senp scm  cap_cmim w=14.1u l=14.1u
 xcsb  senn scm  cap_cmim w=14.1u l=14.1u
 
 * The cmfb sinks load vcmfb with about six times the old gate area. The
-* diode runs at 200 uA (8 fingers of 15u, the sinks' density), 3.2 times the old
-* current, so the vcmfb pole keeps the common-mode margin at 53.0 deg in the
-* low range at fast_hot. The pair is 10 fingers of 20u so that its gm keeps
+* diode runs at 200 uA (16 fingers of 7.5u, the sinks' density and finger
+* width), 3.2 times the old current, so the vcmfb pole keeps the
+* common-mode margin at 53.0 deg in the low range at fast_hot. The pair is 10 fingers of 20u so that its gm keeps
 * the output common mode within 8 mV of vcm at every corner.
 xmct  ctail ib    vdd   vdd   sg13_lv_pmos w=320u  l=1u    ng=16 as=66.8p ad=60.8p ps=86.7u pd=6.08u
 xmc1  vcmfb scm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=10 as=44p   ad=38p   ps=84.4u pd=3.8u
 xmc2  cd2   vcm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=10 as=44p   ad=38p   ps=84.4u pd=3.8u
 * diode and cascode at the sinks' and fold cascodes' current densities
-xmcd1 ncd   vcmfb vss   vss   sg13_lv_nmos w=120u  l=2u    ng=8  as=27.3p ad=22.8p ps=63.6u pd=3.04u
+xmcd1 ncd   vcmfb vss   vss   sg13_lv_nmos w=120u  l=2u    ng=16 as=25.1p ad=22.8p ps=36.7u pd=6.08u
 xmcc1 vcmfb vbnc  ncd   vss   sg13_lv_nmos w=160u  l=0.25u ng=8  as=36.4p ad=30.4p ps=83.6u pd=3.04u
-xmcd2 cd2   cd2   vss   vss   sg13_lv_nmos w=120u  l=2u    ng=8  as=27.3p ad=22.8p ps=63.6u pd=3.04u
+xmcd2 cd2   cd2   vss   vss   sg13_lv_nmos w=120u  l=2u    ng=16 as=25.1p ad=22.8p ps=36.7u pd=6.08u
 
 .ends ota

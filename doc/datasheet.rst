@@ -253,7 +253,8 @@ and the input is driven through 50 ohm.
      - mV
 
 The worst phase margin of the drawn core alone (``signoff/core.toml``, codes
-0, 63 and 32 held) is 60.1 deg at fast_hot in the same run. With mismatch
+0, 63 and 32 held, extracted core) is 55.4 deg at fast_hot in the run
+``build/signoff/core_fingers``. With mismatch
 (five samples a corner, ``ac_high``), the calibrated corner lies between
 990.5 and 1008.4 kHz. The CI run of 7c5644a, after the network was split
 into section and front-end cells, read the corners, gains, Q, THD and
@@ -666,15 +667,17 @@ of R (``tests/faults/r1_copied.patch``) moves the corner by 14.7 to 14.8%.
 =========
 
 The drawn core holds the two OTAs with their common-mode feedback and Miller
-networks and the bias block, 407.4 by 110.7 um or 45079 um2 in all
+networks and the bias block, 407.4 by 112.7 um or 45894 um2 in all
 (``core.area_um2`` of ``signoff run signoff/core.toml``). It is drawn by
 ``layout/core.tcl`` from the kit's device generators, with each input pair a
 common-centroid quad in its own tail-tied n-well and OTA1 and OTA2 mirrored
 about the bias column. The NMOS fold sinks of each OTA, fixed and CMFB
 controlled, are one common-centroid array over two rows with a dummy finger
-at each row end, and both outputs of an OTA are wired alike. The PMOS
-devices are drawn in 20 um fingers, so the extracted core holds 449 MOS
-devices. The input quad, the sinks and the fold cascodes share one band, and
+at each row end, and both outputs of an OTA are wired alike. The CMFB
+diodes and the vbn and vbpc sinks lie on two rows under the sinks, in the
+sinks' 7.5 um fingers, so that the mirror ratios hold over the corners. The
+PMOS devices are drawn in 20 um fingers, and the extracted core holds 485
+MOS devices. The input quad, the sinks and the fold cascodes share one band, and
 the second-stage NMOS, the PMOS cascodes and the nulling resistors are
 placed at the fold cascodes, which keeps ``x1`` and ``x2`` near 35 fF of
 wiring. The picture is made by ``layout/render.py``.

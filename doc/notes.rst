@@ -477,8 +477,36 @@ of copied run folders, except where a row names a CI run or a make target.
        core at fast_hot the gain reads 60.65 dB with all four in 7.5 um
        fingers, 59.09 dB with ``xmb4`` and ``xmb7`` alone and 59.96 dB with
        the CMFB diodes alone.
-     - Open. All four are to be drawn in 7.5 um fingers like the sinks,
-       on two rows under the sinks, about 485 MOS devices in all.
+     - ``xmb4`` and ``xmb7`` are now two 7.5u/2u fingers each and the CMFB
+       diodes 16 each, so every device of the sink mirror has the sinks'
+       finger width. They are drawn on two rows under the sinks, the diodes
+       ABAB over BABA, which makes the core 2 um taller and brings it to
+       485 MOS devices. The cascode-gate diode ``xmb6`` is 1.75u wide
+       instead of 1.5u. On the schematic core the worst gain over tt,
+       slow_cold and fast_hot reads 61.59 dB at 1.75u (run
+       ``build/signoff/ota_fingers_sch``), against 60.65, 60.42, 57.99 and
+       57.55 dB at 1.5u, 2u, 1.25u and 2.5u (``signoff sim`` of the same
+       bench, one run a width). The extracted core reads 61.59 dB at
+       fast_hot, 10.08 nV/rtHz at tt and 114.6 MHz at least (run
+       ``build/signoff/ota_fingers``), an OTA2 offset sigma of 0.443 mV
+       over 30 samples at tt (0.366 mV for OTA1, run
+       ``build/signoff/ota_fingers_mc``), and 59.0, 59.1 and 55.4 deg of
+       differential margin at tt, slow_cold and fast_hot (run
+       ``build/signoff/core_fingers``, ``signoff run signoff/core.toml``).
+       The outputs carry 67.3 and 66.9 fF of wiring, ``x1`` 35.2 fF.
+   * - With the gain restored, betony's ``stability`` misses
+       ``pm_common_mode`` on the extracted core: 47.68 deg at fast_hot
+       against 50, with 67.06 deg at slow_cold (run
+       ``build/signoff/bstab_fingers``). The worst loop is OTA2's common
+       mode, low range, crossing at 3.5 MHz.
+     - The schematic core reads 53.0 deg for the same loop at 3.6 MHz (run
+       ``build/signoff/stab_fingers_sch``, ``signoff sim signoff/core.toml
+       stability --schematic``), as before the change. The earlier extracted
+       core read 57.4 deg at 2.6 MHz (run ``build/signoff/core_final``),
+       whose fold cascode near triode at fast_hot lowered the loop gain, so
+       the extracted wiring costs about 5 deg of common-mode margin that
+       the gain shortfall had hidden. Which nodes take it is not yet known.
+     - Open.
 
 7. Model, logic and flow
 ========================
@@ -1002,8 +1030,8 @@ deliberate test bug. The benches ran by ``signoff sim`` at the corner named
      - One test of ``test_stability_post.py`` failed each time.
    * - Each Miller capacitor drawn with two of its three cmim units
        (``tests/faults/miller_single_unit.patch``).
-     - ``signoff run signoff/core.toml`` read 46.095 deg at fast_hot
-       against 55 (run ``build/signoff/core_final``).
+     - ``signoff run signoff/core.toml`` read 46.157 deg at fast_hot
+       against 55 (run ``build/signoff/core_fingers``).
    * - Every fold sink and the diodes that it mirrors at L = 0.5u, W/L four
        times at the same current (schematic core).
      - ``ota`` at tt read 14.44 nV/rtHz against 12, and ``ota_noise`` missed.

@@ -15,8 +15,8 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # Pins (cell origin at the lower left, bias column to the left):
 #   vss   Metal3         y 9.6 to 10.4, left edge to its Metal4 strap at x 0.9
 #   vdd   Metal3         on the tail row's vdd track, left edge to x 2.4
-#   ib    Metal3         y 41.55, left edge
-#   vcm   Metal3         y 42.5, left edge
+#   ib    Metal3         y 43.55, left edge
+#   vcm   Metal3         y 44.5, left edge
 #   inp   Metal4         x 25.0, top edge
 #   inn   Metal4         x 26.0, top edge
 #   outp  Metal4         beside the second-stage NMOS, top edge
@@ -49,7 +49,7 @@ proc draw_ota {} {
     set size(drive) {1 20 0.2}
     set size(fold)  {2 20 0.25}
     set size(cc)    {2 20 0.25}
-    set size(diode) {2 15 2}
+    set size(diode) {2 7.5 2}
     set count(load)  4
     set count(tail)  4
     set count(ctail) 8
@@ -69,12 +69,13 @@ proc draw_ota {} {
     # side on one base, so f1 and f2 run on one track each. The second-stage
     # NMOS sits at the fold cascodes, the PMOS cascodes right above them in
     # band 2 and the nulling resistors beside them, which keeps x1 and x2 short.
-    set base(d)  6.5
-    set base(1)  26.0
-    set base(s1) 36.2
-    set base(2)  50.6
-    set base(3)  79.2
-    set top    102.0
+    set base(d2) 5.8
+    set base(d1) 16.0
+    set base(1)  28.0
+    set base(s1) 38.2
+    set base(2)  52.6
+    set base(3)  81.2
+    set top    104.0
     set edge   121.0
     set start(sink)  36.5
     set start(fold)  87.0
@@ -215,22 +216,36 @@ proc draw_ota {} {
     # ------------------------------------------------------------------------
     # Band 0: CMFB diodes and NMOS bias
     # ------------------------------------------------------------------------
+    # Two rows of 7.5u/2u fingers like the sinks, the diodes ABAB over BABA.
+    # The vbn and vbpc sinks close the upper row, the vbnc diode the lower
+    # one, so the lower row needs only two gate tracks. The gap before the
+    # vbnc diode keeps its vbnc column right of the vss riser, since vss and
+    # vbnc share track 0 of the lower row.
     set diode1 [list n {*}$size(diode) vss vcmfb ncd]
     set diode2 [list n {*}$size(diode) vss cd2 cd2]
-    row d $start(sink) $base(d) [list \
+    row d1 $start(sink) $base(d1) [list \
         {*}[interleave $diode1 $diode2 $count(diode)] \
-        {n 1 15 2 nbr vbn vss} {n 1 15 2 vbpc vbn vss} {n 1 1.5 1 vss vbnc vbnc}]
-    set diodex [column_x d vbnc 0]
-    track d vss   0 [list $rise(vss)] -1e9 [expr {$diodex - 0.5}]
-    track d vbnc  0 [list $rise(vbnc)] [expr {$diodex - 0.5}] 1e9
-    track d ncd   1 [list $rise(ncd)]
-    track d cd2   2 [list $rise(cd2)]
-    track d nbr   3 [list $rise(nbr)]
-    track d vbpc  4 [list $rise(vbpc)]
-    gates d vcmfb 0 [list $rise(vcmfb) $rise(vcmfb2)]
-    gates d cd2   1 [list $rise(cd2)]
-    gates d vbnc  1 [list $rise(vbnc)]
-    gates d vbn   2 [list $rise(vbn) $rise(vbn2)]
+        {n 2 7.5 2 vss vbn nbr} {n 2 7.5 2 vss vbn vbpc}]
+    track d1 vss   0 [list $rise(vss)]
+    track d1 ncd   1 [list $rise(ncd)]
+    track d1 cd2   2 [list $rise(cd2)]
+    track d1 nbr   3 [list $rise(nbr)]
+    track d1 vbpc  4 [list $rise(vbpc)]
+    gates d1 vcmfb 0 [list $rise(vcmfb) $rise(vcmfb2)]
+    gates d1 cd2   1 [list $rise(cd2)]
+    gates d1 vbn   2 [list $rise(vbn) $rise(vbn2)]
+
+    row d2 $start(sink) $base(d2) [list \
+        {*}[interleave $diode2 $diode1 $count(diode)] \
+        5.96 {n 1 1.75 1 vss vbnc vbnc}]
+    set diodex [column_x d2 vbnc 0]
+    track d2 vss   0 [list $rise(vss)] -1e9 [expr {$diodex - 0.5}]
+    track d2 vbnc  0 [list $rise(vbnc)] [expr {$diodex - 0.5}] 1e9
+    track d2 ncd   1 [list $rise(ncd)]
+    track d2 cd2   2 [list $rise(cd2)]
+    gates d2 vcmfb 0 [list $rise(vcmfb)]
+    gates d2 cd2   1 [list $rise(cd2)]
+    gates d2 vbnc  1 [list $rise(vbnc)]
 
     # ------------------------------------------------------------------------
     # Band 2: PMOS loads, cascodes and second stage, vdd well
@@ -306,7 +321,7 @@ proc draw_ota {} {
     # ------------------------------------------------------------------------
     # Substrate ties
     # ------------------------------------------------------------------------
-    set tie(d) [expr {$base(d) + 15.8}]
+    set tie(d) [expr {$base(d1) + 8.3}]
     set tie(s) [expr {$base(s1) + 8.3}]
     tie p [expr {$start(sink) - 1.3}] [expr {$edge - 1.0}] $tie(d)
     tie p [expr {$start(sink) - 0.3}] [expr {$start(fold) - 0.35}] $tie(s)
@@ -329,7 +344,7 @@ proc draw_ota {} {
     # units in a row with bridged plates.
     set units {1 2 3}
     set mim [expr {$edge + 0.6}]
-    foreach {cap y0} {xcca 25.0 xccb 58.0} {
+    foreach {cap y0} {xcca 27.0 xccb 60.0} {
         foreach unit $units {
             set x [expr {$mim + 9.0 + ($unit - 1) * 20.7}]
             part ${cap}$unit cap_cmim $x [expr {$y0 + 15.0}] w 18 l 30 doports 0
@@ -348,8 +363,8 @@ proc draw_ota {} {
 
     # plate connections
     set hook [expr {$mim + 0.4}]
-    top_plate    $rise(outp) 45.0 [expr {$hook - 1.0 - $rise(outp)}] 0
-    top_plate    $rise(outn) 85.0 [expr {$hook - 1.0 - $rise(outn)}] 0
+    top_plate    $rise(outp) 47.0 [expr {$hook - 1.0 - $rise(outp)}] 0
+    top_plate    $rise(outn) 87.0 [expr {$hook - 1.0 - $rise(outn)}] 0
     top_plate    [expr {$mim + 2.4}] 3.6 0 4.4
     bottom_plate [expr {$mim + 10.4}] 5.6 0 1.4
     top_plate    [expr {$mim + 19.4}] 3.6 0 4.4
@@ -371,8 +386,8 @@ proc draw_ota {} {
     }
     bottom_plate $rise(rza) $high(rza) [expr {$edge - $rise(rza)}] 0
     bottom_plate $rise(rzb) $high(rzb) [expr {$rise(zb) - $rise(rzb)}] 0
-    rect m5 [expr {$rise(zb) - 0.6}] $high(rzb) [expr {$rise(zb) + 0.6}] 60.6
-    rect m5 [expr {$rise(zb) - 0.6}] 59.4 [expr {$edge + 0.6}] 60.6
+    rect m5 [expr {$rise(zb) - 0.6}] $high(rzb) [expr {$rise(zb) + 0.6}] 62.6
+    rect m5 [expr {$rise(zb) - 0.6}] 61.4 [expr {$edge + 0.6}] 62.6
 
     # ------------------------------------------------------------------------
     # Bottom channel: senp, senn, scm
@@ -407,40 +422,41 @@ proc draw_ota {} {
         m4 $rise($net) [gate_level e2 $j] $top \
             [list [gate_level e2 $j] [gate_level e1 $j]]
     }
-    m4 $rise(ib) 41.55 [level b 3] [list 41.55 [gate_level b 0] [level b 3]]
+    m4 $rise(ib) 43.55 [level b 3] [list 43.55 [gate_level b 0] [level b 3]]
     m4 $rise(ibc) [gate_level a 0] [gate_level b 0] \
         [list [gate_level a 0] [gate_level b 0]]
     m4 $rise(vdda) $tie(e2) [level b 0] [list $tie(e2) [level a 0] $tie(e1) \
         $tie(b0) [level b 0]]
     m4 $rise(vdd) $tie(e2) $tie(e1) [list $tie(e2) [level a 0] [level a 2] \
         [level a 4] $tie(e1)]
-    m4 $rise(vbn) [gate_level d 2] [level b 4] [list [gate_level d 2] \
+    m4 $rise(vbn) [gate_level d1 2] [level b 4] [list [gate_level d1 2] \
         [gate_level s2 0] [gate_level s1 0] [level b 4]]
-    m4 $rise(vbn2) [gate_level d 2] [level n 8] [list [gate_level d 2] [level n 8]]
-    m4 $rise(vcmfb) [gate_level d 0] [level f 1] [list [gate_level d 0] \
-        [gate_level s2 1] [gate_level s1 1] [level f 1]]
-    m4 $rise(vcmfb2) [gate_level d 0] [level n 6] [list [gate_level d 0] [level n 6]]
-    m4 $rise(ncd) [level d 1] [level n 7] [list [level d 1] [level n 7]]
-    m4 $rise(nbr) [level d 3] [level n 9] [list [level d 3] [level n 9]]
-    m4 $rise(cd2) [gate_level d 1] [level f 2] [list [gate_level d 1] \
-        [level d 2] [level f 2]]
-    m4 $rise(vbnc) [gate_level d 1] [level b 5] [list [gate_level d 1] \
-        [level d 0] [gate_level n 0] [level b 5]]
-    m4 $rise(vbpc) [level d 4] [gate_level a 1] [list [level d 4] [gate_level a 1]]
-    m4 $rise(vcm) 42.5 [gate_level f 1] [list 42.5 [gate_level f 1]]
+    m4 $rise(vbn2) [gate_level d1 2] [level n 8] [list [gate_level d1 2] [level n 8]]
+    m4 $rise(vcmfb) [gate_level d2 0] [level f 1] [list [gate_level d2 0] \
+        [gate_level d1 0] [gate_level s2 1] [gate_level s1 1] [level f 1]]
+    m4 $rise(vcmfb2) [gate_level d1 0] [level n 6] [list [gate_level d1 0] [level n 6]]
+    m4 $rise(ncd) [level d2 1] [level n 7] [list [level d2 1] [level d1 1] [level n 7]]
+    m4 $rise(nbr) [level d1 3] [level n 9] [list [level d1 3] [level n 9]]
+    m4 $rise(cd2) [gate_level d2 1] [level f 2] [list [gate_level d2 1] \
+        [level d2 2] [gate_level d1 1] [level d1 2] [level f 2]]
+    m4 $rise(vbnc) [gate_level d2 1] [level b 5] [list [gate_level d2 1] \
+        [level d2 0] [gate_level n 0] [level b 5]]
+    m4 $rise(vbpc) [level d1 4] [gate_level a 1] [list [level d1 4] [gate_level a 1]]
+    m4 $rise(vcm) 44.5 [gate_level f 1] [list 44.5 [gate_level f 1]]
     m4 $rise(ctail) $tie(b0) $tie(3) [list $tie(b0) [level f 0] [level b 2] $tie(3)]
     m4 $rise(x1) [gate_level n 1] [level a 5] [list [gate_level n 1] \
         [level n 3] [level a 5]]
     m4 $rise(x2) [gate_level n 2] [level a 6] [list [gate_level n 2] \
         [level n 11] [level a 6]]
-    m4 $rise(vss) 0.9 [expr {$tie(s) + 0.5}] [list 0.9 [level d 0] \
-        [expr {$tie(d) + 0.5}] [level s2 0] [level s1 0] [expr {$tie(s) + 0.5}]]
+    m4 $rise(vss) 0.9 [expr {$tie(s) + 0.5}] [list 0.9 [level d2 0] \
+        [level d1 0] [expr {$tie(d) + 0.5}] [level s2 0] [level s1 0] \
+        [expr {$tie(s) + 0.5}]]
     foreach net {outp outn} i {1 3} {
         m4 $rise($net) [level n 12] $top [list [level n 12] [level a $i]]
     }
     # outn reaches down over its own column to match the load that the
     # sense capacitors and the zb strap put on outp
-    m4 $rise(outn) 30.0 [level n 12]
+    m4 $rise(outn) 32.0 [level n 12]
 
     # ------------------------------------------------------------------------
     # Supplies and pins
@@ -451,16 +467,16 @@ proc draw_ota {} {
     foreach y [list $tie(b0) [level b 0] $tie(3)] {
         cut via3 2.4 $y 0.8 0.4
     }
-    m3 41.55 0 [expr {$rise(ib) + 0.15}]
-    m3 42.5 0 [expr {$rise(vcm) + 0.15}]
+    m3 43.55 0 [expr {$rise(ib) + 0.15}]
+    m3 44.5 0 [expr {$rise(vcm) + 0.15}]
     m4 6.0  0 2.0 {2.0}
     m4 33.6 0 2.7 {2.7}
 
     cut via3 0.9 10.0 0.8 0.4
     pin vss  m3 0.0  9.6 1.4 10.4
     pin vdd  m3 0.0 [expr {[level b 0] - 0.4}] 2.9 [expr {[level b 0] + 0.4}]
-    pin ib   m3 0.0 41.35 0.5 41.75
-    pin vcm  m3 0.0 42.3 0.5 42.7
+    pin ib   m3 0.0 43.35 0.5 43.75
+    pin vcm  m3 0.0 44.3 0.5 44.7
     foreach net {inp inn outp outn} {
         pin $net m4 [expr {$rise($net) - 0.15}] [expr {$top - 0.5}] \
             [expr {$rise($net) + 0.15}] $top

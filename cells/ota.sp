@@ -18,7 +18,11 @@ xmb1  ib   ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=1  as=6.8p  ad=6.8p  ps
 * the narrow-width dependence of the model otherwise moves the mirror ratio
 * over the corners. Its cascode runs at the fold cascodes' current density,
 * so nbr sits at the fold node's level and the sinks copy it in both ranges.
-xmb2  vbn  ib   vdd  vdd  sg13_lv_pmos w=20u  l=1u    ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
+* Its source, two 9.5u/1u fingers, sets the fixed sinks' share of the
+* fold current and with it the output common mode: 2 x 10u gave -0.6 to
+* +9.9 mV over the corners, 2 x 9.5u -4.9 to +5.6 mV, and one 20u finger
+* -20.2 to -12.3 mV (ota bench, schematic).
+xmb2  vbn  ib   vdd  vdd  sg13_lv_pmos w=19u  l=1u    ng=2  as=3.2p  ad=3.6p  ps=21.2u pd=0.76u
 xmb3  vbn  vbnc nbr  vss  sg13_lv_nmos w=20u  l=0.25u ng=1  as=6.8p  ad=6.8p  ps=40.68u pd=40.68u
 xmb4  nbr  vbn  vss  vss  sg13_lv_nmos w=15u  l=2u    ng=2  as=5.1p  ad=2.85p ps=31.4u  pd=0.76u
 
@@ -87,11 +91,13 @@ xmn5b outn x2    vss vss  sg13_lv_nmos w=20u  l=0.2u  ng=1  as=6.8p  ad=6.8p  ps
 xmp5a outp ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u  ng=8  as=36.4p ad=30.4p ps=83.6u pd=3.04u
 xmp5b outn ib    vdd vdd  sg13_lv_pmos w=160u l=0.5u  ng=8  as=36.4p ad=30.4p ps=83.6u pd=3.04u
 
-* Nulling resistor near 1.2 kOhm, above 1/gm2 in both ranges. On the drawn
-* core the high range at fast_hot held 54.2 deg with 4.1u and the low range
-* at slow_cold fell to 53.6 deg with 4.6u, so 4.4u sits between the two.
-xrza  x1   za   vss  rppd w=1u l=4.4u b=0
-xrzb  x2   zb   vss  rppd w=1u l=4.4u b=0
+* Nulling resistor near 1.25 kOhm, above 1/gm2 in both ranges. On the drawn
+* core with 18 um sense capacitors the least differential margin over the
+* codes and ranges was 55.19 deg at fast_hot and 58.88 at slow_cold with
+* 4.5u, and 55.59 and 56.81 deg with 4.6u (hand runs of the stability bench
+* on copies of its extracted netlist).
+xrza  x1   za   vss  rppd w=1u l=4.6u b=0
+xrzb  x2   zb   vss  rppd w=1u l=4.6u b=0
 * Miller capacitor of three 18u x 30u cmim units a side (about 2.45 pF),
 * scaled with the pair's gm so that the gain-bandwidth in place stays near
 * the 140 MHz that the filter's Q and corner were fitted to. At 5.4 pF the
@@ -107,11 +113,15 @@ xccb3 outn zb   cap_cmim w=18u l=30u
 * ============================================================================
 * Common-mode feedback
 * ============================================================================
-* 100 kOhm sense, 0.3 pF bypass adds lead in the cm loop
+* 100 kOhm sense with 0.5 pF bypass. The wide CMFB pair puts about 1 pF of
+* gate on scm, and against it the bypass forms a lag in the common-mode
+* loop: with 0.3 pF the low range read 47.7 deg at fast_hot on the drawn
+* core, 51.7 with 16u, 55.9 with 18u and 60.1 with 20u plates, while each
+* step costs the outputs about 0.4 deg of differential margin.
 xrsa  senp scm  vss  rppd w=0.5u l=190u b=0
 xrsb  senn scm  vss  rppd w=0.5u l=190u b=0
-xcsa  senp scm  cap_cmim w=14.1u l=14.1u
-xcsb  senn scm  cap_cmim w=14.1u l=14.1u
+xcsa  senp scm  cap_cmim w=18u l=18u
+xcsb  senn scm  cap_cmim w=18u l=18u
 
 * The cmfb sinks load vcmfb with about six times the old gate area. The
 * diode runs at 200 uA (16 fingers of 7.5u, the sinks' density and finger

@@ -505,8 +505,43 @@ of copied run folders, except where a row names a CI run or a make target.
        core read 57.4 deg at 2.6 MHz (run ``build/signoff/core_final``),
        whose fold cascode near triode at fast_hot lowered the loop gain, so
        the extracted wiring costs about 5 deg of common-mode margin that
-       the gain shortfall had hidden. Which nodes take it is not yet known.
-     - Open.
+       the gain shortfall had hidden.
+     - The wide CMFB pair puts about 1 pF of gate on ``scm``, and against
+       it the 0.3 pF bypass capacitors made a lag, not a lead, in the
+       common-mode loop. Hand runs of the stability bench on copies of its
+       extracted netlist at fast_hot read 47.7, 51.7, 55.9 and 60.1 deg of
+       common-mode margin with bypass plates of 14.1, 16, 18 and 20 um, and
+       each step cost the differential margin about 0.4 deg, which the
+       nulling resistor took back (55.59 deg at fast_hot and 56.81 at
+       slow_cold with 18 um plates and 4.6u). The bypass plates are 18 um
+       (about 0.5 pF) and the nulling resistors 4.6u (about 1.25 kOhm). In
+       the drawn core (runs ``build/signoff/core`` and
+       ``build/signoff/bstab_q2``, extracted core) the differential margin
+       reads 59.26, 57.06 and 55.58 deg at tt, slow_cold and fast_hot, and
+       the common-mode margin 54.02 deg at fast_hot and 68.87 at slow_cold.
+   * - With every device of the sink mirror in 7.5 um fingers and the
+       PMOS in 20 um fingers, the output common mode sat 12.3 to 20.2 mV
+       under vcm over the corners (``ota``, extracted core and schematic
+       alike), against -7.7 to -1.1 mV with 10 um PMOS fingers.
+     - The PMOS source of the vbn diode (``xmb2``) sets the fixed sinks'
+       share of the fold current, and the model's dependence on the finger
+       split moves that current by several percent. With one 20u finger the
+       CMFB sinks had to carry the difference, which unbalanced the CMFB
+       pair. On the schematic core the common mode read -0.6 to +9.9 mV with
+       2 x 10u, -4.9 to +5.6 mV with 2 x 9.5u, -9.3 to +1.4 mV with 2 x 9u,
+       and -18.9 to -8.7 mV with one 17u finger (``ota`` at tt, slow_cold
+       and fast_hot, one run each).
+     - ``xmb2`` is two 9.5u/1u fingers. The extracted core reads -4.95 to
+       +3.81 mV (run ``build/signoff/ota_q2``), with 61.72 dB of gain at
+       worst, noise of 10.1 nV/rtHz at tt and 114.7 to 124.2 MHz.
+   * - The 18 um bypass plates failed M5.b (Metal5 space 0.21 um) against
+       the Miller capacitors' bottom plates, and once lowered by 0.7 um
+       they shorted ``senp`` and ``senn`` through ``scm`` in LVS.
+     - The plates' Metal5 reached within 0.2 um of the Miller column, and
+       the lowered bottom plate met the Metal5 pad of each top-plate hook.
+     - The plates sit 0.7 um lower and each top-plate hook starts 0.7 um
+       lower too, so its pad ends 0.25 um under the bottom plate. DRC,
+       LVS and the own rules pass (run ``build/signoff/core``).
 
 7. Model, logic and flow
 ========================

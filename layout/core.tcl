@@ -289,7 +289,7 @@ proc draw_ota {} {
     set ctail [list p {*}$size(tail) vdd ib ctail]
     set ends(b) [row b 5 $base(3) [list {*}[lrepeat $count(tail) $tail] \
         {*}[lrepeat $count(ctail) $ctail] [list p {*}$size(bias) ib ib vdd] \
-        [list p {*}$size(bias) vbn ib vdd] [list p {*}$size(bias) vbnc ib vdd]]]
+        {p 2 9.5 1 vdd ib vbn} [list p {*}$size(bias) vbnc ib vdd]]]
     track b vdd   0 [list 2.0 $rise(vdda)]
     track b tail  1 [list $rise(tail)]
     track b ctail 2 [list $rise(ctail)]
@@ -357,22 +357,22 @@ proc draw_ota {} {
                 [expr {$x + 0.18}] [expr {$y0 + 6.0}]
         }
     }
-    foreach {cap x} [list xcsa [expr {$mim + 7.05}] xcsb [expr {$mim + 24.05}]] {
-        part $cap cap_cmim $x 14.65 w 14.1 l 14.1 doports 0
+    foreach {cap x} [list xcsa [expr {$mim + 9.0}] xcsb [expr {$mim + 29.0}]] {
+        part $cap cap_cmim $x 15.9 w 18 l 18 doports 0
     }
 
     # plate connections
     set hook [expr {$mim + 0.4}]
     top_plate    $rise(outp) 47.0 [expr {$hook - 1.0 - $rise(outp)}] 0
     top_plate    $rise(outn) 87.0 [expr {$hook - 1.0 - $rise(outn)}] 0
-    top_plate    [expr {$mim + 2.4}] 3.6 0 4.4
+    top_plate    [expr {$mim + 2.4}] 2.9 0 5.1
     bottom_plate [expr {$mim + 10.4}] 5.6 0 1.4
-    top_plate    [expr {$mim + 19.4}] 3.6 0 4.4
-    bottom_plate [expr {$mim + 27.4}] 5.6 0 1.4
+    top_plate    [expr {$mim + 22.4}] 2.9 0 5.1
+    bottom_plate [expr {$mim + 30.4}] 5.6 0 1.4
 
     # Nulling resistors beside the second stage, x side below. The xccb side
     # climbs on Metal5 along the capacitor column to clear the outp plate pad.
-    set rzl 4.4
+    set rzl 4.6
     set reach [expr {$rzl / 2.0 + 0.28}]
     set low(rza) [level n 3]
     set low(rzb) [level n 11]
@@ -393,12 +393,12 @@ proc draw_ota {} {
     # Bottom channel: senp, senn, scm
     # ------------------------------------------------------------------------
     m3 2.0 5.85 [expr {$mim + 2.55}]
-    m3 2.7 33.45 [expr {$mim + 19.55}]
-    m3 3.4 18.45 [expr {$mim + 27.55}]
+    m3 2.7 33.45 [expr {$mim + 22.55}]
+    m3 3.4 18.45 [expr {$mim + 30.55}]
     m4 [expr {$mim + 2.4}] 2.0 3.6 {2.0}
-    m4 [expr {$mim + 19.4}] 2.7 3.6 {2.7}
+    m4 [expr {$mim + 22.4}] 2.7 3.6 {2.7}
     m4 [expr {$mim + 10.4}] 3.4 5.6 {3.4}
-    m4 [expr {$mim + 27.4}] 3.4 5.6 {3.4}
+    m4 [expr {$mim + 30.4}] 3.4 5.6 {3.4}
     m4 19.8 0 3.4 {3.4}
     rect m4 19.65 0 19.95 0.5
     label scm c m4

@@ -503,6 +503,107 @@ of copied run folders, except where a row names a CI run or a make target.
        66.23 at slow_cold and 60.18 at fast_hot, against 63.39, 66.14 and
        60.12 before; the least common-mode margin is 60.56 deg at fast_hot
        against 59.05.
+   * - The core redrawn for the quiet OTA misses ``pm_differential``:
+       49.68 deg at slow_cold and 53.99 deg at fast_hot, with 58.02 deg at
+       tt (run ``build/signoff/core_new``, extracted core). The schematic
+       core reads 61.96 and 59.27 deg at the same corners (run
+       ``build/signoff/stab_schematic``, ``signoff sim signoff/core.toml
+       stability --schematic``).
+     - The worst loop is OTA1's, differential, high range, code 63, whose
+       crossover moves from 317 MHz (schematic) to 264 MHz (extracted), and
+       OTA2 loses the same 12 deg. The larger devices spread the OTA over
+       172 by 100 um, and the critical nodes carry long wiring: ``x1``
+       94.0 fF against 63.1 fF before, the fold nodes ``f1`` and ``f2``
+       197.5 and 184.8 fF (``signoff extract signoff/core.toml core``).
+       The ``x1`` wire runs the length of the bottom NMOS row from the
+       fold cascodes to the second-stage NMOS, and up 86 um to the PMOS
+       cascodes at the far end of the load row.
+     - The core was redrawn in 20 um PMOS fingers (CMFB diodes 15 um),
+       449 MOS devices against 793, with the fold node on one band (input
+       quad, sinks and fold cascodes on one base), the second-stage NMOS
+       beside the fold cascodes, the PMOS cascodes right above them and the
+       nulling resistors beside them. The wiring fell to 35.2 fF on ``x1``,
+       124.2 and 120.4 fF on ``f1`` and ``f2``, 67.5 and 66.9 fF on
+       ``out1p`` and ``out1n`` (the same for OTA2). The low range then
+       read 64.9 deg at slow_cold, but the high range at fast_hot only
+       54.2 deg (run ``build/signoff/stab_d4.1``), so ``xrza`` and ``xrzb``
+       were lengthened from 4.1u to 4.4u. Run ``build/signoff/core_final``
+       (extracted core) reads 59.0 deg at tt, 58.3 at slow_cold and 55.4
+       at fast_hot. At 4.6u the low range fell to 53.6 deg at slow_cold.
+   * - The redrawn core misses ``ota_gain``: 57.65 dB at fast_hot against
+       60 (run ``build/signoff/ota_rz44``, extracted core), with 62.24 dB at
+       tt against 67.18 before.
+     - The CMFB diodes and the vbn and vbpc diodes (``xmb4``, ``xmb7``) in
+       15 um fingers mirror sinks of 7.5 um fingers, and the width
+       dependence of the model shifts the fold currents. On the schematic
+       core at fast_hot the gain reads 60.65 dB with all four in 7.5 um
+       fingers, 59.09 dB with ``xmb4`` and ``xmb7`` alone and 59.96 dB with
+       the CMFB diodes alone.
+     - ``xmb4`` and ``xmb7`` are now two 7.5u/2u fingers each and the CMFB
+       diodes 16 each, so every device of the sink mirror has the sinks'
+       finger width. They are drawn on two rows under the sinks, the diodes
+       ABAB over BABA, which makes the core 2 um taller and brings it to
+       485 MOS devices. The cascode-gate diode ``xmb6`` is 1.75u wide
+       instead of 1.5u. On the schematic core the worst gain over tt,
+       slow_cold and fast_hot reads 61.59 dB at 1.75u (run
+       ``build/signoff/ota_fingers_sch``), against 60.65, 60.42, 57.99 and
+       57.55 dB at 1.5u, 2u, 1.25u and 2.5u (``signoff sim`` of the same
+       bench, one run a width). The extracted core reads 61.59 dB at
+       fast_hot, 10.08 nV/rtHz at tt and 114.6 MHz at least (run
+       ``build/signoff/ota_fingers``), an OTA2 offset sigma of 0.443 mV
+       over 30 samples at tt (0.366 mV for OTA1, run
+       ``build/signoff/ota_fingers_mc``), and 59.0, 59.1 and 55.4 deg of
+       differential margin at tt, slow_cold and fast_hot (run
+       ``build/signoff/core_fingers``, ``signoff run signoff/core.toml``).
+       The outputs carry 67.3 and 66.9 fF of wiring, ``x1`` 35.2 fF.
+   * - With the gain restored, betony's ``stability`` misses
+       ``pm_common_mode`` on the extracted core: 47.68 deg at fast_hot
+       against 50, with 67.06 deg at slow_cold (run
+       ``build/signoff/bstab_fingers``). The worst loop is OTA2's common
+       mode, low range, crossing at 3.5 MHz.
+     - The schematic core reads 53.0 deg for the same loop at 3.6 MHz (run
+       ``build/signoff/stab_fingers_sch``, ``signoff sim signoff/core.toml
+       stability --schematic``), as before the change. The earlier extracted
+       core read 57.4 deg at 2.6 MHz (run ``build/signoff/core_final``),
+       whose fold cascode near triode at fast_hot lowered the loop gain, so
+       the extracted wiring costs about 5 deg of common-mode margin that
+       the gain shortfall had hidden.
+     - The wide CMFB pair puts about 1 pF of gate on ``scm``, and against
+       it the 0.3 pF bypass capacitors made a lag, not a lead, in the
+       common-mode loop. Hand runs of the stability bench on copies of its
+       extracted netlist at fast_hot read 47.7, 51.7, 55.9 and 60.1 deg of
+       common-mode margin with bypass plates of 14.1, 16, 18 and 20 um, and
+       each step cost the differential margin about 0.4 deg, which the
+       nulling resistor took back (55.59 deg at fast_hot and 56.81 at
+       slow_cold with 18 um plates and 4.6u). The bypass plates are 18 um
+       (about 0.5 pF) and the nulling resistors 4.6u (about 1.25 kOhm). In
+       the drawn core (runs ``build/signoff/core`` and
+       ``build/signoff/bstab_q2``, extracted core) the differential margin
+       reads 59.26, 57.06 and 55.58 deg at tt, slow_cold and fast_hot, and
+       the common-mode margin 54.02 deg at fast_hot and 68.87 at slow_cold.
+   * - With every device of the sink mirror in 7.5 um fingers and the
+       PMOS in 20 um fingers, the output common mode sat 12.3 to 20.2 mV
+       under vcm over the corners (``ota``, extracted core and schematic
+       alike), against -7.7 to -1.1 mV with 10 um PMOS fingers.
+     - The PMOS source of the vbn diode (``xmb2``) sets the fixed sinks'
+       share of the fold current, and the model's dependence on the finger
+       split moves that current by several percent. With one 20u finger the
+       CMFB sinks had to carry the difference, which unbalanced the CMFB
+       pair. On the schematic core the common mode read -0.6 to +9.9 mV with
+       2 x 10u, -4.9 to +5.6 mV with 2 x 9.5u, -9.3 to +1.4 mV with 2 x 9u,
+       and -18.9 to -8.7 mV with one 17u finger (``ota`` at tt, slow_cold
+       and fast_hot, one run each).
+     - ``xmb2`` is two 9.5u/1u fingers. The extracted core reads -4.95 to
+       +3.81 mV (run ``build/signoff/ota_q2``), with 61.72 dB of gain at
+       worst, noise of 10.1 nV/rtHz at tt and 114.7 to 124.2 MHz.
+   * - The 18 um bypass plates failed M5.b (Metal5 space 0.21 um) against
+       the Miller capacitors' bottom plates, and once lowered by 0.7 um
+       they shorted ``senp`` and ``senn`` through ``scm`` in LVS.
+     - The plates' Metal5 reached within 0.2 um of the Miller column, and
+       the lowered bottom plate met the Metal5 pad of each top-plate hook.
+     - The plates sit 0.7 um lower and each top-plate hook starts 0.7 um
+       lower too, so its pad ends 0.25 um under the bottom plate. DRC,
+       LVS and the own rules pass (run ``build/signoff/core``).
 
 7. Model, logic and flow
 ========================
@@ -1059,10 +1160,10 @@ deliberate test bug. The benches ran by ``signoff sim`` at the corner named
    * - The least loop gain at the sweep start read wrongly in
        ``stability_post.py``, two ways.
      - One test of ``test_stability_post.py`` failed each time.
-   * - Each Miller capacitor drawn as one cmim unit
+   * - Each Miller capacitor drawn with two of its three cmim units
        (``tests/faults/miller_single_unit.patch``).
-     - The core's ``stability`` read 42.525 deg at tt against 55 and
-       exited 1.
+     - ``signoff run signoff/core.toml`` read 46.157 deg at fast_hot
+       against 55 (run ``build/signoff/core_fingers``).
    * - Every fold sink and the diodes that it mirrors at L = 0.5u, W/L four
        times at the same current (schematic core).
      - ``ota`` at tt read 14.44 nV/rtHz against 12, and ``ota_noise`` missed.

@@ -14,13 +14,13 @@ source [file join [file dirname [file normalize [info script]]] draw.tcl]
 # ============================================================================
 # Pins (cell origin at the lower left, bias column to the left):
 #   vss   Metal3         y 9.6 to 10.4, left edge to its Metal4 strap at x 0.9
-#   vdd   Metal3         y 46.6 to 47.4, left edge to its Metal4 strap at x 2.4
-#   ib    Metal3         y 26.0, left edge
-#   vcm   Metal3         y 23.45, left edge
-#   inp   Metal4         x 63.0, top edge
-#   inn   Metal4         x 64.0, top edge
-#   outp  Metal4         x 30.0, top edge
-#   outn  Metal4         x 31.0, top edge
+#   vdd   Metal3         on the tail row's vdd track, left edge to x 2.4
+#   ib    Metal3         y 43.55, left edge
+#   vcm   Metal3         y 44.5, left edge
+#   inp   Metal4         x 25.0, top edge
+#   inn   Metal4         x 26.0, top edge
+#   outp  Metal4         beside the second-stage NMOS, top edge
+#   outn  Metal4         beside the second-stage NMOS, top edge
 #   senp  Metal4         x 6.0, bottom edge
 #   senn  Metal4         x 33.6, bottom edge
 #   scm   Metal4         x 19.8, bottom edge (label only, for the sense
@@ -37,349 +37,450 @@ proc draw_ota {} {
     # ------------------------------------------------------------------------
     # Each size is {fingers width length} of one generator unit, and each
     # count is the number of units of one side (or of the whole device for
-    # the tails). The drawn width of a device is fingers x width x count.
-    # The sink half row lists units as kind and fingers: a and b are the
-    # fixed sinks of f1 and f2 (vbn), c and d the CMFB sinks (vcmfb). Each
-    # row holds that half and its mirror image, so per side a row draws
-    # the a and b fingers of the half together, and the same for c and d.
-    set size(load)  {2 10 1}
-    set size(casc)  {2 10 0.25}
-    set size(tail)  {2 10 1}
-    set size(out)   {2 10 0.5}
-    set size(drive) {2 5 0.2}
-    set size(fold)  {2 5 0.25}
+    # the tails). Two-finger units put the drain of the signal node in the
+    # middle column, so that node has one diffusion column per unit.
+    set size(bias)  {1 20 1}
+    set size(load)  {2 20 2}
+    set size(casc)  {2 20 0.25}
+    set size(tail)  {2 20 1}
+    set size(out)   {2 20 0.5}
+    set size(in)    {6 20 0.5}
+    set size(cmfb)  {2 20 0.5}
+    set size(drive) {1 20 0.2}
+    set size(fold)  {2 20 0.25}
+    set size(cc)    {2 20 0.25}
+    set size(diode) {2 7.5 2}
     set count(load)  4
-    set count(casc)  2
-    set count(tail)  8
-    set count(ctail) 5
-    set count(out)   8
-    set count(drive) 4
+    set count(tail)  4
+    set count(ctail) 8
+    set count(out)   4
+    set count(cmfb)  5
     set count(fold)  2
-    set sink(w)    2.5
-    set sink(l)    1
+    set count(cc)    4
+    set count(diode) 4
+    set sink(w)    7.5
+    set sink(l)    2
     set sink(half) {c2 a2 d1 b1 c2}
 
     # ------------------------------------------------------------------------
-    # PMOS mirrors and cascodes, vdd well
+    # Floorplan
     # ------------------------------------------------------------------------
-    set load1 [list p {*}$size(load) p1 ib vdd]
-    set load2 [list p {*}$size(load) p2 ib vdd]
-    set casc1 [list p {*}$size(casc) x1 vbpc p1]
-    set casc2 [list p {*}$size(casc) x2 vbpc p2]
-    row a 5 54.4 [list {p 2 10 1 ib ib vdd} {p 2 10 1 vbn ib vdd} \
-        {p 2 10 1 vbnc ib vdd} {*}[interleave $load1 $load2 $count(load)] \
-        0.7 {*}[interleave $casc1 $casc2 $count(casc)] {p 1 2 1 vbpc vbpc vdd}]
-    track a vdd 0 {2.0}
-    track a ib   1 {5.84}
-    track a vbn  1
-    track a vbnc 1
-    track a vbpc 1 {50.94}
-    track a p1   2
-    track a p2   3
-    track a x1   4
-    track a x2   5
-    gates a ib   0
-    gates a vbpc 0
+    # Band 1 holds the fold node: input quad, sinks and fold cascodes side by
+    # side on one base, so f1 and f2 run on one track each. The second-stage
+    # NMOS sits at the fold cascodes, the PMOS cascodes right above them in
+    # band 2 and the nulling resistors beside them, which keeps x1 and x2 short.
+    set base(d2) 5.8
+    set base(d1) 16.0
+    set base(1)  28.0
+    set base(s1) 38.2
+    set base(2)  52.6
+    set base(3)  81.2
+    set top    104.0
+    set edge   121.0
+    set start(sink)  36.5
+    set start(fold)  87.0
+    set start(cmfb)  58.0
 
-    set tail  [list p {*}$size(tail) tail ib vdd]
-    set ctail [list p {*}$size(tail) ctail ib vdd]
-    row b 5 41.2 [concat [lrepeat $count(tail) $tail] \
-                         [lrepeat $count(ctail) $ctail]]
-    track b vdd 0 {2.0}
-    track b tail  1
-    track b ctail 2
-    gates b ib    0
-
-    # Each output track lies between two vdd tracks.
-    set out1 [list p {*}$size(out) outp ib vdd]
-    set out2 [list p {*}$size(out) outn ib vdd]
-    row c 5 28.0 [centred $out1 $out2 $count(out)]
-    track c vdd  0
-    track c outp 1
-    track c vdd  2 {2.0}
-    track c outn 3 [list [column_x c outp 0] [column_x c outp end]]
-    track c vdd  4
-    gates c ib   0
-
-    foreach y {38.8 52.0 65.2} {
-        tie n 4.7 52.4 $y
-        m3 [expr {$y + 0.5}] 1.9 5.0 0.8
-    }
-    rect nwell 4.4 27.5 52.7 66.6
+    # Metal4 risers
+    set rise(ib)    4.6
+    set rise(tail)  20.0
+    set rise(inp)   25.0
+    set rise(inn)   26.0
+    set rise(f1)    32.8
+    set rise(f2)    33.6
+    set rise(vbn)   34.4
+    set rise(vcmfb) 35.2
+    set rise(ibc)   48.6
+    set rise(vdda)  49.4
+    set rise(ctail) 55.4
+    set rise(cd2)   56.2
+    set rise(vcm)   57.0
+    set rise(scm)   82.6
+    set rise(vss)   86.2
+    set rise(vcmfb2) 87.4
+    set rise(ncd)   88.2
+    set rise(vbnc)  89.0
+    set rise(vbn2)  89.8
+    set rise(nbr)   90.6
+    set rise(vbpc)  91.4
+    set rise(vdd)   110.0
+    set rise(zb)    115.5
 
     # ------------------------------------------------------------------------
-    # Input quad, tail well
+    # Band 1: input quad e2, sinks, fold cascodes and second-stage NMOS
     # ------------------------------------------------------------------------
     # Common centroid ABBA over BAAB; the end dummies have every terminal on
     # the tail, so LVS drops them.
-    set in1 {p 2 10 0.5 f1 inp tail}
-    set in2 {p 2 10 0.5 f2 inn tail}
-    row e1 55 48.6 [list {p 1 10 0.5 tail left tail} $in1 $in2 $in2 $in1 \
-        $in1 $in2 $in2 $in1 {p 1 10 0.5 tail right tail}]
-    row e2 55 34.6 [list {p 1 10 0.5 tail left tail} $in2 $in1 $in1 $in2 \
-        $in2 $in1 $in1 $in2 {p 1 10 0.5 tail right tail}]
+    set in1 [list p {*}$size(in) tail inp f1]
+    set in2 [list p {*}$size(in) tail inn f2]
+    set left  {p 1 20 0.5 tail left tail}
+    set right {p 1 20 0.5 tail right tail}
+    set quad1 [list $in1 $in2 $in2 $in1]
+    set quad2 [list $in2 $in1 $in1 $in2]
+    # The quad's tracks run over the middle of its fingers, where alone its
+    # stripes reach Metal2.
+    set well [row e2 5 $base(1) [list $left {*}$quad2 $right] 35]
+    row e1 5 $base(2) [list $left {*}$quad1 $right] 35
+    set quad(tail) 13
+    set quad(f1)   9
+    set quad(f2)   11
     foreach row {e1 e2} {
-        track $row tail 0
-        track $row f1   1
-        track $row f2   2 [expr {$row eq "e1" ? 74.0 : ""}]
+        track $row tail $quad(tail) [list $rise(tail)]
+        track $row f1   $quad(f1) [list $rise(f1)]
+        track $row f2   $quad(f2) [list $rise(f2)]
         gates $row left  0
         gates $row right 0
-        gates $row inp  0
-        gates $row inn  1
+        gates $row inp  0 [list $rise(inp)]
+        gates $row inn  1 [list $rise(inn)]
         foreach side {left right} {
             set x [stub_x $row $side]
-            m4 $x [gate_level $row 0] [level $row 0] \
-                [list [gate_level $row 0] [level $row 0]]
+            m4 $x [gate_level $row 0] [level $row $quad(tail)] \
+                [list [gate_level $row 0] [level $row $quad(tail)]]
         }
     }
-    tie n 54.7 77.2 45.4
-    tie n 54.7 77.2 59.4
-    rect nwell 54.4 34.1 77.5 60.8
 
-    # ------------------------------------------------------------------------
-    # CMFB pair, ctail well
-    # ------------------------------------------------------------------------
-    set sense {p 2 5 0.5 vcmfb scm ctail}
-    set refer {p 2 5 0.5 cd2 vcm ctail}
-    row f 55 25.0 [list $sense $refer $sense $refer $sense $refer \
-        $sense $refer $sense $refer]
-    track f ctail 0
-    track f vcmfb 1 {79.65}
-    track f cd2   2 {88.86}
-    gates f scm   0 {19.8}
-    gates f vcm   1 {0.15}
-    tie n 54.7 79.0 30.8
-    rect nwell 54.4 24.5 79.3 32.2
+    # A 20 um row needs a well tie on both sides for LU.a.
+    set ends(e0) [expr {$base(1) - 4.2}]
+    set ends(e2) [expr {$base(1) + 20.8}]
+    set ends(e1) [expr {$base(2) + 20.8}]
+    foreach row {e0 e1 e2} {
+        tie n 4.7 [expr {$well - 0.3}] $ends($row)
+    }
+    rect nwell 4.4 [expr {$ends(e0) - 0.3}] $well [expr {$ends(e1) + 1.3}]
 
-    # ------------------------------------------------------------------------
-    # NMOS sinks and bias
-    # ------------------------------------------------------------------------
-    # Common centroid over two rows, ABBA over BAAB, for both sink kinds
-    # about one point. The end dummies have every terminal on vss, so LVS
-    # drops them. xmb4 (nbr) and xmb7 (vbpc) close the rows, drawn as two
-    # fingers of the sink width.
+    # Sinks: common centroid over two rows, ABBA over BAAB, for both sink
+    # kinds about one point. The end dummies have every terminal on vss, so
+    # LVS drops them.
     set kinds [dict create a {f1 vbn} b {f2 vbn} c {f1 vcmfb} d {f2 vcmfb}]
-    set left  [list n 1 $sink(w) $sink(l) vss left vss]
-    set right [list n 1 $sink(w) $sink(l) vss right vss]
+    set dummy [list n 1 $sink(w) $sink(l) vss]
     set upper [mirrored $sink(half) {a b b a c d d c}]
     set lower [lmap unit $upper {string map {a b b a c d d c} $unit}]
-    foreach {name y order extra} [list s1 20.1 $upper vbpc s2 15.8 $lower nbr] {
-        set units [list $left]
+    foreach {name order y} [list s1 $upper $base(s1) s2 $lower $base(1)] {
+        set units [list [linsert $dummy 5 left vss]]
         foreach unit $order {
             lassign [dict get $kinds [string index $unit 0]] drain gate
-            lappend units [list n [string range $unit 1 end] \
-                $sink(w) $sink(l) $drain $gate vss]
+            set fingers [string range $unit 1 end]
+            if {$fingers == 2} {
+                lappend units [list n 2 $sink(w) $sink(l) vss $gate $drain]
+            } else {
+                lappend units [list n 1 $sink(w) $sink(l) $drain $gate vss]
+            }
         }
-        lappend units $right [list n 2 $sink(w) $sink(l) $extra vbn vss]
-        row $name 55 $y $units
-        track $name vss   0
-        track $name f1    1
-        track $name f2    2
-        track $name $extra 1 [expr {$extra eq "vbpc" ? 86.5 : ""}]
-        gates $name vbn   0
-        gates $name vcmfb 1 {79.65 82.92}
+        lappend units [linsert $dummy 5 right vss]
+        row $name $start(sink) $y $units
+        track $name vss 0 [list $rise(vss)]
+        track $name f1  1 [list $rise(f1)]
+        track $name f2  5 [list $rise(f2)]
+        gates $name vbn   0 [list $rise(vbn)]
+        gates $name vcmfb 1 [list $rise(vcmfb)]
         foreach side {left right} {
             set x [stub_x $name $side]
-            gates $name $side 1
-            m4 $x [gate_level $name 1] [level $name 0] \
-                [list [gate_level $name 1] [level $name 0]]
+            gates $name $side 2
+            m4 $x [gate_level $name 2] [level $name 0] \
+                [list [gate_level $name 2] [level $name 0]]
         }
     }
-    set nbrx  [column_x s2 nbr]
-    set vbpcx 86.5
 
-    set drive1 [list n {*}$size(drive) outp x1 vss]
+    # Fold row: vbn cascode, CMFB cascode, fold cascodes, second stage
+    set fold1  [list n {*}$size(fold) f1 vbnc x1]
+    set fold2  [list n {*}$size(fold) f2 vbnc x2]
+    set drive1 [list n {*}$size(drive) vss x1 outp]
     set drive2 [list n {*}$size(drive) outn x2 vss]
-    set fold1  [list n {*}$size(fold) x1 vbnc f1]
-    set fold2  [list n {*}$size(fold) x2 vbnc f2]
-    set diode1 {n 1 6.25 1 ncd vcmfb vss}
-    set diode2 {n 1 6.25 1 cd2 cd2 vss}
-    row n2 55 5.8 [list {*}[interleave $drive1 $drive2 $count(drive)] 0.5 \
-        {*}[interleave $fold1 $fold2 $count(fold)] \
-        {n 1 5 0.25 vbn vbnc nbr} {n 2 6.25 0.25 vcmfb vbnc ncd} \
-        {n 1 1 1 vbnc vbnc vss} $diode1 $diode2 $diode1 $diode2]
-    track n2 outp  0
-    track n2 vss   1 {} 0 70
-    track n2 vss   0 {} 80 90
-    track n2 x1    0
-    track n2 vbn   0
-    track n2 vcmfb 0
-    track n2 vbnc  0 {80.94}
-    track n2 x2    1
-    track n2 nbr   3 [list $nbrx]
-    track n2 ncd   1
-    track n2 outn  2
-    track n2 f1    2
-    track n2 cd2   2 {88.86}
-    track n2 f2    3
-    gates n2 x1    0
-    gates n2 vbnc  0
-    gates n2 vcmfb 0
-    gates n2 cd2   1
-    gates n2 x2    1
-    tie p 54.7 90.2 12.85
+    set cc     [list n {*}$size(cc) vcmfb vbnc ncd]
+    set units [list {n 1 20 0.25 vbn vbnc nbr} {*}[lrepeat $count(cc) $cc]]
+    set start(casc) [expr {$start(fold) + 0.93 + 0.3 + $count(cc) * 1.86}]
+    # Spacers between the fold units keep the f1 and f2 stripes apart.
+    lappend units $fold1 1.0 $fold2 1.0 $fold1 1.0 $fold2 $drive1 $drive2
+    set ends(n) [row n $start(fold) $base(1) $units]
+    set rise(rza) [expr {$ends(n) + 2.2}]
+    set rise(rzb) [expr {$rise(rza) + 1.8}]
+    set rise(outp) [expr {[column_x n outp] - 0.1}]
+    set rise(outn) [expr {[column_x n outn] + 0.1}]
+    set rise(x1)   [expr {$rise(outp) - 0.8}]
+    set rise(x2)   [expr {$rise(outn) + 0.8}]
+    track n vss   0 [list $rise(vss)]
+    track n f1    1 [list $rise(f1)]
+    track n f2    5 [list $rise(f2)]
+    track n x1    3 [list $rise(x1) $rise(rza)]
+    track n vcmfb 6 [list $rise(vcmfb2)]
+    track n outp 12 [list $rise(outp)]
+    track n outn 12 [list $rise(outn)]
+    track n ncd   7 [list $rise(ncd)]
+    track n vbn   8 [list $rise(vbn2)]
+    track n nbr   9 [list $rise(nbr)]
+    track n x2   11 [list $rise(x2) $rise(rzb)]
+    gates n vbnc  0 [list $rise(vbnc)]
+    gates n x1    1 [list $rise(x1)]
+    gates n x2    2 [list $rise(x2)]
 
-    # substrate tie along the bottom edge
-    tie p 0.6 91.0 0.4
+    # ------------------------------------------------------------------------
+    # Band 0: CMFB diodes and NMOS bias
+    # ------------------------------------------------------------------------
+    # Two rows of 7.5u/2u fingers like the sinks, the diodes ABAB over BABA.
+    # The vbn and vbpc sinks close the upper row, the vbnc diode the lower
+    # one, so the lower row needs only two gate tracks. The gap before the
+    # vbnc diode keeps its vbnc column right of the vss riser, since vss and
+    # vbnc share track 0 of the lower row.
+    set diode1 [list n {*}$size(diode) vss vcmfb ncd]
+    set diode2 [list n {*}$size(diode) vss cd2 cd2]
+    row d1 $start(sink) $base(d1) [list \
+        {*}[interleave $diode1 $diode2 $count(diode)] \
+        {n 2 7.5 2 vss vbn nbr} {n 2 7.5 2 vss vbn vbpc}]
+    track d1 vss   0 [list $rise(vss)]
+    track d1 ncd   1 [list $rise(ncd)]
+    track d1 cd2   2 [list $rise(cd2)]
+    track d1 nbr   3 [list $rise(nbr)]
+    track d1 vbpc  4 [list $rise(vbpc)]
+    gates d1 vcmfb 0 [list $rise(vcmfb) $rise(vcmfb2)]
+    gates d1 cd2   1 [list $rise(cd2)]
+    gates d1 vbn   2 [list $rise(vbn) $rise(vbn2)]
+
+    row d2 $start(sink) $base(d2) [list \
+        {*}[interleave $diode2 $diode1 $count(diode)] \
+        5.96 {n 1 1.75 1 vss vbnc vbnc}]
+    set diodex [column_x d2 vbnc 0]
+    track d2 vss   0 [list $rise(vss)] -1e9 [expr {$diodex - 0.5}]
+    track d2 vbnc  0 [list $rise(vbnc)] [expr {$diodex - 0.5}] 1e9
+    track d2 ncd   1 [list $rise(ncd)]
+    track d2 cd2   2 [list $rise(cd2)]
+    gates d2 vcmfb 0 [list $rise(vcmfb)]
+    gates d2 cd2   1 [list $rise(cd2)]
+    gates d2 vbnc  1 [list $rise(vbnc)]
+
+    # ------------------------------------------------------------------------
+    # Band 2: PMOS loads, cascodes and second stage, vdd well
+    # ------------------------------------------------------------------------
+    # The PMOS cascodes stand right above the fold cascodes. Each output
+    # track lies between two vdd tracks.
+    set load1 [list p {*}$size(load) vdd ib p1]
+    set load2 [list p {*}$size(load) vdd ib p2]
+    set casc1 [list p {*}$size(casc) p1 vbpc x1]
+    set casc2 [list p {*}$size(casc) p2 vbpc x2]
+    set out1  [list p {*}$size(out) vdd ib outp]
+    set out2  [list p {*}$size(out) vdd ib outn]
+    set start(a) [expr {$start(casc) - 2 * $count(load) * 5.36 - 2.68}]
+    set ends(a) [row a $start(a) $base(2) [list {p 1 2 1 vbpc vbpc vdd} 0.7 \
+        {*}[interleave $load1 $load2 $count(load)] \
+        $casc1 1.0 $casc2 0.7 {*}[centred $out1 $out2 $count(out)]]]
+    set bpcx [column_x a vbpc 0]
+    track a vdd  0 [list $rise(vdda) $rise(vdd)]
+    track a vbpc 1 {} -1e9 [expr {$bpcx + 0.5}]
+    track a p1   1 {} [expr {$bpcx + 0.5}] [expr {$start(casc) + 2.0}]
+    track a outp 1 [list $rise(outp)] [expr {$start(casc) + 2.0}] 1e9
+    track a p2   2 {} -1e9 [expr {$start(casc) + 4.5}]
+    track a vdd  2 [list $rise(vdd)] [expr {$start(casc) + 4.5}] 1e9
+    track a outn 3 [list [column_x a outp 0] $rise(outn)]
+    track a vdd  4 [list $rise(vdd)] [expr {$start(casc) + 4.5}] 1e9
+    track a x1   5 [list $rise(x1)]
+    track a x2   6 [list $rise(x2)]
+    gates a ib   0 [list $rise(ibc)]
+    gates a vbpc 1 [list $bpcx $rise(vbpc)]
+    m4 $bpcx [gate_level a 1] [level a 1] [list [gate_level a 1] [level a 1]]
+    foreach y [list $ends(e2) $ends(e1)] {
+        tie n [expr {$start(a) - 1.5}] [expr {$ends(a) - 0.3}] $y
+    }
+    rect nwell [expr {$start(a) - 1.8}] [expr {$ends(e2) - 0.3}] \
+        $ends(a) [expr {$ends(e1) + 1.3}]
+
+    # ------------------------------------------------------------------------
+    # Band 3: tails and PMOS bias, vdd well; CMFB pair, ctail well
+    # ------------------------------------------------------------------------
+    set tail  [list p {*}$size(tail) vdd ib tail]
+    set ctail [list p {*}$size(tail) vdd ib ctail]
+    set ends(b) [row b 5 $base(3) [list {*}[lrepeat $count(tail) $tail] \
+        {*}[lrepeat $count(ctail) $ctail] [list p {*}$size(bias) ib ib vdd] \
+        {p 2 9.5 1 vdd ib vbn} [list p {*}$size(bias) vbnc ib vdd]]]
+    track b vdd   0 [list 2.0 $rise(vdda)]
+    track b tail  1 [list $rise(tail)]
+    track b ctail 2 [list $rise(ctail)]
+    track b ib    3 [list $rise(ib)]
+    track b vbn   4 [list $rise(vbn)]
+    track b vbnc  5 [list $rise(vbnc)]
+    gates b ib    0 [list $rise(ib) $rise(ibc)]
+
+    set sense [list p {*}$size(cmfb) ctail scm vcmfb]
+    set refer [list p {*}$size(cmfb) ctail vcm cd2]
+    set ends(f) [row f $start(cmfb) $base(3) [interleave $sense $refer $count(cmfb)]]
+    track f ctail 0 [list $rise(ctail)]
+    track f vcmfb 1 [list $rise(vcmfb)]
+    track f cd2   2 [list $rise(cd2)]
+    gates f scm   0 [list $rise(scm)]
+    gates f vcm   1 [list $rise(vcm)]
+
+    set ends(3) [expr {$base(3) + 20.8}]
+    set ends(b0) [expr {$base(3) - 4.4}]
+    foreach y [list $ends(b0) $ends(3)] {
+        tie n 4.7 [expr {$ends(b) - 0.3}] $y
+        tie n [expr {$start(cmfb) - 3.0}] [expr {$ends(f) - 0.3}] $y
+        m3 [expr {$y + 0.5}] 1.9 5.0 0.8
+    }
+    rect nwell 4.4 [expr {$ends(b0) - 0.3}] $ends(b) [expr {$ends(3) + 1.3}]
+    rect nwell [expr {$start(cmfb) - 3.3}] [expr {$ends(b0) - 0.3}] \
+        $ends(f) [expr {$ends(3) + 1.3}]
+
+    # ------------------------------------------------------------------------
+    # Substrate ties
+    # ------------------------------------------------------------------------
+    set tie(d) [expr {$base(d1) + 8.3}]
+    set tie(s) [expr {$base(s1) + 8.3}]
+    tie p [expr {$start(sink) - 1.3}] [expr {$edge - 1.0}] $tie(d)
+    tie p [expr {$start(sink) - 0.3}] [expr {$start(fold) - 0.35}] $tie(s)
+    tie p 0.6 [expr {$edge - 1.0}] 0.4
+
+    # The far end of the fold row lies beyond 20 um of the row ties, so a
+    # strip tie stands beside it, strapped to the last vss column.
+    set x [expr {$ends(n) + 0.2}]
+    tie_strip p $x [expr {$base(1) + 0.2}] [expr {$x + 0.16}] [expr {$base(1) + 19.8}]
+    rect m1 [expr {$x - 0.05}] [expr {$base(1) + 0.1}] [expr {$x + 0.21}] \
+        [expr {$base(1) + 19.9}]
+    rect m1 [expr {[column_x n vss end] - 0.1}] [expr {$base(1) + 0.3}] \
+        [expr {$x + 0.16}] [expr {$base(1) + 0.8}]
     rect m3 0.4 0.5 1.0 1.3
 
     # ------------------------------------------------------------------------
     # Nulling resistors and MIM capacitors
     # ------------------------------------------------------------------------
-    # cap_cmim stops at 30 um, so each Miller capacitor is two 16.52 by
-    # 30 um units side by side with bridged plates.
-    set edge 93.0
-    foreach {cap y} {xcca 24.5 xccb 57.2} {
-        foreach unit {1 2} {
-            set x [expr {$edge + 8.86 + ($unit - 1) * 19.22}]
-            part ${cap}$unit cap_cmim $x [expr {$y + 15.6}] \
-                w 16.52 l 30 doports 0
+    # cap_cmim stops at 30 um, so each Miller capacitor is three 18 by 30 um
+    # units in a row with bridged plates.
+    set units {1 2 3}
+    set mim [expr {$edge + 0.6}]
+    foreach {cap y0} {xcca 27.0 xccb 60.0} {
+        foreach unit $units {
+            set x [expr {$mim + 9.0 + ($unit - 1) * 20.7}]
+            part ${cap}$unit cap_cmim $x [expr {$y0 + 15.0}] w 18 l 30 doports 0
         }
-        rect m6 [expr {$edge + 16.0}] [expr {$y + 13.6}] \
-            [expr {$edge + 21.0}] [expr {$y + 17.6}]
-        rect m5 [expr {$edge + 17.0}] [expr {$y + 2.0}] \
-            [expr {$edge + 20.0}] [expr {$y + 6.0}]
+        foreach unit [lrange $units 1 end] {
+            set x [expr {$mim + ($unit - 1) * 20.7}]
+            rect m6 [expr {$x - 3.82}] [expr {$y0 + 13.0}] \
+                [expr {$x + 1.18}] [expr {$y0 + 17.0}]
+            rect m5 [expr {$x - 2.82}] [expr {$y0 + 2.0}] \
+                [expr {$x + 0.18}] [expr {$y0 + 6.0}]
+        }
     }
-    foreach {cap x} {xcsa 100.65 xcsb 117.65} {
-        part $cap cap_cmim $x 14.65 w 14.1 l 14.1 doports 0
+    foreach {cap x} [list xcsa [expr {$mim + 9.0}] xcsb [expr {$mim + 29.0}]] {
+        part $cap cap_cmim $x 15.9 w 18 l 18 doports 0
     }
-    part xrza rppd 92.0 31.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
-    part xrzb rppd 92.0 63.5 w 1 l 4.1 bar 0 guard 0 vias 0 doports 0
 
     # plate connections
-    top_plate    89.1 54.0 4.9 0
-    bottom_plate 92.0 36.0 1.0 0
-    top_plate    89.1 86.5 4.9 0
-    bottom_plate 92.0 66.0 1.0 0
-    top_plate    96.0  3.6 0 4.4
-    bottom_plate 104.0 5.6 0 1.4
-    top_plate    113.0 3.6 0 4.4
-    bottom_plate 121.0 5.6 0 1.4
+    set hook [expr {$mim + 0.4}]
+    top_plate    $rise(outp) 47.0 [expr {$hook - 1.0 - $rise(outp)}] 0
+    top_plate    $rise(outn) 87.0 [expr {$hook - 1.0 - $rise(outn)}] 0
+    top_plate    [expr {$mim + 2.4}] 2.9 0 5.1
+    bottom_plate [expr {$mim + 10.4}] 5.6 0 1.4
+    top_plate    [expr {$mim + 22.4}] 2.9 0 5.1
+    bottom_plate [expr {$mim + 30.4}] 5.6 0 1.4
 
-    # nulling resistors: x side below, plate side above
-    foreach {y top} {31.5 36.0 63.5 66.0} {
-        stack 92.0 [expr {$y + 2.33}] 1 4
-        m4 92.0 [expr {$y + 2.33}] $top {} 0.4
-        stack 92.0 [expr {$y - 2.33}] 1 3
+    # Nulling resistors beside the second stage, x side below. The xccb side
+    # climbs on Metal5 along the capacitor column to clear the outp plate pad.
+    set rzl 4.6
+    set reach [expr {$rzl / 2.0 + 0.28}]
+    set low(rza) [level n 3]
+    set low(rzb) [level n 11]
+    foreach {name rz} {xrza rza xrzb rzb} {
+        set y0 [expr {$low($rz) + $reach}]
+        set x  $rise($rz)
+        part $name rppd $x $y0 w 1 l $rzl bar 0 guard 0 vias 0 doports 0
+        stack $x [expr {$y0 + $reach}] 1 4
+        stack $x $low($rz) 1 3
+        set high($rz) [expr {$y0 + $reach}]
     }
-    m3 29.17 90.35 92.2
-    m3 61.17 91.05 92.2
+    bottom_plate $rise(rza) $high(rza) [expr {$edge - $rise(rza)}] 0
+    bottom_plate $rise(rzb) $high(rzb) [expr {$rise(zb) - $rise(rzb)}] 0
+    rect m5 [expr {$rise(zb) - 0.6}] $high(rzb) [expr {$rise(zb) + 0.6}] 62.6
+    rect m5 [expr {$rise(zb) - 0.6}] 61.4 [expr {$edge + 0.6}] 62.6
 
     # ------------------------------------------------------------------------
     # Bottom channel: senp, senn, scm
     # ------------------------------------------------------------------------
-    m3 2.0 5.85 96.15
-    m3 2.7 33.45 113.15
-    m3 3.4 18.45 121.15
-    m4 96.0 2.0 3.6 {2.0}
-    m4 113.0 2.7 3.6 {2.7}
-    m4 104.0 3.4 5.6 {3.4}
-    m4 121.0 3.4 5.6 {3.4}
-    m4 19.8 0 24.15 {3.4 24.15}
+    m3 2.0 5.85 [expr {$mim + 2.55}]
+    m3 2.7 33.45 [expr {$mim + 22.55}]
+    m3 3.4 18.45 [expr {$mim + 30.55}]
+    m4 [expr {$mim + 2.4}] 2.0 3.6 {2.0}
+    m4 [expr {$mim + 22.4}] 2.7 3.6 {2.7}
+    m4 [expr {$mim + 10.4}] 3.4 5.6 {3.4}
+    m4 [expr {$mim + 30.4}] 3.4 5.6 {3.4}
+    m4 19.8 0 3.4 {3.4}
     rect m4 19.65 0 19.95 0.5
     label scm c m4
-
-    # ------------------------------------------------------------------------
-    # Top channel
-    # ------------------------------------------------------------------------
-    # Each output track runs between two bias tracks. outn starts further
-    # left than outp to make up for the outp riser, which is longer.
-    set channel [list tail 12.0 60.0 ctail 40.0 57.5 x1 42.81 90.5 \
-        x2 44.67 91.2 vbnc 13.0 75.0 outp 20.0 89.1 vbpc 50.94 $vbpcx \
-        outn 14.0 89.1 vbn 9.2 77.16]
-    set k 0
-    foreach {net x0 x1} $channel {
-        set track($net) [expr {67.2 + 0.8 * $k}]
-        m3 $track($net) [expr {$x0 - 0.15}] [expr {$x1 + 0.15}]
-        incr k
-    }
+    m4 $rise(scm) 3.4 [gate_level f 0] [list 3.4 [gate_level f 0]]
 
     # ------------------------------------------------------------------------
     # Vertical wiring, Metal4
     # ------------------------------------------------------------------------
-    # left column
-    m4 5.84 26.0 [level a 1] [list 26.0 [gate_level c 0] \
-        [gate_level b 0] [gate_level a 0] [level a 1]]
-    m4 9.2  [level a 1] $track(vbn)   [list [level a 1] $track(vbn)]
-    m4 12.0 [level b 1] $track(tail)  [list [level b 1] $track(tail)]
-    m4 13.0 [level a 1] $track(vbnc)  [list [level a 1] $track(vbnc)]
-    m4 20.0 [level c 1] $track(outp)  [list [level c 1] $track(outp)]
-    m4 21.0 [level c 3] $track(outn)  [list [level c 3] $track(outn)]
-    m4 40.0 [level b 2] $track(ctail) [list [level b 2] $track(ctail)]
-    m4 42.81 [level a 4] $track(x1)   [list [level a 4] $track(x1)]
-    m4 44.67 [level a 5] $track(x2)   [list [level a 5] $track(x2)]
-    m4 50.94 [gate_level a 0] $track(vbpc) \
-        [list [gate_level a 0] [level a 1] $track(vbpc)]
-
-    # middle column
-    foreach x {61.2 84.0} {
-        m4 $x 0.9 [level s1 0] [list 0.9 [level n2 [expr {$x < 70 ? 1 : 0}]] \
-            13.35 [level s2 0] [level s1 0]]
+    set tie(e2) [expr {$ends(e2) + 0.5}]
+    set tie(e1) [expr {$ends(e1) + 0.5}]
+    set tie(3)  [expr {$ends(3) + 0.5}]
+    set tie(e0) [expr {$ends(e0) + 0.5}]
+    set tie(b0) [expr {$ends(b0) + 0.5}]
+    foreach net {f1 f2} i {1 5} {
+        m4 $rise($net) [level s2 $i] [level e1 $quad($net)] [list [level s2 $i] \
+            [level e2 $quad($net)] [level s1 $i] [level e1 $quad($net)]]
     }
-    m4 60.0 [level e2 0] $track(tail) [list [level e2 0] 45.9 \
-        [level e1 0] 59.9 $track(tail)]
-    m4 63.0 [gate_level e2 0] 88.4 [list [gate_level e2 0] [gate_level e1 0]]
-    m4 64.0 [gate_level e2 1] 88.4 [list [gate_level e2 1] [gate_level e1 1]]
-    m4 66.0 [gate_level n2 0] $track(x1) [list [gate_level n2 0] $track(x1)]
-    m4 69.8 [level n2 0]  $track(x1) [list [level n2 0] $track(x1)]
-    m4 67.5 [gate_level n2 1] $track(x2) [list [gate_level n2 1] $track(x2)]
-    m4 72.9 [level n2 1]  $track(x2) [list [level n2 1] $track(x2)]
-    m4 56.5 [level n2 0] $track(outp) [list [level n2 0] $track(outp)]
-    m4 58.5 [level n2 2] $track(outn) [list [level n2 2] $track(outn)]
-    m4 57.5 [level f 0] $track(ctail) [list [level f 0] 31.3 $track(ctail)]
-    m4 70.5 [level n2 2] [level e1 1] [list [level n2 2] \
-        [level s2 1] [level s1 1] [level e2 1] [level e1 1]]
-    m4 74.0 [level n2 3] [level e1 2] [list [level n2 3] \
-        [level s2 2] [level s1 2] [level e2 2] [level e1 2]]
-    m4 75.0 [gate_level n2 0] $track(vbnc) [list [gate_level n2 0] $track(vbnc)]
-    m4 77.16 [level n2 0] $track(vbn) [list [level n2 0] \
-        [gate_level s2 0] [gate_level s1 0] $track(vbn)]
-    m4 $nbrx [level n2 3] [level s2 1] [list [level n2 3] [level s2 1]]
-    m4 79.65 [level n2 0] [level f 1] [list [level n2 0] \
-        [gate_level s2 1] [gate_level s1 1] [level f 1]]
-    m4 80.94 [gate_level n2 0] [level n2 0] [list [gate_level n2 0] [level n2 0]]
-    m4 82.92 [gate_level n2 0] [gate_level s1 1] [list [gate_level n2 0] \
-        [gate_level s2 1] [gate_level s1 1]]
-    m4 $vbpcx [level s1 1] $track(vbpc) [list [level s1 1] $track(vbpc)]
-    m4 88.86 [gate_level n2 1] [level f 2] [list [gate_level n2 1] \
-        [level n2 2] [level f 2]]
-
-    # capacitor column
-    m4 89.1 54.0 $track(outp) [list $track(outp)]
-    m4 89.1 $track(outn) 86.5 [list $track(outn)]
-    m4 90.5 29.17 $track(x1) [list 29.17 $track(x1)]
-    # x2 runs on past its track beside the outn riser, as x1 runs beside
-    # the outp riser, so that both pairs see the same coupling.
-    m4 91.2 61.17 84.0 [list 61.17 $track(x2)]
+    m4 $rise(tail) $tie(e0) [level b 1] [list $tie(e0) [level e2 $quad(tail)] \
+        $tie(e2) [level e1 $quad(tail)] $tie(e1) [level b 1]]
+    foreach net {inp inn} j {0 1} {
+        m4 $rise($net) [gate_level e2 $j] $top \
+            [list [gate_level e2 $j] [gate_level e1 $j]]
+    }
+    m4 $rise(ib) 43.55 [level b 3] [list 43.55 [gate_level b 0] [level b 3]]
+    m4 $rise(ibc) [gate_level a 0] [gate_level b 0] \
+        [list [gate_level a 0] [gate_level b 0]]
+    m4 $rise(vdda) $tie(e2) [level b 0] [list $tie(e2) [level a 0] $tie(e1) \
+        $tie(b0) [level b 0]]
+    m4 $rise(vdd) $tie(e2) $tie(e1) [list $tie(e2) [level a 0] [level a 2] \
+        [level a 4] $tie(e1)]
+    m4 $rise(vbn) [gate_level d1 2] [level b 4] [list [gate_level d1 2] \
+        [gate_level s2 0] [gate_level s1 0] [level b 4]]
+    m4 $rise(vbn2) [gate_level d1 2] [level n 8] [list [gate_level d1 2] [level n 8]]
+    m4 $rise(vcmfb) [gate_level d2 0] [level f 1] [list [gate_level d2 0] \
+        [gate_level d1 0] [gate_level s2 1] [gate_level s1 1] [level f 1]]
+    m4 $rise(vcmfb2) [gate_level d1 0] [level n 6] [list [gate_level d1 0] [level n 6]]
+    m4 $rise(ncd) [level d2 1] [level n 7] [list [level d2 1] [level d1 1] [level n 7]]
+    m4 $rise(nbr) [level d1 3] [level n 9] [list [level d1 3] [level n 9]]
+    m4 $rise(cd2) [gate_level d2 1] [level f 2] [list [gate_level d2 1] \
+        [level d2 2] [gate_level d1 1] [level d1 2] [level f 2]]
+    m4 $rise(vbnc) [gate_level d2 1] [level b 5] [list [gate_level d2 1] \
+        [level d2 0] [gate_level n 0] [level b 5]]
+    m4 $rise(vbpc) [level d1 4] [gate_level a 1] [list [level d1 4] [gate_level a 1]]
+    m4 $rise(vcm) 44.5 [gate_level f 1] [list 44.5 [gate_level f 1]]
+    m4 $rise(ctail) $tie(b0) $tie(3) [list $tie(b0) [level f 0] [level b 2] $tie(3)]
+    m4 $rise(x1) [gate_level n 1] [level a 5] [list [gate_level n 1] \
+        [level n 3] [level a 5]]
+    m4 $rise(x2) [gate_level n 2] [level a 6] [list [gate_level n 2] \
+        [level n 11] [level a 6]]
+    m4 $rise(vss) 0.9 [expr {$tie(s) + 0.5}] [list 0.9 [level d2 0] \
+        [level d1 0] [expr {$tie(d) + 0.5}] [level s2 0] [level s1 0] \
+        [expr {$tie(s) + 0.5}]]
+    foreach net {outp outn} i {1 3} {
+        m4 $rise($net) [level n 12] $top [list [level n 12] [level a $i]]
+    }
+    # outn reaches down over its own column to match the load that the
+    # sense capacitors and the zb strap put on outp
+    m4 $rise(outn) 32.0 [level n 12]
 
     # ------------------------------------------------------------------------
     # Supplies and pins
     # ------------------------------------------------------------------------
-    rect m4 0.4 0.4 1.4 67.0
+    rect m4 0.4 0.4 1.4 10.4
     cut via3 0.9 0.9 0.8 0.4
-    rect m4 1.9 28.2 2.9 67.0
-    foreach {row i} {a 0 b 0 c 2} {
-        cut via3 2.4 [level $row $i] 0.8 0.4
-    }
-    foreach y {39.3 52.5 65.7} {
+    rect m4 1.9 [expr {$tie(b0) - 0.4}] 2.9 [expr {$tie(3) + 0.4}]
+    foreach y [list $tie(b0) [level b 0] $tie(3)] {
         cut via3 2.4 $y 0.8 0.4
     }
-    m3 26.0 0 6.0
-    m4 30.0 $track(outp) 88.4 [list $track(outp)]
-    m4 31.0 $track(outn) 88.4 [list $track(outn)]
+    m3 43.55 0 [expr {$rise(ib) + 0.15}]
+    m3 44.5 0 [expr {$rise(vcm) + 0.15}]
     m4 6.0  0 2.0 {2.0}
     m4 33.6 0 2.7 {2.7}
 
     cut via3 0.9 10.0 0.8 0.4
-    cut via3 2.4 47.0 0.8 0.4
     pin vss  m3 0.0  9.6 1.4 10.4
-    pin vdd  m3 0.0 46.6 2.9 47.4
-    pin ib   m3 0.0 25.8 0.5 26.2
-    pin vcm  m3 0.0 [expr {[gate_level f 1] - 0.2}] 0.5 [expr {[gate_level f 1] + 0.2}]
-    pin inp  m4 62.85 87.9 63.15 88.4
-    pin inn  m4 63.85 87.9 64.15 88.4
-    pin outp m4 29.85 87.9 30.15 88.4
-    pin outn m4 30.85 87.9 31.15 88.4
+    pin vdd  m3 0.0 [expr {[level b 0] - 0.4}] 2.9 [expr {[level b 0] + 0.4}]
+    pin ib   m3 0.0 43.35 0.5 43.75
+    pin vcm  m3 0.0 44.3 0.5 44.7
+    foreach net {inp inn outp outn} {
+        pin $net m4 [expr {$rise($net) - 0.15}] [expr {$top - 0.5}] \
+            [expr {$rise($net) + 0.15}] $top
+    }
     pin senp m4 5.85 0 6.15 0.5
     pin senn m4 33.45 0 33.75 0.5
 }

@@ -26,6 +26,14 @@ xseca    inp inn sum1a_a sum1b_a bpap bpan sum2a_a sum2b_a ap an rlo rhi hi
 +        t0 t1 t2 t3 t4 t5 rnd vss vss vdd vss                    section
 xr1a     bpap bpan sum1a_a sum1b_a hi qa0 qa1 vdd vss            qresistor
 
+* Section A's outputs carry 1 pF a side. Loaded only by B's input
+* resistors, A's OTA2 crossed near 370 MHz in the high range at slow_cold,
+* where the nulling zero lifts its gain, with 45.3 deg (stability4, extracted
+* core). With 1 pF the least margin there is 57.9 deg, and with 1.5 pF the
+* low range fell to 54.7 deg at fast_hot.
+xloadap  ap   vss  cap_cmim w=25.8u l=25.8u
+xloadan  an   vss  cap_cmim w=25.8u l=25.8u
+
 * ============================================================================
 * Section B, output
 * ============================================================================

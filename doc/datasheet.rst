@@ -130,10 +130,9 @@ below.
 4. Electrical characteristics
 =============================
 
-The figures below come from the sign-off run of commit d101f0f (``.ci/run``
-on a clean clone, ``signoff run`` on every configuration), which read each of
-them as the run of c9b274d did, except the comparator's, whose bench now
-bisects to 16 uV. Every filter figure
+The figures below come from the sign-off run of commit aa1ef6c (``.ci/run``
+on a clean clone, ``signoff run`` on every configuration), with the quiet OTA
+of section 9. Every filter figure
 is simulated with the core extracted from its layout (capacitance only) and
 the network's cells as schematics with junction areas and estimated wire
 loads; the comparator figures come from its schematic alone. The corners are
@@ -153,68 +152,68 @@ and the input is driven through 50 ohm.
      - Unit
    * - Corner, high range, calibrated (``ac_high``)
      - 960 to 1040
+     - 997.5
+     - 1001.9
      - 994.8
-     - 1008.1
-     - 998.9
      - kHz
    * - Corner, low range, code of the high range (``ac_low``)
      - 96 to 104
-     - 99.65
-     - 101.60
-     - 100.07
+     - 100.31
+     - 101.39
+     - 99.92
      - kHz
    * - Code found by calibration
      -
-     - 31
-     - 9
-     - 57
+     - 27
+     - 6
+     - 54
      -
    * - DC gain, high range (``ac_high``)
      - -0.3 to 0.3
-     - -0.006
      - -0.004
-     - -0.015
+     - -0.003
+     - -0.006
      - dB
    * - Pole Q, high range, second-order fit (``ac_high``)
      - 0.6964 to 0.7176
-     - 0.7067
-     - 0.7072
-     - 0.7077
+     - 0.7079
+     - 0.7076
+     - 0.7083
      -
    * - THD, 0.5 Vpp differential at 100 kHz (``thd_high``)
      - at most -60
-     - -113.6
-     - -108.1
-     - -103.9
+     - -111.4
+     - -106.9
+     - -104.9
      - dBc
    * - Output noise, 1 kHz to 1 MHz, high range (``noise_high``)
      - at most 100
-     - 84.1
+     - 62.7
      -
      -
      - uVrms
    * - Phase margin, differential, each OTA in place, both ranges, codes 0,
        63 and 32 held (``stability``)
      - at least 55
-     - 63.4
-     - 66.1
-     - 60.1
+     - 59.2
+     - 56.9
+     - 55.5
      - deg
    * - Phase margin, common mode, same cases (``stability``)
      - at least 50
-     - 63.9
-     - 68.0
-     - 59.1
+     - 64.7
+     - 68.9
+     - 54.0
      - deg
    * - Supply current, high range (``idd``)
      - at most 4.4
-     - 2.49
+     - 2.88
      -
      -
      - mA
    * - Supply current, low range (``idd``)
      - at most 1.2
-     - 0.62
+     - 0.71
      -
      -
      - mA
@@ -222,20 +221,20 @@ and the input is driven through 50 ohm.
        (``headroom``)
      - at least 100
      -
-     - 180.4
+     - 189.4
      -
      - mV
    * - 100 kHz gain after power-up and calibration (``system``)
      - -0.3 to 0.3
-     - -0.010
      - -0.009
-     - -0.020
+     - -0.008
+     - -0.011
      - dB
    * - Start-up, supply at 90% to both common modes within 10 mV of the vcm
        tap (``system``)
      - at most 3
-     - 0.07
-     - 0.31
+     - 0
+     - 0.46
      - 0
      - us
    * - Comparator offset sigma, 30 samples (``offset``, schematic)
@@ -253,16 +252,72 @@ and the input is driven through 50 ohm.
      - mV
 
 The worst phase margin of the drawn core alone (``signoff/core.toml``, codes
-0, 63 and 32 held, extracted core) is 55.4 deg at fast_hot in the run
-``build/signoff/core_fingers``. With mismatch
-(five samples a corner, ``ac_high``), the calibrated corner lies between
-990.5 and 1008.4 kHz. The CI run of 7c5644a, after the network was split
-into section and front-end cells, read the corners, gains, Q, THD and
-noise of this table as above at every corner; its mismatch samples lie between 989.7 and
-1008.7 kHz, because with a fixed seed ngspice draws each device's mismatch
-in the order of the netlist, which the split changed. The calibrated responses of both ranges are plotted
-below (``make datasheet-plots`` on the sources of f84ad4d, whose circuits
-and benches equal those of c9b274d, extracted core, with the same figures).
+0, 63 and 32 held, extracted core) is 55.5 deg at fast_hot in the same run.
+With mismatch (five samples a corner, ``ac_high``), the calibrated corner
+lies between 987.8 and 1013.5 kHz. The calibrated responses of both ranges are
+plotted below from an earlier run with the OTA before its redesign (``make
+datasheet-plots`` on the sources of f84ad4d, extracted core, corners 994.8,
+1008.1 and 998.9 kHz). They have not been redrawn for the quiet OTA.
+
+The two OTAs of the core are judged in place by the ``ota`` bench, each as an
+inverting stage with the filter's R and C (OTA1 driving R2 into a virtual
+ground, OTA2 also the ADC's 2 pF), on the extracted core. Its rows are the
+project's own, and the following table gives them from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 12 12 10
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Input noise, averaged over 1 kHz to 1 MHz, flicker included, high
+       range
+     - at most 12
+     - 10.10
+     - 8.61
+     - 11.24
+     - nV/rtHz
+   * - Input noise, same, low range (printed only)
+     -
+     - 16.57
+     - 13.69
+     - 18.91
+     - nV/rtHz
+   * - OTA2 input offset sigma, 30 samples, high range
+     - at most 0.5
+     - 0.460
+     -
+     -
+     - mV
+   * - DC gain, outputs at vcm and vcm -+ 0.2 V, both ranges, worst
+     - at least 60
+     - 65.7
+     - 68.0
+     - 61.7
+     - dB
+   * - Unity-gain frequency, DC gain times the -3 dB frequency, high range
+     - 110 to 250
+     - 116.7
+     - 124.1
+     - 114.7
+     - MHz
+   * - Output common mode against vcm
+     -
+     - 0.0 to +3.8
+     - -4.9 to +3.6
+     - +2.9 to +5.6
+     - mV
+
+Before its redesign the OTA read 18.2 nV/rtHz, an OTA2 offset sigma of
+0.64 mV, 53.4 dB of gain at fast_hot (``ota`` on its schematic) and a
+gain-bandwidth of 140 MHz in place (``model``). The quiet OTA has a pair of
+48 fingers of 10u/0.5u a side, fold sinks of 240 um2 a side at 2 um length
+and PMOS loads of 2 um, so the sinks' gm is less against the pair's and their
+flicker and mismatch fall with their area.
 
 .. image:: ac_response.png
 
@@ -743,9 +798,8 @@ code it finds. A Q-pin change during calibration has not been simulated.
      - with 01: Butterworth; the main mode is qa = 11, qb = 01
 
 The figures below are from ``signoff run signoff/betony4.toml`` in the CI
-run of d101f0f (extracted core in both sections, network cells as
-schematics), which read every figure of the table as the CI run of a2f704a
-did. Q and pole frequency are each
+run of aa1ef6c (extracted core in both sections, network cells as
+schematics). Q and pole frequency are each
 section's dominant pole pair; their ranges cover both sections, all four
 codes and both ranges.
 
@@ -759,80 +813,81 @@ codes and both ranges.
      - fast_hot
      - Limit
    * - Calibrated code
-     - 32
-     - 10
-     - 59
+     - 30
+     - 8
+     - 57
      - 1 to 62 without cal_error
    * - -3 dB corner, high range
-     - 1.0087 MHz
-     - 1.0202 MHz
-     - 1.0068 MHz
+     - 1.0004 MHz
+     - 1.0091 MHz
+     - 1.0020 MHz
      - 0.96 to 1.04 MHz
    * - -3 dB corner, low range
-     - 99.90 kHz
-     - 101.70 kHz
-     - 99.70 kHz
+     - 98.96 kHz
+     - 100.68 kHz
+     - 98.97 kHz
      - 96 to 104 kHz
    * - DC gain, high and low range
-     - -0.012, -0.024 dB
-     - -0.009, -0.020 dB
-     - -0.029, -0.033 dB
+     - -0.007, -0.011 dB
+     - -0.005, -0.008 dB
+     - -0.012, -0.017 dB
      - 0 +- 0.3 dB
    * - Gain at 10 times the corner, high and low range
-     - -79.8, -80.0 dB
+     - -79.8, -79.9 dB
      - -79.9, -80.0 dB
      - -79.6, -79.9 dB
      - at most -72 dB
    * - Section Q against its code
-     - -0.03 to +0.00%
-     - -0.13 to +0.20%
-     - -0.37 to -0.08%
+     - -0.02 to +0.03%
+     - -0.17 to +0.10%
+     - -0.16 to -0.00%
      - within 1.5%
    * - Section pole frequency against 1 MHz or 100 kHz
-     - -0.11 to +1.07%
-     - +1.65 to +2.32%
-     - -0.15 to +1.13%
+     - -0.96 to +0.18%
+     - +0.64 to +1.23%
+     - -0.86 to +0.41%
      - within 4%
    * - Output noise, 1 kHz to 1 MHz, high range
-     - 112.2 uVrms
-     - 100.8 uVrms
-     - 119.0 uVrms
-     - at most 100 uVrms at tt (not met)
+     - 82.4 uVrms
+     - 74.2 uVrms
+     - 87.9 uVrms
+     - at most 100 uVrms at tt
    * - Least phase margin of the four OTAs, differential
-     - 63.4 deg
-     - 57.4 deg
-     - 60.1 deg
+     - 59.2 deg
+     - 57.9 deg
+     - 55.5 deg
      - at least 55 deg
    * - Least phase margin of the four OTAs, common mode
-     - 61.2 deg
-     - 65.5 deg
-     - 56.2 deg
+     - 62.0 deg
+     - 66.4 deg
+     - 57.5 deg
      - at least 50 deg
    * - THD, 0.5 Vpp differential, 100 kHz, high range
-     - -108.5 dBc
+     - -106.4 dBc
      -
      -
      - at most -60 dBc
    * - Supply current after calibration, high and low range
-     - 4.98, 1.24 mA
+     - 5.76, 1.43 mA
      -
      -
      - at most 8.8, 2.4 mA
 
-The three mismatch samples at tt calibrated to codes 31, 34 and 33, with the
-high-range corner at 1.0164, 0.9920 and 0.9996 MHz and the low-range corner
-at 100.58, 98.07 and 98.90 kHz. The phase margins hold codes 0, 63 and 32
-at Q codes 00 and 11 in both ranges, with no calibration.
+The three mismatch samples at tt calibrated to codes 30, 31 and 30, with the
+high-range corner at 1.0005, 0.9914 and 0.9995 MHz and the low-range corner
+at 98.99, 98.04 and 98.90 kHz. The phase margins hold codes 0, 63 and 32
+at Q codes 00 and 11 in both ranges, with no calibration. Section A's
+outputs carry 1 pF a side, so that its OTA2 keeps its margin in the high
+range at slow_cold.
 
-Output noise is 1 kHz to 1 MHz in the high range at the Butterworth code; its
-row of 100 uVrms is not met and stands in ``signoff/pending``. By the device
-noise densities at tt, the OTAs give 90.8 uVrms of it (mostly flicker),
-and the resistors and switches most of the rest. The cure is quieter OTAs,
-not built yet. The real-number model of betony4 is not built either.
+Output noise is 1 kHz to 1 MHz in the high range at the Butterworth code. It
+reads 82.4 uVrms at tt, against 112.2 uVrms with the OTA before its
+redesign, whose input noise was 18.2 nV/rtHz against 10.1 now. The
+real-number model of betony4 is not built yet.
 
 The planted fault ``tests/faults/qb_bits_swapped.patch`` swaps section B's
 Q pins, so that its codes 01 and 10 select each other's branch. The CI run
-of d101f0f caught it with ``section_q_held``, both sections' Q at every Q
-code in the high range at code 32 held, which read +30.64% at code 01 and
--23.47% at code 10 at tt against 1.5%, and -0.026 to +0.004% without the
+of aa1ef6c caught it with ``section_q_held``, both sections' Q at every Q
+code in the high range at code 32 held, which read +30.63% at code 01 and
+-23.48% at code 10 at tt against 1.5%, and -0.033 to -0.009% without the
 fault.

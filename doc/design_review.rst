@@ -17,9 +17,9 @@ the fourth-order mode and the drawn network, finding 23 from the first
 sign-off run of betony4, and findings 24 to 31 from a review of the built
 fourth-order mode, of the plan for quiet, matched OTAs and of the time of
 CI. Each was fixed in the plan or in the design, and names the bench, test
-or run that covers it. Findings 20, 22, 24, 25, 26 (its THD case) and 28 to
-30 belong to work not built yet, so their cases stand in
-``signoff/pending``.
+or run that covers it. Findings 20, 22 and 25 belong to work not built yet,
+and the crossings of finding 24 and the THD case of finding 26 have not
+been run on the final core, so their cases stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -302,12 +302,18 @@ or run that covers it. Findings 20, 22, 24, 25, 26 (its THD case) and 28 to
        about 1.5 codes, so some 6% of betony4 parts there would end at 63
        with ``cal_error``. betony4 was never run at the crossings.
      - blocks
-     - The bank's fixed part is to be re-centred so that both top cells
-       calibrate within codes 5 to 58 at every corner and crossing, and
-       betony4's calibrated bench and ``stability4`` are to run at the six
+     - The bank's fixed part is 7812 fF, three codes above the 7560 fF
+       before, and every code fell by exactly three. ``make crossings``
+       also runs betony4's calibrated bench and ``stability4`` at the six
        crossings.
-     - Not built yet. Listed in ``signoff/pending`` (``code_centring``,
-       ``betony4_crossings``).
+     - On the schematic core after the refit, betony calibrates from code 5
+       (ff_wcs_hot) to 55 (ss_bcs_cold) and betony4 from 7 to 58, which
+       fills the window of 5 to 58 with no code to spare (design notes,
+       section 4). In the CI run of aa1ef6c (extracted core) betony finds
+       27, 6 and 54 at tt, slow_cold and fast_hot, with mismatch samples
+       from 5 to 55. The crossings have not been run on the drawn core, so
+       ``code_centring`` and ``betony4_crossings`` stay in
+       ``signoff/pending``.
    * - 25
      - The stability benches rebuild the composition with probes instead of
        instantiating the shipped ``biquad`` and ``biquad4``, so a wiring
@@ -325,10 +331,14 @@ or run that covers it. Findings 20, 22, 24, 25, 26 (its THD case) and 28 to
        ``thd4`` at 100 kHz never exercises it.
      - docs
      - The README says that the R1 select gates see no swing and that the
-       loop selector does. One THD case of betony4 with a tone near f0/3 at
-       slow_cold is to be added.
-     - README section 3. The THD case is not built yet and is listed in
-       ``signoff/pending`` (``thd4_near_corner``).
+       loop selector does. One THD case of betony4 with a 300 kHz tone at
+       slow_cold (``sweeps/thd4_near_corner.toml``, part of ``make
+       crossings``) exercises it.
+     - README section 3. The case read -89.5 dBc at code 9 on the
+       extracted core of the quiet OTA before its last two changes (18 um
+       CMFB bypass, 4.6u nulling resistors and the two-finger vbn source),
+       against -60. It has not been rerun on the final core, so
+       ``thd4_near_corner`` stays in ``signoff/pending``.
    * - 27
      - After a change of qa or qb the code stays valid, but the datasheet
        called the Q pins static and said nothing of recalibration.
@@ -342,32 +352,44 @@ or run that covers it. Findings 20, 22, 24, 25, 26 (its THD case) and 28 to
        controlled sinks, and more gate area on vcmfb lowers its pole (about
        150 MHz now) and with it the common-mode margin.
      - blocks
-     - The CMFB diode's gm scales with the sink gate area, or the sinks are
-       degenerated, and the common-mode margin at low range, codes 0 and
-       63, slow_cold and fast_hot is the acceptance.
-     - Not built yet. Listed in ``signoff/pending`` (``ota_redesign``,
-       ``ota_noise``, ``ota_offset``).
+     - The sinks are 2 um long with three times their old width (240 um2 a
+       side), the CMFB diodes scale with them (16 fingers of 7.5u/2u each,
+       200 uA), and the CMFB bypass capacitors are 0.5 pF, because the
+       wide CMFB pair's gate against the old 0.3 pF made a lag in the
+       common-mode loop (design notes, sections 1 and 6).
+     - In the CI run of aa1ef6c (extracted core) ``ota`` reads 10.10
+       nV/rtHz at tt and an OTA2 offset sigma of 0.460 mV over 30 samples,
+       and ``pm_common_mode`` reads 54.0 deg at fast_hot (low range, OTA2)
+       and 68.9 deg at slow_cold.
    * - 29
      - A sink at half the gm for the same current needs twice the
        saturation voltage, taken from the cascode under x1, and DC gain
        already misses 60 dB at fast_hot and at slow_cold with outputs at
        vcm + 0.2 V.
      - blocks
-     - The sink's Vdsat plus the cascode's Vds stay under the second
-       stage's Vgs at fast_hot and slow_cold, both ranges, and the headroom
-       bench prints the fold node and x1.
-     - Not built yet. Listed in ``signoff/pending`` (``headroom_fold``,
-       ``ota_gain``).
+     - The second-stage NMOS is half as wide (x1 at its Vgs rises), the
+       fold cascodes four times as wide, the cascode-gate diode 1.75u, and
+       every device of the sink mirror is drawn in the sinks' finger width.
+       The headroom bench prints the fold node (``fold_mv``) and x1
+       (``x1_mv``) beside each tail.
+     - ``ota_gain`` reads 61.72 dB at worst (fast_hot) in the CI run of
+       aa1ef6c. At slow_cold in the low range the fold node sits at
+       about 90 mV, under the sinks' Vdsat, as it did before the
+       change (design notes, section 1); the gain there is 68.0 dB.
    * - 30
      - More pair current with the same sinks lets the cascodes cut off
        before the pair steers, lifts the unity-gain frequency out of 110 to
        250 MHz, and moves every figure fitted at today's bandwidth.
      - blocks
-     - Sink current at least the tail, extra in the controlled sinks, Cc
-       rescaled, and every bandwidth fit redone from a tt AC run of the new
-       core before the bank is re-centred.
-     - Not built yet. Listed in ``signoff/pending`` (``ota_redesign``,
-       ``bandwidth_refit``).
+     - The pair keeps its 200 uA tail and the sinks carry 200 uA a side,
+       so the sink current equals the tail, and the fixed sink (75 uA)
+       stays under the PMOS load (100 uA). The Miller capacitor is 2.45 pF.
+       R1 (10.25 and 107.28 kOhm), the qresistor branches and betony4's
+       tap shunts (31.9 kOhm) were refitted from tt runs of the new core
+       (design notes, sections 4 and 9).
+     - In the CI run of aa1ef6c ``ota_unity_gain`` (DC gain times the
+       -3 dB frequency) reads 114.7 to 124.2 MHz over the corners, and
+       ``q_high`` 0.7076 to 0.7083.
    * - 31
      - CI took 59 minutes on 8 cores: the configurations ran one after
        another, betony's rows alone took some 194 CPU-minutes (28
@@ -389,4 +411,7 @@ or run that covers it. Findings 20, 22, 24, 25, 26 (its THD case) and 28 to
        betony4's rows 98.9 and its fault 1.1, the core 11.0. The chain that
        set it is betony's rows on four cores (25.5 minutes) and then its
        faults (3.5); betony4's longest run took 10.9 minutes. The README's
-       section 4 gives the table.
+       section 4 gives the table. With the quiet OTA the run of aa1ef6c took
+       37.3 minutes, over the target of 35: betony's rows grew by the
+       ``ota`` bench's 30 samples of its whole deck and by calibration
+       runs 1 us longer (``ci_time`` in ``signoff/pending``).

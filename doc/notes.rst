@@ -312,6 +312,23 @@ corner or crossing (schematic core, OTA of 119 MHz).
      - 61
      - 55
      - 58
+   * - With the quiet OTA, two mismatch samples of ``ac_high`` at
+       slow_cold and betony4's run at slow_cold stopped on "check_vcm
+       differs between the runs" (CI run of fa0c971): vcm read 56 to
+       65 uV under the operating point's value, against the 50 uV to
+       which ``calibrated.py`` holds the two runs.
+     - While the tap string runs, vref sags by its source resistance and
+       vcm with it by some 4 mV. Once calibration ends vcm settles with
+       the string's 100 kOhm against the decoupling capacitor and the
+       CMFB pairs' gates, which the quiet OTA made four times wider, a
+       time constant of about 0.5 us. In a hand run of the failing
+       sample vcm sat 379, 135 and 65 uV under its final value at 11,
+       11.5 and 11.9 us.
+     - The calibration runs last 13 us and read their levels at 12.9 us.
+       A vcm string of half the resistance settled sooner but cut the
+       common-mode margin at fast_hot from 54.0 to 45.2 deg (betony's
+       ``stability``, extracted core), so the string stays at 200 kOhm a
+       half.
 
 5. Start-up, power-up order and crossings
 =========================================
@@ -940,6 +957,20 @@ the extracted core, or from hand runs of the same decks in copied folders.
        MHz at tt, 1.0090 MHz at slow_cold, 1.0020 MHz at fast_hot and
        1.0048 MHz at ss_bcs_cold, the worst Q error -0.80% at ss_bcs_cold and
        +0.68% at ff_wcs_hot.
+   * - With the quiet OTA, ``pm4_differential`` read 45.3 deg at slow_cold
+       against 55: section A's OTA2 in the high range, crossing at
+       370.7 MHz (CI run of fa0c971, extracted core).
+     - Section A's OTA2 drives only section B's input resistors, while
+       section B's drives the ADC's 2 pF. With that light load and the
+       longer nulling resistor (4.6u) its in-place gain stays above unity
+       to a second crossing, as the OTA bench shows for a resistive load.
+     - Each of section A's outputs carries one 1 pF cmim unit
+       (``cells/biquad4.sp``, and the composition of ``stability4``).
+       In the CI run of aa1ef6c ``stability4`` reads 59.2, 57.9 and 55.5
+       deg at tt, slow_cold and fast_hot. With 2 pF a side the low range
+       fell to 52.6 deg at fast_hot and with 1.5 pF to 54.7 deg
+       (``signoff sim`` of stability4 on copies that also held a vcm string
+       of half its resistance, section 4, extracted core).
 
 10. Fourth-order checks shown to fail
 =====================================
@@ -1111,6 +1142,14 @@ they are good to some 10%.
        runs of a copied run folder, one core each, side by side).
      - PMOS fingers of 20 um and NMOS fingers of 7.5 to 15 um, which keep the
        extracted core near its old device count.
+   * - The clean-clone ``.ci/run`` of aa1ef6c took 37.3 minutes on 8
+       cores, against 29.7 for the run of d101f0f.
+     - betony's rows grew from 98.9 to 134.2 run-minutes: the ``ota`` bench
+       takes 23.8 (33 runs of 0.6 to 0.8 minute, each sample running the
+       whole deck of AC and noise runs on the extracted core), and the
+       calibration transients last 13 us instead of 12 (section 4).
+     - Not yet made: an operating-point bench of its own for the offset
+       samples. Listed in ``signoff/pending`` (``ci_time``).
 
 12. Sign-off checks shown to fail
 =================================

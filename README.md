@@ -22,47 +22,51 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below were made by `signoff run` on `signoff/betony.toml` and `signoff/core.toml` in the whole `.ci/run` on a clean clone of commit d101f0f with an empty HOME, which passed in 29.7 minutes on 8 cores with the three configurations side by side (section 4), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`. Every locked row is met. The items of `signoff/pending` that bear on betony are the project's own, with no locked row: block targets of the plan that are missed, and the offset of the model's calibration path. The rest are betony4's two unmet rows (section 3) and the drawn network, not built yet.
+The figures below were made by `signoff run` on `signoff/betony.toml` and `signoff/core.toml` in the whole `.ci/run` on a clean clone of commit aa1ef6c with an empty HOME (section 4), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The OTA rows are the project's own, from the `ota` bench: both OTAs of the extracted core, each as an inverting stage loaded as in the filter. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`, except the rows marked own. Every row is met. The items of `signoff/pending` that bear on betony are the project's own, with no locked row: block targets of the plan that are missed, the recorded runs not yet made on the final core, and the offset of the model's calibration path. The rest are betony4's model (section 3) and the drawn network, not built yet.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| Corner, high range, calibrated | 0.96 to 1.04 MHz | 1.0081 MHz (0.9948 at tt) | slow_cold | extracted core | `ac_high` |
-| Corner, high range, with mismatch (5 samples a corner) | 0.96 to 1.04 MHz | 0.9897 MHz (span 0.9897 to 1.0087) | fast_hot, sample 1 | extracted core | `ac_high` |
-| Corner, low range, code from the high range | 96 to 104 kHz | 101.60 kHz (99.65 at tt) | slow_cold | extracted core | `ac_low` |
-| DC gain, high range | 0 +- 0.3 dB | -0.015 dB | fast_hot | extracted core | `ac_high` |
-| Pole Q, high range | 0.6964 to 0.7176 | 0.7077 | fast_hot | extracted core | `ac_high` |
-| THD, 0.5 Vpp differential, 100 kHz | at most -60 dBc | -103.9 dBc | fast_hot | extracted core | `thd_high` |
-| Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 84.1 uVrms | tt | extracted core | `noise_high` |
-| Phase margin, differential, each OTA in place, codes 0, 63 and 32 held | at least 55 deg | 60.1 deg | fast_hot | extracted core | `stability` |
-| Phase margin, differential, drawn core, codes 0, 63 and 32 | at least 55 deg | 60.1 deg | fast_hot | extracted core | `stability` (core.toml) |
-| Phase margin, common mode, each OTA in place, codes 0, 63 and 32 held | at least 50 deg | 59.1 deg | fast_hot | extracted core | `stability` |
-| Supply current, high range | at most 4.4 mA | 2.49 mA | tt | extracted core | `idd` |
-| Supply current, low range | at most 1.2 mA | 0.62 mA | tt | extracted core | `idd` |
+| Corner, high range, calibrated | 0.96 to 1.04 MHz | 1.0019 MHz (0.9975 at tt, 0.9948 at fast_hot) | slow_cold | extracted core | `ac_high` |
+| Corner, high range, with mismatch (5 samples a corner) | 0.96 to 1.04 MHz | 1.0135 MHz (span 0.9878 to 1.0135) | slow_cold, sample 5 | extracted core | `ac_high` |
+| Corner, low range, code from the high range | 96 to 104 kHz | 101.39 kHz (100.31 at tt) | slow_cold | extracted core | `ac_low` |
+| DC gain, high range | 0 +- 0.3 dB | -0.006 dB | fast_hot | extracted core | `ac_high` |
+| Pole Q, high range | 0.6964 to 0.7176 | 0.7083 | fast_hot | extracted core | `ac_high` |
+| THD, 0.5 Vpp differential, 100 kHz | at most -60 dBc | -104.9 dBc | fast_hot | extracted core | `thd_high` |
+| Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 62.7 uVrms (84.1 with the OTA before) | tt | extracted core | `noise_high` |
+| Phase margin, differential, each OTA in place, codes 0, 63 and 32 held | at least 55 deg | 55.5 deg | fast_hot | extracted core | `stability` |
+| Phase margin, differential, drawn core, codes 0, 63 and 32 | at least 55 deg | 55.5 deg | fast_hot | extracted core | `stability` (core.toml) |
+| Phase margin, common mode, each OTA in place, codes 0, 63 and 32 held | at least 50 deg | 54.0 deg | fast_hot | extracted core | `stability` |
+| Supply current, high range | at most 4.4 mA | 2.88 mA | tt | extracted core | `idd` |
+| Supply current, low range | at most 1.2 mA | 0.71 mA | tt | extracted core | `idd` |
 | Comparator offset sigma, 30 samples | at most 1.2 mV | 0.76 mV | tt | schematic | `offset` |
 | Comparator trip move, OTA2 common mode +-10 mV | at most 1 mV | 0.029 mV | slow_cold | schematic | `offset_shift` |
-| Input-pair tail headroom | at least 100 mV | 180.4 mV | slow_cold | extracted core | `headroom` |
-| Whole IP, 100 kHz gain after power-up and calibration | 0 +- 0.3 dB | -0.020 dB (-0.010 at tt) | fast_hot | extracted core | `system` |
+| Input-pair tail headroom | at least 100 mV | 189.4 mV | slow_cold | extracted core | `headroom` |
+| OTA input noise, 1 kHz to 1 MHz, flicker included, high range (own) | at most 12 nV/rtHz | 10.10 nV/rtHz (18.2 before) | tt | extracted core | `ota` |
+| OTA2 input offset sigma, 30 samples, high range (own) | at most 0.5 mV | 0.460 mV (0.64 before) | tt | extracted core | `ota` |
+| OTA DC gain, outputs at vcm and vcm -+ 0.2 V, both ranges (own) | at least 60 dB | 61.7 dB (53.4 before) | fast_hot | extracted core | `ota` |
+| OTA unity-gain frequency, DC gain times the -3 dB frequency, high range (own) | 110 to 250 MHz | 114.7 to 124.2 MHz (140 before) | fast_hot, slow_cold | extracted core | `ota` |
+| Whole IP, 100 kHz gain after power-up and calibration | 0 +- 0.3 dB | -0.011 dB (-0.009 at tt) | fast_hot | extracted core | `system` |
 | Calibration finishes by itself | 1 | 1 | every corner | extracted core | `system` |
 | Calibration ends with cal_error clear | 0 | 0 | every corner | extracted core | `system` |
-| Start-up, supply at 90% to both output common modes within 10 mV of the vcm tap | at most 3 us | 0.31 us | slow_cold | extracted core | `system` |
+| Start-up, supply at 90% to both output common modes within 10 mV of the vcm tap | at most 3 us | 0.46 us | slow_cold | extracted core | `system` |
 | LU.b markers (own count) | 0 | 0 | no corner | drawn | `own_rules` |
 | Wide-metal spacing markers (own count) | 0 | 0 | no corner | drawn | `own_rules` |
-| Model corner against the transistors, worse range | at most 2% | 0.21% | fast_hot | model and extracted core | `model` |
-| Model pole frequency against the transistors (own row) | at most 2% | 0.09% | fast_hot | model and extracted core | `model` |
-| Model pole Q against the transistors (own row) | at most 2% | 0.32% | slow_cold | model and extracted core | `model` |
-| Logic bench failures, 2414 checks on each netlist | 0 | 0 | no corner | RTL and gates | `logic` |
-| Logic bench checks, both netlists (own row) | at least 4828 | 4828 | no corner | RTL and gates | `logic` |
+| Model corner against the transistors, worse range | at most 2% | 0.23% | slow_cold | model and extracted core | `model` |
+| Model pole frequency against the transistors (own row) | at most 2% | 0.10% | fast_hot | model and extracted core | `model` |
+| Model pole Q against the transistors (own row) | at most 2% | 0.48% | fast_hot | model and extracted core | `model` |
+| Logic bench failures, 2451 checks on each netlist | 0 | 0 | no corner | RTL and gates | `logic` |
+| Logic bench checks, both netlists (own row) | at least 4902 | 4902 | no corner | RTL and gates | `logic` |
 | Noisy calibrations that set cal_error (own row) | at most 5% | 0% | no corner | RTL | `logic` |
 | Logic outputs unknown after reset | 0 | 0 | no corner | RTL and gates | `logic` |
 | Setup slack of `cal_logic`, slow and fast, 5% derate | at least 0 ns | 8.22 ns | slow and fast | routed | `flow` |
 | Hold slack of `cal_logic`, slow and fast, 5% derate | at least 0 ns | 0.092 ns | slow and fast | routed | `flow` |
 | Routing violations of `cal_logic` | 0 | 0 | no corner | routed | `flow` |
-| Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0081 MHz | slow_cold | extracted core | `ac_high` |
-| Stretch: THD | at most -70 dBc | -103.9 dBc | fast_hot | extracted core | `thd_high` |
+| Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0019 MHz | slow_cold | extracted core | `ac_high` |
+| Stretch: THD | at most -70 dBc | -104.9 dBc | fast_hot | extracted core | `thd_high` |
 
-The stretch row on the corner judges the three nominal runs only; all 15 mismatch samples lie within 2% (0.9897 to 1.0087 MHz). Every figure of the table is that of the CI runs of 7c5644a and a2f704a to the digits given, except the comparator's two rows, whose bench now bisects to 16 uV (0.7621 mV against 0.7633, and 0.029 mV against 0.028, design notes, section 11). Between those runs and this one the bench clock became XSPICE's square source, the co-simulation tick 1 ns with a 2 ns output delay, the phase margins held codes with no calibration, and the supply runs shorter (design notes, section 11). The calibrated code is 31 at tt, 9 at slow_cold and 57 at fast_hot; the system bench found 10 at slow_cold. The start-up reads 0.07 us at tt and zero at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The six planted faults of the two configurations were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), each Miller capacitor drawn as one cmim unit where it needs two (`tests/faults/miller_single_unit.patch`) by the core's differential phase margin (41.9 deg against 55, at fast_hot), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.49 to 6.54%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (14.7 to 14.8%), the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (94 failures), and the upper check ramp at k + 1 (`tests/faults/upper_check_next_code.patch`) by `logic_noisy_error` (15.62% of the noisy calibrations set cal_error). The logic bench judges the code exactly against the plant's threshold, checks the sample pulse and the outputs after calibration, and runs calibrations with a noisy comparator. The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The mismatch spread of the calibrated corner over 30 samples at tt and slow_cold (the command of `make mismatch` with -j 7, on the sources of 3fa1e3a, extracted core) is in `doc/mismatch.rst`: corner sigma 7.4 kHz at tt and 6.9 kHz at slow_cold, worst 1.0178 and 1.0179 MHz, with every sample's operating point found. The crossings of the ranges (`make crossings` at a41dde7, extracted core) are in `doc/crossings.rst`: every figure met its row, and the least differential phase margin is 58.12 deg at ss, 1.08 V, 85 C with bcs passives.
+The "before" figures are those of the OTA of the CI runs of d101f0f and 464e81a: noise, offset and gain from the `ota` bench on the schematic of that OTA, and 140 MHz its in-place gain-bandwidth from the `model` bench. The calibrated code is 27 at tt, 6 at slow_cold and 54 at fast_hot, and the mismatch samples lie between codes 5 and 55; the bank's fixed part was raised by three codes for the crossings (design review finding 24). The start-up reads 0 at tt and at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The six planted faults of the two configurations were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), two of the three cmim units of each Miller capacitor (`tests/faults/miller_single_unit.patch`) by the core's differential phase margin (46.1 deg against 55, at fast_hot), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.30 to 6.37%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (15.16 to 15.25%), the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (162 failures), and the upper check ramp at k + 1 (`tests/faults/upper_check_next_code.patch`) by `logic_noisy_error` (7.81% of the noisy calibrations set cal_error). The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The recorded runs outside CI (`make mismatch`, `make crossings`, `make drift`, `make calibration-sweep`) have not been made on the final core, so `doc/mismatch.rst`, `doc/crossings.rst`, `doc/drift.rst` and `doc/calibration_sweep.rst` still hold earlier runs made with the OTA before, and `signoff/pending` lists them.
 
-The core (29511 um2) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. Each OTA's input pair and its NMOS fold sinks are common-centroid arrays with end dummies, and its two outputs are wired alike. The drawing helpers (rectangles, vias, device rows, ties, pins, MIM plates) are in `layout/draw.tcl`, which every cell script sources. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
+The core (45894 um2, 485 MOS devices once extracted) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. Each OTA's input pair and its NMOS fold sinks are common-centroid arrays with end dummies, the sinks' mirror devices are drawn in the sinks' own finger width, and its two outputs are wired alike (67.3 and 66.9 fF of wiring). PMOS fingers are 20 um wide, so that the extracted core holds about as many devices as the core of the OTA before (419), because the extracted netlist has one device a finger and a transient's time follows the device count (design notes, section 11). The drawing helpers (rectangles, vias, device rows, ties, pins, MIM plates) are in `layout/draw.tcl`, which every cell script sources. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
 
 ![Core layout](doc/core_layout.png)
 
@@ -95,28 +99,28 @@ A section's Q and pole frequency are those of its dominant pole pair, from `meas
 
 The code sets R2 C in proportion to the ladder's ratio of ramp drive to threshold, which was set for betony's -3 dB corner. betony's R1 is predistorted for the plain second-order fit, so at its calibrated code its dominant pair has Q 0.688 and its -3 dB corner lies 2.7% under the pair's pole frequency (`ac_high` at tt, schematic core); betony4's corner lies on its pairs' pole frequency. On betony's ratio alone betony4 calibrated 1.7% high at tt and 3.0% high at slow_cold (CI run of 8756e6b, design review finding 23). `calresistor` shunts the two ladder units between the drive and threshold taps with 31.9 kOhm of rppd each, which raises the drive against the threshold by 1.8% in betony4 alone and puts its corner beside betony's: code 33 and 1.0002 MHz at tt against betony's code 30 and 0.9974 MHz on the bank of 7.56 pF (`betony4` and `ac_high` at tt, schematic core, OTA of 119 MHz). The rise puts betony4 two to three codes above betony at every corner, which the re-centred bank takes (design notes, section 4). The front end brings its threshold taps out for the shunts, and betony leaves them open.
 
-The figures below come from `signoff run signoff/betony4.toml` in the CI run of d101f0f (section 2), with the corners of the lock written in `signoff/betony4.toml`. The benches simulate the extracted core in both sections, with the network's cells as schematics; the Netlist column says "extracted core" for these. The `betony4` bench runs one calibration transient with `cal_logic` per corner and mismatch sample, then every AC case and the noise from that code. `stability4` holds codes 0, 63 and 32 with no calibration, and `betony4_held` sweeps both sections at every Q code in the high range at code 32 held, with no calibration.
+The figures below come from `signoff run signoff/betony4.toml` in the CI run of aa1ef6c (section 2), with the corners of the lock written in `signoff/betony4.toml`. The benches simulate the extracted core in both sections, with the network's cells as schematics; the Netlist column says "extracted core" for these. The `betony4` bench runs one calibration transient with `cal_logic` per corner and mismatch sample, then every AC case and the noise from that code. `stability4` holds codes 0, 63 and 32 with no calibration, and `betony4_held` sweeps both sections at every Q code in the high range at code 32 held, with no calibration.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| Corner, high range, calibrated, Butterworth code | 0.96 to 1.04 MHz | 1.0202 MHz (1.0087 at tt, 1.0068 at fast_hot) | slow_cold | extracted core | `betony4` |
-| Corner, high range, with mismatch (3 samples at tt) | 0.96 to 1.04 MHz | 1.0164 MHz (span 0.9920 to 1.0164) | tt, sample 1 | extracted core | `betony4` |
-| Corner, low range, code from the high range | 96 to 104 kHz | 101.70 kHz (99.90 at tt, 99.70 at fast_hot) | slow_cold | extracted core | `betony4` |
-| DC gain, both ranges | 0 +- 0.3 dB | -0.033 dB | fast_hot, low range | extracted core | `betony4` |
+| Corner, high range, calibrated, Butterworth code | 0.96 to 1.04 MHz | 1.0091 MHz (1.0004 at tt, 1.0020 at fast_hot) | slow_cold | extracted core | `betony4` |
+| Corner, high range, with mismatch (3 samples at tt) | 0.96 to 1.04 MHz | 0.9914 MHz (span 0.9914 to 1.0005) | tt, sample 2 | extracted core | `betony4` |
+| Corner, low range, code from the high range | 96 to 104 kHz | 98.96 kHz (100.68 at slow_cold, 98.97 at fast_hot) | tt | extracted core | `betony4` |
+| DC gain, both ranges | 0 +- 0.3 dB | -0.017 dB | fast_hot, low range | extracted core | `betony4` |
 | Gain at 10 times the corner, both ranges | at most -72 dB | -79.6 dB | fast_hot, high range | extracted core | `betony4` |
 | Calibration ends with cal_error clear | 0 | 0 | every corner | extracted core | `betony4` |
-| Each section's dominant-pair Q against its code, every code, both ranges | within 1.5% | -0.37% (section A, code 11, high range) | fast_hot | extracted core | `betony4` |
-| Each section's pole frequency against 1 MHz or 100 kHz, every code, both ranges | within 4% | +2.32% (section B, code 00, high range) | slow_cold | extracted core | `betony4` |
-| Each section's dominant-pair Q against its code, every code, high range, code 32 held (own row for the planted fault) | within 1.5% | -0.026% | tt | extracted core | `betony4_held` |
-| THD, 0.5 Vpp differential, 100 kHz, high range | at most -60 dBc | -108.5 dBc | tt | extracted core | `thd4` |
-| Output noise, 1 kHz to 1 MHz, high range | at most 100 uVrms | **112.2 uVrms, unmet, pending** | tt | extracted core | `betony4` |
-| Supply current, high range, after calibration | at most 8.8 mA | 4.98 mA | tt | extracted core | `idd4` |
-| Supply current, low range, after calibration | at most 2.4 mA | 1.24 mA | tt | extracted core | `idd4` |
-| Phase margin, differential, each of the four OTAs in place, Q codes 00 and 11 | at least 55 deg | 57.4 deg (section A's OTA2, high range, code 63) | slow_cold | extracted core | `stability4` |
-| Phase margin, common mode, each of the four OTAs in place, Q codes 00 and 11 | at least 50 deg | 56.2 deg (section B's OTA1, low range, code 63) | fast_hot | extracted core | `stability4` |
+| Each section's dominant-pair Q against its code, every code, both ranges | within 1.5% | -0.17% | slow_cold | extracted core | `betony4` |
+| Each section's pole frequency against 1 MHz or 100 kHz, every code, both ranges | within 4% | +1.23% | slow_cold | extracted core | `betony4` |
+| Each section's dominant-pair Q against its code, every code, high range, code 32 held (own row for the planted fault) | within 1.5% | -0.033% | tt | extracted core | `betony4_held` |
+| THD, 0.5 Vpp differential, 100 kHz, high range | at most -60 dBc | -106.4 dBc | tt | extracted core | `thd4` |
+| Output noise, 1 kHz to 1 MHz, high range | at most 100 uVrms | 82.4 uVrms (112.2 with the OTA before) | tt | extracted core | `betony4` |
+| Supply current, high range, after calibration | at most 8.8 mA | 5.76 mA | tt | extracted core | `idd4` |
+| Supply current, low range, after calibration | at most 2.4 mA | 1.43 mA | tt | extracted core | `idd4` |
+| Phase margin, differential, each of the four OTAs in place, Q codes 00 and 11 | at least 55 deg | 55.5 deg (section B's OTA2, low range, code 63) | fast_hot | extracted core | `stability4` |
+| Phase margin, common mode, each of the four OTAs in place, Q codes 00 and 11 | at least 50 deg | 57.5 deg | fast_hot | extracted core | `stability4` |
 | Model against the transistors | at most 2% | **not built, pending** | | | `model4` |
 
-Every betony4 figure of the table is the one that the CI run of a2f704a read, to the digits given, and betony4's configuration ended SIGNOFF OPEN on the two rows of `signoff/pending`. Every betony4 row is met except those two. The noise row reads 112.2 uVrms; by the device noise densities that the bench writes, the OTAs give 90.8 uVrms of it (section B 73.9, section A 52.7, mostly flicker) and the resistors and switches 65.9, so its cure is quieter OTAs (14 nV/rtHz or less over the band, `ota_noise` on the pending list), not built yet. The real-number model of betony4 (`model4`) is not built yet either. The calibrated code is 32 at tt, 10 at slow_cold and 59 at fast_hot, and 31, 34 and 33 in the three mismatch samples. The planted fault `tests/faults/qb_bits_swapped.patch`, which swaps section B's Q pins so that its codes 01 and 10 select each other's branch, was caught by `section_q_held` (+30.64% at code 01 and -23.47% at code 10, at tt) in 1.1 minutes; the CI runs before aimed it at `corner4_high_typical`, a calibrated run of some 10 minutes (1.1246 MHz at tt). The datasheet, `doc/datasheet.rst` section 10, gives the figures of each corner.
+betony4's configuration ended SIGNOFF OPEN on `model4_agreement` alone, the row of the real-number model of betony4, which is not built yet. Every other betony4 row is met. The noise row reads 82.4 uVrms at tt against 112.2 with the OTA before, because the OTAs now average 10.1 nV/rtHz over the band against 18.2. The calibrated code is 30 at tt, 8 at slow_cold and 57 at fast_hot, and 30, 31 and 30 in the three mismatch samples. Section A's outputs carry 1 pF a side, because A's OTA2, loaded only by B's input resistors, had 45.3 deg at slow_cold (design notes, section 10). The planted fault `tests/faults/qb_bits_swapped.patch`, which swaps section B's Q pins so that its codes 01 and 10 select each other's branch, was caught by `section_q_held` (+30.63% and -23.48% at tt). The datasheet, `doc/datasheet.rst` section 10, gives the figures of each corner.
 
 ## 4. Use
 
@@ -128,25 +132,25 @@ The three commands below work on a fresh clone.
 |---|---|
 | `make layout` | Builds `build/layout/core.gds` from `layout/core.tcl` in Magic and adds EXTBlock over the rppd resistors (`layout/rppd_mark.py`). |
 | `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
-| `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml`, `signoff/betony4.toml` and `signoff/core.toml` side by side on 4, 4 and 1 cores (`SHARES` in the Makefile), prints each one's output once it has ended, and prints `signoff/pending`. It fails if any of the three fails; `signoff/betony4.toml` ends SIGNOFF OPEN while its two rows on the pending list are unmet. |
+| `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml`, `signoff/betony4.toml` and `signoff/core.toml` side by side on 4, 4 and 1 cores (`SHARES` in the Makefile), prints each one's output once it has ended, and prints `signoff/pending`. It fails if any of the three fails; `signoff/betony4.toml` ends SIGNOFF OPEN while its row on the pending list (the model of betony4) is unmet. |
 
-The whole `.ci/run` on a clean clone of d101f0f took 29.7 minutes on 8 cores, against an aim of 30 and 59 minutes for the CI run of a2f704a. The table below gives each configuration's runs as that run made them, counting each run as one core for the time between its run folder's first and last files (the logic bench runs its two netlists on two). The chain that set the wall time is betony's: its rows ended after 25.5 minutes on its four cores and its planted faults, which rerun the model and logic benches, 3.5 minutes later. betony4's longest run is its calibrated bench at slow_cold (10.9 minutes), and its configuration ended at 27.2 minutes. The margin is thin, so a run on a busier machine can pass 30 minutes. A second whole `.ci/run` on a clean clone of 464e81a, whose benches differ only in the drivers' shared reading of signoff's environment, passed in 27.6 minutes and wrote each configuration's `values.csv` byte for byte as the run of d101f0f.
+The whole `.ci/run` on a clean clone of aa1ef6c took 37.3 minutes on 8 cores, over the target of 35 and the aim of 30 (29.7 minutes for the CI run of d101f0f with the OTA before). The table below gives each configuration's runs as that run made them, counting each run as one core for the time between its run folder's first and last files (the logic bench runs its two netlists on two). The chain that set the wall time is betony's: its rows ended after 32.8 minutes on its four cores and its planted faults, which rerun the model and logic benches, 3.7 minutes later. Against the run of d101f0f, betony's rows grew by 35 run-minutes: the new `ota` bench takes 23.8 (its 30 offset samples run its whole deck of AC and noise runs, about 0.7 minute each on the extracted core), and the calibration transients some 10% more, because they now last 13 us so that vcm settles before the check levels are read. An operating-point bench of its own for the offset samples would take most of the first back; `signoff/pending` lists the time as `ci_time`.
 
 | Configuration | Cores | Rows, run-minutes | Planted faults, run-minutes | Ended after | Longest runs |
 |---|---|---|---|---|---|
-| `signoff/betony.toml` | 4 | 98.9 | 14.5 | 29.0 min | `system` 6.1 min each at 3 corners, `thd_high` 4.4, `ac_high` 2.2 to 2.5 (18 runs, 41.3 in all) |
-| `signoff/betony4.toml` | 4 | 98.9 | 1.1 | 27.2 min | `thd4` 12.6 min, `betony4` 8.9 to 10.9 (6 runs, 57.3 in all), `idd4` 8.3, `stability4` 6.1 to 6.8 |
-| `signoff/core.toml` | 1 | 6.8, with drc | 4.2 | 5.5 min | `drc` 2.1 min, `stability` 0.9 to 1.9 |
+| `signoff/betony.toml` | 4 | 134.2 | 26.1 | 36.5 min | `system` 6.0 to 6.2 min at 3 corners, `thd_high` 4.8 to 4.9, `ac_high` 2.4 to 2.8 (18 runs, 46.5 in all), `ota` 0.6 to 0.8 (33 runs, 23.8 in all) |
+| `signoff/betony4.toml` | 4 | 103.1 | 2.4 | 28.1 min | `thd4` 13.2 min, `betony4` 9.5 to 11.1 (6 runs, 59.9 in all), `idd4` 9.0, `stability4` 6.1 to 7.2 |
+| `signoff/core.toml` | 1 | 4.8, with drc | 7.0 | 5.4 min | `stability` 0.9 to 2.0, `miller_single_unit` 2.6 |
 
 The datasheet is `doc/datasheet.rst`. The recorded runs below lie outside CI, and their results are kept in `doc/`.
 
 | Command | What it does |
 |---|---|
-| `make crossings` | Runs the headroom, offset, offset_shift, ac_high and stability benches on the extracted core at the six crossings of the ranges (`sweeps/crossings.toml`) and writes `doc/crossings.rst` (`sweeps/crossings_table.py`). |
+| `make crossings` | Runs the headroom, offset, offset_shift, ac_high and stability benches on the extracted core at the six crossings of the ranges (`sweeps/crossings.toml`), betony4's calibrated bench and `stability4` at the same crossings (`sweeps/crossings4.toml`) and one THD run of betony4 with a 300 kHz tone at slow_cold (`sweeps/thd4_near_corner.toml`), and writes `doc/crossings.rst` (`sweeps/crossings_table.py`). |
 | `make mismatch` | Runs ac_high with 30 mismatch samples at tt and slow_cold on the extracted core and writes the corner and Q spread to `doc/mismatch.rst` (`sweeps/mismatch_table.py`). |
 | `make power-order` | Runs the system bench with iref 5 us late against rst_n (`benches/system_iref_late.sp`). Its result is in `doc/notes.rst`. |
 | `make calibration-sweep` | Calibrates the real-number model with `cal_logic` over RC from 0.74 to 1.46 of nominal and writes the corner error of both ranges, calibrated and at code 32, to `doc/calibration_sweep.rst` (`sweeps/calibration_sweep.py`). |
-| `make drift` | Runs the AC response at tt with code 31 held at -40, 27 and 85 C on the extracted core (`sweeps/drift.toml`) and writes `doc/drift.rst` (`sweeps/drift_table.py`). |
+| `make drift` | Runs the AC response at tt with a code held (`benches/held_code.inc`, still 31, the code at tt before the bank was re-centred) at -40, 27 and 85 C on the extracted core (`sweeps/drift.toml`) and writes `doc/drift.rst` (`sweeps/drift_table.py`). |
 | `make datasheet-plots` | Runs ac_high and ac_low at the three corners and the calibration trace at tt (`sweeps/datasheet.toml`), and draws `doc/ac_response.png` and `doc/calibration_transient.png` (`sweeps/datasheet_plots.py`). |
 
 `.ci/run` installs what `make test` needs and calls it.

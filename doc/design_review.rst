@@ -335,9 +335,9 @@ been run on the final core, so their cases stand in ``signoff/pending``.
        slow_cold (``sweeps/thd4_near_corner.toml``, part of ``make
        crossings``) exercises it.
      - README section 3. The case read -89.5 dBc at code 9 on the
-       extracted core of the quiet OTA before its last two changes (18 um
-       CMFB bypass, 4.6u nulling resistors and the two-finger vbn source),
-       against -60. It has not been rerun on the final core, so
+       extracted core of the quiet OTA before its last changes (the sink
+       mirror's finger widths, the 18 um CMFB bypass, the 4.6u nulling
+       resistors and the two-finger vbn source), against -60. It has not been rerun on the final core, so
        ``thd4_near_corner`` stays in ``signoff/pending``.
    * - 27
      - After a change of qa or qb the code stays valid, but the datasheet

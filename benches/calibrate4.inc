@@ -12,11 +12,8 @@
 set num_threads=1
 save vdd outp outn cal_done cal_error c0 c1 c2 c3 c4 c5
 + xdut.xbiquad.bpbp xdut.xbiquad.bpbn xdut.xbiquad.vcm
-* vcm sags with vref while the tap string runs and settles with a time
-* constant of some 0.5 us once calibration ends. At 11.9 us it still sat up
-* to 65 uV under the operating point's value in mismatch samples at
-* slow_cold, over the 50 uV to which calibrated.py holds the two runs, so
-* the levels are read 1 us later.
+* 13 us and levels read at 12.9 us, after vcm has settled (calibrate.inc
+* gives the reason)
 tran 2n 13u 0 10n
 meas tran vfull find v(vdd) at=0.4u
 let t_read = 12.9u

@@ -33,6 +33,7 @@ xcorea   sum1b_a sum1a_a x1p x1n bpap bpan sum2b_a sum2a_a x2p x2n ap an
 xseca    inp inn sum1a_a sum1b_a bpap bpan sum2a_a sum2b_a ap an rlo rhi hi
 +        t0 t1 t2 t3 t4 t5 rnd 0 0 vdd 0                          section
 xr1a     bpap bpan sum1a_a sum1b_a hi qa0 qa1 vdd 0               qresistor
+* section A's output load, as in biquad4.sp
 xloadap  ap   0    cap_cmim w=25.8u l=25.8u
 xloadan  an   0    cap_cmim w=25.8u l=25.8u
 

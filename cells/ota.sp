@@ -126,7 +126,7 @@ xcsb  senn scm  cap_cmim w=18u l=18u
 * The cmfb sinks load vcmfb with about six times the old gate area. The
 * diode runs at 200 uA (16 fingers of 7.5u, the sinks' density and finger
 * width), 3.2 times the old current, so the vcmfb pole keeps the
-* common-mode margin at 53.0 deg in the low range at fast_hot. The pair is 10 fingers of 20u so that its gm keeps
+* common-mode margin at 53.0 deg in the low range at fast_hot (schematic core). The pair is 10 fingers of 20u so that its gm keeps
 * the output common mode within 8 mV of vcm at every corner.
 xmct  ctail ib    vdd   vdd   sg13_lv_pmos w=320u  l=1u    ng=16 as=66.8p ad=60.8p ps=86.7u pd=6.08u
 xmc1  vcmfb scm   ctail ctail sg13_lv_pmos w=200u  l=0.5u  ng=10 as=44p   ad=38p   ps=84.4u pd=3.8u

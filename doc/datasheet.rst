@@ -315,7 +315,7 @@ project's own, and the following table gives them from the same run.
 Before its redesign the OTA read 18.2 nV/rtHz, an OTA2 offset sigma of
 0.64 mV, 53.4 dB of gain at fast_hot (``ota`` on its schematic) and a
 gain-bandwidth of 140 MHz in place (``model``). The quiet OTA has a pair of
-48 fingers of 10u/0.5u a side, fold sinks of 240 um2 a side at 2 um length
+24 fingers of 20u/0.5u a side (480 um wide), fold sinks of 240 um2 a side at 2 um length
 and PMOS loads of 2 um, so the sinks' gm is less against the pair's and their
 flicker and mismatch fall with their area.
 

@@ -19,8 +19,8 @@ Q_CODES = (0.5000, 0.5412, 0.7071, 1.3066)
 RANGES = {"1": ("high", 1e6), "0": ("low", 100e3)}
 STOPBAND_RATIO = 10
 BLOCKS = {"xcore": "OTAs and bias", "xsec": "R2, R3, R4, banks and switches", "xr1": "R1",
-          "xfront": "ladder and comparator", "xcal": "calibration tap shunts"}
-SHARED = ("xfront", "xcal")
+          "xfront": "ladder and comparator"}
+SHARED = ("xfront",)
 FLICKER = ("flicker", "_1overf", "1/f noise")
 SPLIT_TOLERANCE = 0.01
 

@@ -15,7 +15,7 @@ xhold    0 0 0 0 dec 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 rnd cal reset sample
 * network.sp, the design's values, so that a slip there shows as a model error.
 .param vport=0.4
 xr       ra rb hi vdd 0 resistor rh=15.12k rl=154.3k
-xr1      qa qb hi vdd 0 resistor rh=10.25k rl=107.28k
+xr1      qa qb hi vdd 0 resistor rh=10.527k rl=108.50k
 xc       co cv t0 t1 t2 t3 t4 t5 rnd vdd 0 capbank
 vra      ra 0 dc {vport} ac 1
 vrb      rb 0 dc {vport}

@@ -3,7 +3,6 @@
 * ----------------------------------------------------------------------------
 .include ../cells/section.sp
 .include ../cells/frontend.sp
-.include ../cells/calresistor.sp
 .include sources.inc
 .include hold.inc
 .param iref_dc=20u held_code=32 qa=0 qb=0
@@ -44,8 +43,7 @@ xsecb    ap an sum1a_b sum1b_b bpbp bpbn sum2a_b sum2b_b outp outn rlo rhi hi
 +        t0 t1 t2 t3 t4 t5 rnd cal reset vdd 0                    section
 xr1b     bpbp bpbn sum1a_b sum1b_b hi qb0 qb1 vdd 0               qresistor
 
-xfront   outp outn vref vcm rlo rhi tlo thi cal sample strobe dec vdd 0   frontend
-xcal     rlo rhi tlo thi 0                                        calresistor
+xfront   outp outn vref vcm rlo rhi cal sample strobe dec vdd 0          frontend
 
 * voltage probe from driver side x to load side y, current probe into x
 vp1p     bpap  x1p  dc 0 ac 0

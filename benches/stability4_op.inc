@@ -6,8 +6,7 @@
 * 1 pS from every node to ground helps this run find the point; the probe
 * run starts from it as a nodeset and solves its own without the 1 pS. At
 * slow_cold, low range, Q code 00, code 32, the operating point fell back to
-* a transient op without it (CI run of 7c5644a, with the tap shunts at
-* 58.4 kOhm; the same case passed at 26.4 kOhm), and converged with it in
+* a transient op without it (CI run of 7c5644a), and converged with it in
 * a hand run of a copy of that deck, as did its probe run.
 .option rshunt=1e12
 

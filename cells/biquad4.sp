@@ -4,7 +4,6 @@
 .include core.sp
 .include section.sp
 .include frontend.sp
-.include calresistor.sp
 
 .subckt biquad4 inp inn outp outn vref iref hi qa0 qa1 qb0 qb1 t0 t1 t2 t3 t4
 + t5 rnd cal reset sample strobe dec vdd vss
@@ -48,10 +47,5 @@ xr1b     bpbp bpbn sum1a_b sum1b_b hi qb0 qb1 vdd vss            qresistor
 * ============================================================================
 * Calibration front end, on B's outputs
 * ============================================================================
-xfront   outp outn vref vcm rlo rhi tlo thi cal sample strobe dec vdd vss frontend
-
-* Shunts across the ladder's outer units, between the drive and threshold
-* taps, which raise betony4's calibration ratio by 1.0 % (calresistor.sp
-* gives the reason)
-xcal     rlo rhi tlo thi vss                                      calresistor
+xfront   outp outn vref vcm rlo rhi cal sample strobe dec vdd vss        frontend
 .ends biquad4

@@ -7,13 +7,13 @@
 * plate sides
 * Square cap_cmim of side s gives 1.5 s^2 + 0.16 s fF (s in um), area plus
 * the fringe term of the model, so each side below is solved for its value.
-* cfix is three codes above the 7560 fF of the first cut. On that bank
-* betony calibrated from code 8 (ff_wcs_hot) to 58 (ss_bcs_cold), and
-* betony4 with its tap shunts two to three codes higher, up to 61 (ac_high
-* and betony4 benches at the corners and crossings, schematic core). Every
-* code falls by exactly three, which puts both cells within codes 5 to 58
-* and fills that window.
-.param cfix   = 7812
+* cfix centres the calibrated codes in the bank. betony calibrates from
+* code 5 (ff_wcs_hot) to 57 (ss_bcs_cold), and betony4 to the same codes at
+* both ends (ac_high at every corner and crossing, betony4 at ff_wcs_hot and
+* ss_bcs_cold, extracted core), inside the window of codes 5 to 58. The
+* spare code is left at the top, where a code is the smaller share of C and
+* mismatch spreads over more codes.
+.param cfix   = 7980
 .param cunit  = 84
 .param s_fix  = {(sqrt(0.0256 + 6*cfix) - 0.16)/3*1u}
 .param s_rnd  = {(sqrt(0.0256 + 3*cunit) - 0.16)/3*1u}

@@ -14,16 +14,16 @@
 .param runit  = 1160
 .param wunit  = 6u
 .param lunit  = {(runit - 70e-6/wunit)*(wunit + 0.012e-6)/260}
-* The two middle units are 4.1 % long, which lifts the unloaded ramp drive
-* against the threshold by 2.0 %. During a ramp R2 draws about 6.6 uA from
-* rhi into rlo against 85 uA in the string, which lowers that ratio by 3.9 %
-* (nodal solution of the loaded string). Both are ratios of rppd, so they track over
-* corners. The comparator's lag at the ramp rate adds its own share, and
-* the 4.1 % was set from the calibrated corner at tt rather than from these
-* terms alone. It was kept for the OTA of 119 MHz with R1 refitted: 0.9974
-* MHz at tt, 1.0020 MHz at slow_cold and 0.9948 MHz at fast_hot (ac_high,
-* schematic core).
-.param rmid   = {1.041*runit}
+* The two middle units are 9.7 % long, which lifts the unloaded ramp drive
+* against the threshold by 4.6 %. During a ramp R2 draws about 6.6 uA from
+* rhi into rlo against 84 uA in the string, which lowers that ratio by 3.8 %
+* (nodal solution of the loaded string). Both are ratios of rppd, so they
+* track over corners. The comparator's lag at the ramp rate adds its own
+* share, so the 9.7 % was set from the calibrated corner at tt, with R1 set
+* for the dominant pole pair, rather than from these terms alone: 1.0005 MHz
+* at tt, 0.9998 MHz at slow_cold and 0.9955 MHz at fast_hot (ac_high,
+* extracted core). betony4 calibrates to the same code on the same ratio.
+.param rmid   = {1.097*runit}
 .param lmid   = {(rmid - 70e-6/wunit)*(wunit + 0.012e-6)/260}
 .param s_dec  = {(sqrt(0.0256 + 6*2000) - 0.16)/3*1u}
 

@@ -312,6 +312,16 @@ corner or crossing (schematic core, OTA of 119 MHz).
      - 61
      - 55
      - 58
+
+The rows below follow the bank's re-centring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
    * - With the quiet OTA, two mismatch samples of ``ac_high`` at
        slow_cold and betony4's run at slow_cold stopped on "check_vcm
        differs between the runs" (CI run of fa0c971): vcm read 56 to
@@ -329,6 +339,38 @@ corner or crossing (schematic core, OTA of 119 MHz).
        common-mode margin at fast_hot from 54.0 to 45.2 deg (betony's
        ``stability``, extracted core), so the string stays at 200 kOhm a
        half.
+   * - The dominant pole pair's Q, which the locked row ``q_high`` now
+       reads, was 0.6886 at tt against at least 0.6964, where the plain
+       second-order fit read 0.7079 (``ac_high`` at tt, extracted core,
+       code 27, run before any change). The -3 dB corner lay 2.7% under
+       the pair's pole frequency (0.9975 against 1.0253 MHz).
+     - R1 (10.25 and 107.28 kOhm) was set for the plain fit up to twice
+       the corner, which reads the phase of the OTAs' far poles and zero
+       as some 3% more Q. The OTAs lift the pair's Q by only 1.56% in the
+       high range, so R1 sat 2.6% low.
+     - R1 is 10.527 and 108.50 kOhm, the values of the qresistor branch
+       for Q 0.7071: the pair reads 0.7075 and 0.7068 in the high and low
+       range at code 27, and the corner rose to 1.0248 MHz (``ac_high``
+       and ``ac_low`` at tt). The two middle ladder units went from 4.1%
+       to 9.7% long, which raises the loaded ratio of ramp drive to
+       threshold by 2.46% (nodal solution): 1.0005, 0.9998 and 0.9955 MHz
+       at tt, slow_cold and fast_hot, and 98.96, 99.59 and 98.33 kHz in
+       the low range. betony4 found the same code as betony at tt on that
+       ratio without its tap shunts (1.0004 MHz), so ``calresistor`` and
+       the front end's threshold-tap ports are gone. The codes rose by
+       three to four (30, 9 and 58 at tt, slow_cold and fast_hot on the
+       7812 fF bank). A first re-centring to 7728 fF moved them up by one
+       more, the wrong way (8 at ff_wcs_hot, 60 at ss_bcs_cold);
+       ``cfix`` is now 7980 fF, which gives betony 5 (ff_wcs_hot), 7
+       (slow_cold), 28 (tt), 56 (fast_hot) and 57 (ss_bcs_cold), and
+       betony4 5 and 57 at ff_wcs_hot and ss_bcs_cold. The pair's Q spans
+       0.7036 (ss_bcs_cold) to 0.7100 (ff_wcs_hot) over the corners and
+       crossings. The model's defaults of R1, ``C_FIXED`` and the tap
+       ratios follow. Every figure here is from ``signoff sim`` of one
+       bench at one corner or crossing (``sweeps/crossings.toml`` and
+       ``sweeps/crossings4.toml`` for the crossings), extracted core; the
+       corners and two crossings ran on the 7728 fF bank, whose codes are
+       those above plus three.
 
 5. Start-up, power-up order and crossings
 =========================================
@@ -734,6 +776,17 @@ names a make target.
        and 4902 checks, the floor raised to that count (``logic`` at tt).
        On patched copies the upper check at k + 1 read 7.81% against 5%
        and the trial bit shift 162 failures.
+   * - With the bank's fixed part at 7980 fF in the model, ``logic_checks``
+       read 4900 against its floor of 4902, with no failure.
+     - A sweep over a fixed span of capacitance scale covers more codes as
+       the fixed part grows, and one more plant lay below code 0, where
+       the search has no lower check ramp and one sample check fewer.
+     - The plants sit at equal steps of threshold code from 74 down to -8,
+       so the count no longer follows the fixed part: 2483 checks on the
+       RTL with 7812 and with 7980 fF (hand runs of the RTL bench), and
+       4966 on both netlists with 67 noisy calibrations (``logic``), the
+       floor raised to that count. On patched copies the upper check at
+       k + 1 read 8.96% against 5% and the trial bit shift 96 failures.
 
 8. Logic bench checks
 =====================

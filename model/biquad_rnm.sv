@@ -4,8 +4,9 @@
 `timescale 1ns / 1ps
 
 module biquad_rnm #(
-  // Defaults of the OTAs and the network are the model bench's figures at tt
-  // on the extracted core (sign-off run of c9b274d).
+  // Defaults of the OTAs are the model bench's figures at tt on the
+  // extracted core (sign-off run of c9b274d), and those of R and R1 its
+  // block figures at tt for R1 set for the dominant pole pair.
   // OTAs in place, high range then low range
   parameter real A0_1_HIGH   = 1695.0,
   parameter real FT_1_HIGH   = 137.2e6,
@@ -26,21 +27,21 @@ module biquad_rnm #(
 
   // network: R = R2 = R3 = R4, and R1, per side
   parameter real R_HIGH      = 15160.0,
-  parameter real R1_HIGH     = 10356.0,
+  parameter real R1_HIGH     = 10554.0,
   parameter real R_LOW       = 154311.0,
-  parameter real R1_LOW      = 107703.0,
+  parameter real R1_LOW      = 108503.0,
 
   // capacitor bank, per side: the design values of capbank.sp (the model
   // bench measures C_FIXED on the block and passes its own)
-  parameter real C_FIXED     = 7.812e-12,
+  parameter real C_FIXED     = 7.980e-12,
   parameter real C_UNIT      = 84.0e-15,
   parameter real C_ROUND     = 42.0e-15,
 
   // Calibration front end. The tap differences over vref are a nodal
   // solution of the ladder loaded by R2 (15.16 kOhm). The comparator's
   // lag moves its trip by about 3.3 mV at the ramp's 1.25 mV/ns.
-  parameter real DRIVE_RATIO     = 0.24297,
-  parameter real THRESHOLD_RATIO = 0.49495,
+  parameter real DRIVE_RATIO     = 0.25199,
+  parameter real THRESHOLD_RATIO = 0.50098,
   parameter real R_RESET         = 400.0,
   parameter real OFFSET          = 0.0,
   parameter real LAG             = 2.6e-9,

@@ -275,17 +275,16 @@ module logic_bench;
   // ==========================================================================
   // RC across the bank and beyond both ends, at three comparator offsets.
   // Plants with threshold codes of 2 to 61 are calibrated again with noise.
-  // The sweep runs from 0.74 to 1.46 times the capacitance scale at which
-  // the plant's threshold sits at mid-bank, so that it follows the bank's
-  // fixed part.
+  // The plants sit at equal steps of threshold code from 74 down to -8, so
+  // that the sweep covers the same codes whatever the bank's fixed part.
   task automatic rc_sweep(input int points, input int noisy_repeats);
     real scale, centre;
     real offsets [3] = '{-3.0 * SIGMA, 0.0, 3.0 * SIGMA};
     set_plant(1.0, 0.0);
-    centre = (dut.analog.C_FIXED + dut.analog.C_UNIT * plant_code)
-           / (dut.analog.C_FIXED + dut.analog.C_UNIT * 31.5);
+    centre = dut.analog.C_FIXED + dut.analog.C_UNIT * plant_code;
     for (int point = 0; point < points; point++) begin
-      scale = centre * 0.74 * (1.46 / 0.74) ** (real'(point) / (points - 1));
+      scale = centre / (dut.analog.C_FIXED + dut.analog.C_UNIT
+                        * (74.0 - 82.0 * real'(point) / (points - 1)));
       foreach (offsets[index]) begin
         label = $sformatf("rc %.4f offset %.1f mV", scale, offsets[index] * 1e3);
         set_plant(scale, offsets[index]);

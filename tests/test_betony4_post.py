@@ -163,7 +163,6 @@ def test_integrated_flicker_and_rising_densities():
 
 
 def test_shared_blocks_are_named():
-    assert post.block_of("n.xdut.xbiquad.xcal.xrshi.nr1") == "calibration tap shunts"
     assert post.block_of("m.xdut.xbiquad.xfront.xcomp.xm1.nsg13_lv_nmos") == "ladder and comparator"
     assert post.block_of("m.xdut.xbiquad.xcoreb.xm1.nsg13_lv_nmos") == "section B, OTAs and bias"
 

@@ -117,11 +117,11 @@ below.
    * - R2, R3, R4
      - 15.12 kOhm
      - 154.3 kOhm
-   * - R1 (predistorted for the OTA bandwidth)
-     - 10.25 kOhm
-     - 107.28 kOhm
+   * - R1 (0.7071 R less the OTAs' lift of the dominant pair's Q)
+     - 10.527 kOhm
+     - 108.50 kOhm
    * - C1, C2
-     - 7.812 pF + code x 84 fF, plus 42 fF while filtering
+     - 7.980 pF + code x 84 fF, plus 42 fF while filtering
      - same
    * - OTA current, each
      - 1.5 mA
@@ -130,7 +130,7 @@ below.
 4. Electrical characteristics
 =============================
 
-The figures below come from the sign-off run of commit aa1ef6c (``.ci/run``
+The figures below come from the sign-off run of commit 1c0bcbc (``.ci/run``
 on a clean clone, ``signoff run`` on every configuration), with the quiet OTA
 of section 9. Every filter figure
 is simulated with the core extracted from its layout (capacitance only) and
@@ -152,21 +152,21 @@ and the input is driven through 50 ohm.
      - Unit
    * - Corner, high range, calibrated (``ac_high``)
      - 960 to 1040
-     - 997.5
-     - 1001.9
-     - 994.8
+     - 1000.5
+     - 999.9
+     - 995.5
      - kHz
    * - Corner, low range, code of the high range (``ac_low``)
      - 96 to 104
-     - 100.31
-     - 101.39
-     - 99.92
+     - 98.96
+     - 99.59
+     - 98.33
      - kHz
    * - Code found by calibration
      -
-     - 27
-     - 6
-     - 54
+     - 28
+     - 7
+     - 56
      -
    * - DC gain, high range (``ac_high``)
      - -0.3 to 0.3
@@ -174,21 +174,21 @@ and the input is driven through 50 ohm.
      - -0.003
      - -0.006
      - dB
-   * - Pole Q, high range, second-order fit (``ac_high``)
+   * - Pole Q of the dominant pole pair, high range (``ac_high``)
      - 0.6964 to 0.7176
-     - 0.7079
-     - 0.7076
-     - 0.7083
+     - 0.7072
+     - 0.7061
+     - 0.7070
      -
    * - THD, 0.5 Vpp differential at 100 kHz (``thd_high``)
      - at most -60
-     - -111.4
+     - -111.6
      - -106.9
-     - -104.9
+     - -105.1
      - dBc
    * - Output noise, 1 kHz to 1 MHz, high range (``noise_high``)
      - at most 100
-     - 62.7
+     - 62.3
      -
      -
      - uVrms
@@ -196,7 +196,7 @@ and the input is driven through 50 ohm.
        63 and 32 held (``stability``)
      - at least 55
      - 59.2
-     - 56.9
+     - 56.8
      - 55.5
      - deg
    * - Phase margin, common mode, same cases (``stability``)
@@ -221,19 +221,19 @@ and the input is driven through 50 ohm.
        (``headroom``)
      - at least 100
      -
-     - 189.4
+     - 189.2
      -
      - mV
    * - 100 kHz gain after power-up and calibration (``system``)
      - -0.3 to 0.3
-     - -0.009
-     - -0.008
-     - -0.011
+     - -0.004
+     - -0.004
+     - -0.007
      - dB
    * - Start-up, supply at 90% to both common modes within 10 mV of the vcm
        tap (``system``)
      - at most 3
-     - 0
+     - 0.22
      - 0.46
      - 0
      - us
@@ -251,10 +251,14 @@ and the input is driven through 50 ohm.
      -
      - mV
 
-The worst phase margin of the drawn core alone (``signoff/core.toml``, codes
-0, 63 and 32 held, extracted core) is 55.5 deg at fast_hot in the same run.
-With mismatch (five samples a corner, ``ac_high``), the calibrated corner
-lies between 987.8 and 1013.5 kHz. The calibrated responses of both ranges are
+The pole Q is that of the dominant pole pair, from a fit of 1/H with one
+extra real pole (``measure/dominant.py``), the quantity that R1's
+predistortion sets. The plain second-order fit up to twice the corner reads
+the OTAs' phase lag as extra Q and gives 0.7298 at tt. The worst phase
+margin of the drawn core alone (``signoff/core.toml``, codes 0, 63 and 32
+held, extracted core) is 55.5 deg at fast_hot in the same run. With
+mismatch (five samples a corner, ``ac_high``), the calibrated corner lies
+between 989.0 and 1011.1 kHz. The calibrated responses of both ranges are
 plotted below from an earlier run with the OTA before its redesign (``make
 datasheet-plots`` on the sources of f84ad4d, extracted core, corners 994.8,
 1008.1 and 998.9 kHz). They have not been redrawn for the quiet OTA.
@@ -516,10 +520,11 @@ edge, to the gating check at its AND gate.
 The logic bench (``benches/logic.py``, ``tb/logic_bench.sv``) runs
 ``cal_logic`` against the model in Icarus, on the RTL and on a gate-level
 netlist that it synthesises with Yosys onto the kit's cells. Its cases are an
-RC sweep of 30 points from 0.74 to 1.46 of nominal at comparator offsets of
--3.6, 0 and +3.6 mV (three sigma), a reset placed at 25 points of the
+RC sweep of 31 plants whose threshold codes step evenly from 74 down to -8,
+beyond both ends of the bank, at comparator offsets of -3.6, 0 and +3.6 mV
+(three sigma), a reset placed at 25 points of the
 sequence, range and ``code_load`` moved at six points of a calibration, and
-the bias held off for 0 to 8 ramps. The 64 plants of the sweep with threshold
+the bias held off for 0 to 8 ramps. The 67 plants of the sweep with threshold
 codes of 2 to 61 are calibrated a second time with decision noise, a seeded
 normal draw of 0.76 mV sigma (the comparator's offset sigma) added to the
 offset at every decision.
@@ -556,15 +561,15 @@ The checks are listed below.
 Besides ``failures`` and ``unknown_outputs``, the bench prints ``checks``,
 the number of checks on both netlists, and ``noisy_error_pct``, the worse
 netlist's share. Both have rows of the project (``logic_checks``, at least
-4828, and ``logic_noisy_error``, at most 5%).
+4966, and ``logic_noisy_error``, at most 5%).
 
-In ``signoff sim`` of the logic bench at tt on commit 172ae6c, the bench made
-2414 checks on each netlist with no failure and no unknown output, and none
-of the 64 noisy calibrations set ``cal_error``. On patched copies, the
-shifted trial bit (``tests/faults/trial_bit_shift.patch``) gave 47 failures
+In the sign-off run of 1c0bcbc the bench made 2483 checks on each netlist
+with no failure and no unknown output, and none of the 67 noisy
+calibrations set ``cal_error``. In the planted faults of the same run, the
+shifted trial bit (``tests/faults/trial_bit_shift.patch``) gave 48 failures
 on each netlist, and an upper check ramp at k + 1
-(``tests/faults/upper_check_next_code.patch``) set ``cal_error`` in 10 of
-the 64 noisy calibrations (15.6%). ``tb/cal_logic_tb.sv``, a faster
+(``tests/faults/upper_check_next_code.patch``) set ``cal_error`` in 6 of
+the 67 noisy calibrations (8.96%). ``tb/cal_logic_tb.sv``, a faster
 testbench with plant models of its own, passes its 427 checks
 (``make test-logic``) and exits non-zero when any check fails.
 
@@ -608,8 +613,10 @@ leaves both OTAs without gain.
 8.2 Parameters
 --------------
 
-The parameters and their defaults, which are the model bench's figures at tt
-on the extracted core, are listed below.
+The parameters and their defaults are listed below. The defaults of the OTAs
+are the model bench's figures at tt on the extracted core in the sign-off run
+of c9b274d, those of R and R1 its block figures at tt for the present R1, and
+the tap ratios a nodal solution of the ladder loaded by R2.
 
 .. list-table::
    :header-rows: 1
@@ -630,13 +637,13 @@ on the extracted core, are listed below.
      - 629, 630; 536, 533 fF
      - input capacitance of OTA k, per side
    * - ``R_HIGH``, ``R1_HIGH``, ``R_LOW``, ``R1_LOW``
-     - 15160, 10356, 154311, 107703 ohm
+     - 15160, 10554, 154311, 108503 ohm
      - resistor cells with their range gates
    * - ``C_FIXED``, ``C_UNIT``, ``C_ROUND``
-     - 7.812 pF, 84 fF, 42 fF
+     - 7.980 pF, 84 fF, 42 fF
      - bank capacitance, C = C_FIXED + code C_UNIT + rnd C_ROUND
    * - ``DRIVE_RATIO``, ``THRESHOLD_RATIO``
-     - 0.24297, 0.49495
+     - 0.25199, 0.50098
      - differential tap drive and threshold over vref, ladder loaded by R2
    * - ``OFFSET``, ``LAG``, ``DECIDE``
      - 0, 2.6 ns, 2 ns
@@ -660,7 +667,7 @@ The ``model`` bench measures the parameters at each corner and compares
 the model with the transistor AC of the filter at code 32 in both ranges. The
 model's corner, pole frequency and Q come from its own sine response, and the
 transistors' from their AC response, both through ``measure.response``. The
-worse range of each figure is given below, from the sign-off run of c9b274d.
+worse range of each figure is given below, from the sign-off run of 1c0bcbc.
 
 .. list-table::
    :header-rows: 1
@@ -672,42 +679,44 @@ worse range of each figure is given below, from the sign-off run of c9b274d.
      - fast_hot
    * - Corner error (``fc_error_pct``)
      - at most 2%
-     - 0.11%
+     - 0.23%
+     - 0.25%
      - 0.14%
-     - 0.21%
    * - Pole frequency error (``f0_error_pct``)
      - at most 2%
      - 0.08%
-     - 0.08%
+     - 0.07%
      - 0.09%
    * - Pole Q error (``q_error_pct``)
      - at most 2%
-     - 0.23%
-     - 0.32%
-     - 0.25%
+     - 0.38%
+     - 0.34%
+     - 0.49%
    * - OTA gain-bandwidth in place, high range
      -
-     - 137, 139 MHz
-     - 141, 143 MHz
-     - 136, 138 MHz
+     - 116, 118 MHz
+     - 124, 126 MHz
+     - 113, 116 MHz
    * - OTA second pole in place, high range
      -
-     - 99, 65 MHz
-     - 118, 88 MHz
-     - 96, 57 MHz
+     - 96, 59 MHz
+     - 130, 86 MHz
+     - 78, 48 MHz
    * - OTA output resistance in place, high range
      -
-     - 3.23 kOhm
-     - 3.42 kOhm
-     - 3.20 kOhm
+     - 4.62 kOhm
+     - 4.85 kOhm
+     - 4.53 kOhm
 
-At tt the transistors' pole sits 2.2% under 1/(2 pi R C), and their Q 3.3%
-over R1/R, with R (15.16 kOhm, gate included) and C (10.29 pF at code 32)
-measured on the blocks. The OTAs' gain and bandwidth taken in place explain
-both. The same model with single-pole OTAs and no input capacitance, which
-the bench also runs, stays within 0.12% on f0 and 0.36% on Q at every corner.
-The second pole and the input capacitance change f0 by 0.03% and Q by 0.33%
-at most, and do not improve Q at every corner.
+At tt the transistors' pole, from the same second-order fit, sits 2.5% under
+1/(2 pi R C), and their Q 4.3% over R1/R, with R (15.16 kOhm, gate
+included), R1 (10.55 kOhm) and C (10.71 pF at code 32) measured on the
+blocks. Their dominant pole pair sits 1.1% under and 1.5% over. The OTAs'
+gain and bandwidth taken in place explain both. The same model with
+single-pole OTAs and no input capacitance, which the bench also runs, stays
+within 0.15% on f0 and 1.14% on Q at every corner. The second pole and the
+input capacitance change f0 by 0.09% and Q by 0.65% at most, and bring Q
+closer at every corner but tt in the high range.
 The output resistance acts through the gain measured in place, since each
 OTA's load in the filter is the network itself, and is printed for reference
 from a second AC run that drives current into the outputs.
@@ -716,7 +725,8 @@ A reversed trim bus on one C1 bank (``tests/faults/c1_bus_reversed.patch``)
 moves f0 by 6.5% and Q by 7.9% in opposite senses, and the corner by only
 1.2% (a run of the bench at tt on a patched copy), which is why f0 and Q have
 rows of their own. An R1 with the values
-of R (``tests/faults/r1_copied.patch``) moves the corner by 14.7 to 14.8%.
+of R (``tests/faults/r1_copied.patch``) moves the corner by 13.6 to 13.7%
+(the planted faults of the sign-off run of 1c0bcbc).
 
 9. Layout
 =========
@@ -750,8 +760,7 @@ differential phase margin of ``signoff/core.toml``.
 
 ``betony4`` is a second top cell: sections A (input) and B (output) in
 cascade, each the drawn core with a ``section`` cell and a ``qresistor``, one
-``frontend`` (ladder and comparator), the ``calresistor`` shunts and one
-``cal_logic``. Section B's lossless integrator is calibrated, and the one
+``frontend`` (ladder and comparator) and one ``cal_logic``. Section B's lossless integrator is calibrated, and the one
 code drives all four capacitor banks in both ranges. Its pins are those of
 ``betony`` with the changes below.
 
@@ -798,7 +807,7 @@ code it finds. A Q-pin change during calibration has not been simulated.
      - with 01: Butterworth; the main mode is qa = 11, qb = 01
 
 The figures below are from ``signoff run signoff/betony4.toml`` in the CI
-run of aa1ef6c (extracted core in both sections, network cells as
+run of 1c0bcbc (extracted core in both sections, network cells as
 schematics). Q and pole frequency are each
 section's dominant pole pair; their ranges cover both sections, all four
 codes and both ranges.
@@ -813,19 +822,19 @@ codes and both ranges.
      - fast_hot
      - Limit
    * - Calibrated code
-     - 30
-     - 8
-     - 57
+     - 28
+     - 7
+     - 56
      - 1 to 62 without cal_error
    * - -3 dB corner, high range
      - 1.0004 MHz
-     - 1.0091 MHz
-     - 1.0020 MHz
+     - 1.0000 MHz
+     - 0.9950 MHz
      - 0.96 to 1.04 MHz
    * - -3 dB corner, low range
      - 98.96 kHz
-     - 100.68 kHz
-     - 98.97 kHz
+     - 99.73 kHz
+     - 98.27 kHz
      - 96 to 104 kHz
    * - DC gain, high and low range
      - -0.007, -0.011 dB
@@ -835,26 +844,26 @@ codes and both ranges.
    * - Gain at 10 times the corner, high and low range
      - -79.8, -79.9 dB
      - -79.9, -80.0 dB
-     - -79.6, -79.9 dB
+     - -79.5, -79.9 dB
      - at most -72 dB
    * - Section Q against its code
      - -0.02 to +0.03%
-     - -0.17 to +0.10%
-     - -0.16 to -0.00%
+     - -0.18 to +0.09%
+     - -0.17 to -0.01%
      - within 1.5%
    * - Section pole frequency against 1 MHz or 100 kHz
      - -0.96 to +0.18%
-     - +0.64 to +1.23%
-     - -0.86 to +0.41%
+     - -0.34 to +0.26%
+     - -1.51 to -0.24%
      - within 4%
    * - Output noise, 1 kHz to 1 MHz, high range
      - 82.4 uVrms
-     - 74.2 uVrms
-     - 87.9 uVrms
+     - 74.0 uVrms
+     - 87.8 uVrms
      - at most 100 uVrms at tt
    * - Least phase margin of the four OTAs, differential
      - 59.2 deg
-     - 57.9 deg
+     - 57.8 deg
      - 55.5 deg
      - at least 55 deg
    * - Least phase margin of the four OTAs, common mode
@@ -873,9 +882,9 @@ codes and both ranges.
      -
      - at most 8.8, 2.4 mA
 
-The three mismatch samples at tt calibrated to codes 30, 31 and 30, with the
-high-range corner at 1.0005, 0.9914 and 0.9995 MHz and the low-range corner
-at 98.99, 98.04 and 98.90 kHz. The phase margins hold codes 0, 63 and 32
+The three mismatch samples at tt calibrated to codes 29, 30 and 29, with the
+high-range corner at 0.9916, 0.9828 and 0.9906 MHz and the low-range corner
+at 98.14, 97.24 and 98.06 kHz. The phase margins hold codes 0, 63 and 32
 at Q codes 00 and 11 in both ranges, with no calibration. Section A's
 outputs carry 1 pF a side, so that its OTA2 keeps its margin in the high
 range at slow_cold.
@@ -887,7 +896,7 @@ real-number model of betony4 is not built yet.
 
 The planted fault ``tests/faults/qb_bits_swapped.patch`` swaps section B's
 Q pins, so that its codes 01 and 10 select each other's branch. The CI run
-of aa1ef6c caught it with ``section_q_held``, both sections' Q at every Q
-code in the high range at code 32 held, which read +30.63% at code 01 and
--23.48% at code 10 at tt against 1.5%, and -0.033 to -0.009% without the
+of 1c0bcbc caught it with ``section_q_held``, both sections' Q at every Q
+code in the high range at code 32 held, which read +30.59% at code 01 and
+-23.50% at code 10 at tt against 1.5%, and -0.086 to -0.029% without the
 fault.

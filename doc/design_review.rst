@@ -14,9 +14,9 @@ which worked concrete cases at the worst corners, finding 12 from a second
 reading of the plan, findings 13 to 17 from a review of the drawn core,
 the model, the logic and the flow, and findings 18 to 22 from a review of
 the fourth-order mode and the drawn network, finding 23 from the first
-sign-off run of betony4, and findings 24 to 31 from a review of the built
+sign-off run of betony4, findings 24 to 31 from a review of the built
 fourth-order mode, of the plan for quiet, matched OTAs and of the time of
-CI. Each was fixed in the plan or in the design, and names the bench, test
+CI, and finding 32 from the pole Q of a sign-off run. Each was fixed in the plan or in the design, and names the bench, test
 or run that covers it. Findings 20, 22 and 25 belong to work not built yet,
 and the crossings of finding 24 and the THD case of finding 26 have not
 been run on the final core, so their cases stand in ``signoff/pending``.
@@ -123,10 +123,11 @@ been run on the final core, so their cases stand in ``signoff/pending``.
      - R1 was predistorted by 2% from a Q read at -90 deg, which leaves Q
        1.49% low at 250 MHz of OTA bandwidth.
      - blocks
-     - Predistortion is about 1.2%, set from a tt AC fit in place, and Q is
-       the pole Q of a second-order fit.
-     - Row ``q_high`` at every corner, and ``tests/test_measure.py`` on
-       synthetic responses of known Q.
+     - R1 is predistorted for the lift of the dominant pole pair's Q, 1.56%
+       in the high range, set from tt fits in place, and Q is that pair's
+       Q (finding 32).
+     - Row ``q_high`` at every corner, and ``tests/test_measure.py`` and
+       ``tests/test_dominant.py`` on synthetic responses of known Q.
    * - 11
      - The OTA current left no room for the trim units' load at the slow
        corner.
@@ -236,9 +237,8 @@ been run on the final core, so their cases stand in ``signoff/pending``.
      - blocks
      - A section's Q and f0 are those of its dominant pole pair, from a fit
        of 1/H with one extra real pole (``measure/dominant.py``). Each R1
-       branch is predistorted for that pair from tt fits in place. betony's
-       locked rows keep the second-order fit, and ``ac_high`` prints the
-       dominant pair beside it.
+       branch is predistorted for that pair from tt fits in place, and so
+       is betony's R1, whose row ``q_high`` reads the same pair.
      - Tests in ``tests/test_dominant.py`` on synthetic sections with extra
        poles at 60 to 150 times f0, including the plain fit's miss at Q
        1.3066. Rows ``section_q`` and ``section_f0`` of the ``betony4``
@@ -284,34 +284,30 @@ been run on the final core, so their cases stand in ``signoff/pending``.
        was set for betony's -3 dB corner, which lies 2.3% under its
        dominant pair; betony4's predistorted R1 puts its corner on the pair.
      - blocks
-     - Two rppd shunts of 58.4 kOhm (``calresistor``) across the ladder
-       units between the drive and threshold taps raise betony4's drive
-       against its threshold by 1.0%. A rise of 2.2% put the corner where
-       betony's lies but the fast_hot code at 61, one code under the 63
-       that sets cal_error (CI run of 18168e8), so the rise splits the
-       margin between the slow_cold corner and the fast_hot code. betony's
-       network leaves the threshold taps open.
+     - betony's R1 is predistorted for its dominant pair as well (finding
+       32), so both filters put the corner on the pairs' pole frequency and
+       one ladder ratio, set by its two middle units, serves both.
      - Rows ``corner4_high``, ``corner4_high_mismatch``, ``corner4_low``,
        ``calibration4_error`` and ``section_f0`` of the ``betony4`` bench.
-       In the CI run of 7c5644a the codes are 32, 10 and 59 at tt, slow_cold
-       and fast_hot, the corner 1.0087, 1.0202 and 1.0068 MHz, the three tt
-       samples 0.9920 to 1.0164 MHz, and the sections' pole frequencies
-       within -1.83 to +2.32%.
+       In the CI run of 1c0bcbc betony4 finds betony's codes, 28, 7 and 56
+       at tt, slow_cold and fast_hot, the corner is 1.0004, 1.0000 and
+       0.9950 MHz, the three tt samples 0.9828 to 0.9916 MHz, and the
+       sections' pole frequencies within -1.51 to +0.26%.
    * - 24
      - betony calibrates to code 59 at ss_bcs_cold, and betony4's ratio adds
        about 1.5 codes, so some 6% of betony4 parts there would end at 63
        with ``cal_error``. betony4 was never run at the crossings.
      - blocks
-     - The bank's fixed part is 7812 fF, three codes above the 7560 fF
-       before, and every code fell by exactly three. ``make crossings``
-       also runs betony4's calibrated bench and ``stability4`` at the six
-       crossings.
-     - On the schematic core after the refit, betony calibrates from code 5
-       (ff_wcs_hot) to 55 (ss_bcs_cold) and betony4 from 7 to 58, which
-       fills the window of 5 to 58 with no code to spare (design notes,
-       section 4). In the CI run of aa1ef6c (extracted core) betony finds
-       27, 6 and 54 at tt, slow_cold and fast_hot, with mismatch samples
-       from 5 to 55. The crossings have not been run on the drawn core, so
+     - The bank's fixed part is 7980 fF, set so that both top cells
+       calibrate within codes 5 to 58, with the spare code at the top.
+       ``make crossings`` also runs betony4's calibrated bench and
+       ``stability4`` at the six crossings.
+     - On the extracted core betony calibrates from code 5 (ff_wcs_hot) to
+       57 (ss_bcs_cold) over every corner and crossing, and betony4 to 5
+       and 57 at those two crossings (``signoff sim``, design notes,
+       section 4). In the CI run of 1c0bcbc betony finds 28, 7 and 56 at
+       tt, slow_cold and fast_hot, with mismatch samples from 6 to 57. The
+       whole of ``make crossings`` has not been run on the final core, so
        ``code_centring`` and ``betony4_crossings`` stay in
        ``signoff/pending``.
    * - 25
@@ -384,12 +380,12 @@ been run on the final core, so their cases stand in ``signoff/pending``.
      - The pair keeps its 200 uA tail and the sinks carry 200 uA a side,
        so the sink current equals the tail, and the fixed sink (75 uA)
        stays under the PMOS load (100 uA). The Miller capacitor is 2.45 pF.
-       R1 (10.25 and 107.28 kOhm), the qresistor branches and betony4's
-       tap shunts (31.9 kOhm) were refitted from tt runs of the new core
-       (design notes, sections 4 and 9).
+       R1 and the qresistor branches were refitted from tt runs of the new
+       core, and the ladder ratio with them (design notes, sections 4 and
+       9).
      - In the CI run of aa1ef6c ``ota_unity_gain`` (DC gain times the
-       -3 dB frequency) reads 114.7 to 124.2 MHz over the corners, and
-       ``q_high`` 0.7076 to 0.7083.
+       -3 dB frequency) reads 114.7 to 124.2 MHz over the corners, and in
+       that of 1c0bcbc ``q_high`` reads 0.7061 to 0.7072.
    * - 31
      - CI took 59 minutes on 8 cores: the configurations ran one after
        another, betony's rows alone took some 194 CPU-minutes (28
@@ -410,8 +406,16 @@ been run on the final core, so their cases stand in ``signoff/pending``.
        on 8 cores: betony's rows 98.9 run-minutes and its faults 14.5,
        betony4's rows 98.9 and its fault 1.1, the core 11.0. The chain that
        set it is betony's rows on four cores (25.5 minutes) and then its
-       faults (3.5); betony4's longest run took 10.9 minutes. The README's
-       section 4 gives the table. With the quiet OTA the run of aa1ef6c took
-       37.3 minutes, over the target of 35: betony's rows grew by the
-       ``ota`` bench's 30 samples of its whole deck and by calibration
-       runs 1 us longer (``ci_time`` in ``signoff/pending``).
+       faults (3.5); betony4's longest run took 10.9 minutes. With the
+       quiet OTA the run of aa1ef6c took 37.3 minutes, over the target of
+       35: betony's rows grew by the ``ota`` bench's 30 samples of its
+       whole deck and by calibration runs 1 us longer. The run of 1c0bcbc
+       took 55.6 minutes on a machine that ran the same benches 1.3 to 2
+       times as slowly (README section 4, ``ci_time`` in
+       ``signoff/pending``).
+   * - 32
+     - betony's dominant pole pair had Q 0.689 at every corner, R1 being
+       set for a plain fit that reads OTA phase lag as Q.
+     - blocks
+     - R1 set for the pair's lift, ladder ratio raised 2.5%.
+     - Row ``q_high``, on the dominant pair.

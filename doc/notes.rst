@@ -370,7 +370,8 @@ The rows below follow the bank's re-centring.
        bench at one corner or crossing (``sweeps/crossings.toml`` and
        ``sweeps/crossings4.toml`` for the crossings), extracted core; the
        corners and two crossings ran on the 7728 fF bank, whose codes are
-       those above plus three.
+       those above plus three. In the CI run of 1c0bcbc ``q_high`` reads
+       0.7061 to 0.7072 and the calibrated corner 0.9955 to 1.0005 MHz.
 
 5. Start-up, power-up order and crossings
 =========================================
@@ -1203,6 +1204,17 @@ they are good to some 10%.
        calibration transients last 13 us instead of 12 (section 4).
      - Not yet made: an operating-point bench of its own for the offset
        samples. Listed in ``signoff/pending`` (``ci_time``).
+   * - The clean-clone ``.ci/run`` of 1c0bcbc took 55.6 minutes on 8 cores,
+       with betony's rows at 194.8 run-minutes and betony4's at 124.8,
+       against 134.2 and 103.1 in the run of aa1ef6c.
+     - The machine: every bench ran longer, the ``ota`` bench too, which
+       holds none of the changed cells (its 33 runs took 52.5 run-minutes
+       against 23.8). Side by side on this machine, six ``signoff sim``
+       runs at once, the sources of 5672571 and of 1c0bcbc took 530 and
+       529 s for ``system`` at tt, 277 and 287 s for ``ac_high`` at tt and
+       81 and 83 s for ``ota`` at tt.
+     - None in the circuit. ``ci_time`` in ``signoff/pending`` gives the
+       run.
 
 12. Sign-off checks shown to fail
 =================================

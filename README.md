@@ -22,17 +22,17 @@ At start-up the logic opens the loop and drives R2 from ladder taps at vcm -+ 0.
 
 ## 2. Results
 
-The figures below were made by `signoff run` on `signoff/betony.toml` and `signoff/core.toml` in the whole `.ci/run` on a clean clone of commit aa1ef6c with an empty HOME (section 4), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The OTA rows are the project's own, from the `ota` bench: both OTAs of the extracted core, each as an inverting stage loaded as in the filter. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`, except the rows marked own. Every row is met. The items of `signoff/pending` that bear on betony are the project's own, with no locked row: block targets of the plan that are missed, the recorded runs not yet made on the final core, and the offset of the model's calibration path. The rest are betony4's model (section 3) and the drawn network, not built yet.
+The figures below were made by `signoff run` on `signoff/betony.toml` and `signoff/core.toml` in the whole `.ci/run` on a clean clone of commit 1c0bcbc with an empty HOME (section 4), at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). Every bench that holds the core simulates the core extracted by signoff from `build/layout/core.gds` (capacitance only), with the network's cells (resistors, capacitor banks, switches, ladder, comparator) as schematics with junction areas and estimated wire loads; the Netlist column says "extracted core" for these. The comparator's own benches hold no core and run on its schematic. The two layout-rule rows are counted on the drawn core's GDS by the `own_rules` bench of `signoff/betony.toml`. The OTA rows are the project's own, from the `ota` bench: both OTAs of the extracted core, each as an inverting stage loaded as in the filter. The model rows compare the real-number model with the transistor AC of the filter (extracted core) at code 32 in both ranges, the logic rows come from Icarus on the RTL and on a gate-level netlist of the kit's cells, and the flow rows from the stock OpenROAD flow. Each value is the worst over the corners and cases that its row names. Limits are the specification's, locked in `signoff/betony.limits.toml` and `signoff/core.limits.toml`, except the rows marked own. Every row is met. The items of `signoff/pending` that bear on betony are the project's own, with no locked row: block targets of the plan that are missed, the recorded runs not yet made on the final core, and the offset of the model's calibration path. The rest are betony4's model (section 3) and the drawn network, not built yet.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| Corner, high range, calibrated | 0.96 to 1.04 MHz | 1.0019 MHz (0.9975 at tt, 0.9948 at fast_hot) | slow_cold | extracted core | `ac_high` |
-| Corner, high range, with mismatch (5 samples a corner) | 0.96 to 1.04 MHz | 1.0135 MHz (span 0.9878 to 1.0135) | slow_cold, sample 5 | extracted core | `ac_high` |
-| Corner, low range, code from the high range | 96 to 104 kHz | 101.39 kHz (100.31 at tt) | slow_cold | extracted core | `ac_low` |
+| Corner, high range, calibrated | 0.96 to 1.04 MHz | 0.9955 MHz (1.0005 at tt, 0.9999 at slow_cold) | fast_hot | extracted core | `ac_high` |
+| Corner, high range, with mismatch (5 samples a corner) | 0.96 to 1.04 MHz | 1.0111 MHz (span 0.9890 to 1.0111) | slow_cold, sample 5 | extracted core | `ac_high` |
+| Corner, low range, code from the high range | 96 to 104 kHz | 98.33 kHz (98.96 at tt, 99.59 at slow_cold) | fast_hot | extracted core | `ac_low` |
 | DC gain, high range | 0 +- 0.3 dB | -0.006 dB | fast_hot | extracted core | `ac_high` |
-| Pole Q, high range | 0.6964 to 0.7176 | 0.7083 | fast_hot | extracted core | `ac_high` |
-| THD, 0.5 Vpp differential, 100 kHz | at most -60 dBc | -104.9 dBc | fast_hot | extracted core | `thd_high` |
-| Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 62.7 uVrms (84.1 with the OTA before) | tt | extracted core | `noise_high` |
+| Pole Q of the dominant pole pair, high range | 0.6964 to 0.7176 | 0.7061 (0.7072 at tt, 0.7070 at fast_hot) | slow_cold | extracted core | `ac_high` |
+| THD, 0.5 Vpp differential, 100 kHz | at most -60 dBc | -105.1 dBc | fast_hot | extracted core | `thd_high` |
+| Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 62.3 uVrms (84.1 with the OTA before) | tt | extracted core | `noise_high` |
 | Phase margin, differential, each OTA in place, codes 0, 63 and 32 held | at least 55 deg | 55.5 deg | fast_hot | extracted core | `stability` |
 | Phase margin, differential, drawn core, codes 0, 63 and 32 | at least 55 deg | 55.5 deg | fast_hot | extracted core | `stability` (core.toml) |
 | Phase margin, common mode, each OTA in place, codes 0, 63 and 32 held | at least 50 deg | 54.0 deg | fast_hot | extracted core | `stability` |
@@ -40,31 +40,31 @@ The figures below were made by `signoff run` on `signoff/betony.toml` and `signo
 | Supply current, low range | at most 1.2 mA | 0.71 mA | tt | extracted core | `idd` |
 | Comparator offset sigma, 30 samples | at most 1.2 mV | 0.76 mV | tt | schematic | `offset` |
 | Comparator trip move, OTA2 common mode +-10 mV | at most 1 mV | 0.029 mV | slow_cold | schematic | `offset_shift` |
-| Input-pair tail headroom | at least 100 mV | 189.4 mV | slow_cold | extracted core | `headroom` |
+| Input-pair tail headroom | at least 100 mV | 189.2 mV | slow_cold | extracted core | `headroom` |
 | OTA input noise, 1 kHz to 1 MHz, flicker included, high range (own) | at most 12 nV/rtHz | 10.10 nV/rtHz (18.2 before) | tt | extracted core | `ota` |
 | OTA2 input offset sigma, 30 samples, high range (own) | at most 0.5 mV | 0.460 mV (0.64 before) | tt | extracted core | `ota` |
 | OTA DC gain, outputs at vcm and vcm -+ 0.2 V, both ranges (own) | at least 60 dB | 61.7 dB (53.4 before) | fast_hot | extracted core | `ota` |
 | OTA unity-gain frequency, DC gain times the -3 dB frequency, high range (own) | 110 to 250 MHz | 114.7 to 124.2 MHz (140 before) | fast_hot, slow_cold | extracted core | `ota` |
-| Whole IP, 100 kHz gain after power-up and calibration | 0 +- 0.3 dB | -0.011 dB (-0.009 at tt) | fast_hot | extracted core | `system` |
+| Whole IP, 100 kHz gain after power-up and calibration | 0 +- 0.3 dB | -0.007 dB (-0.004 at tt) | fast_hot | extracted core | `system` |
 | Calibration finishes by itself | 1 | 1 | every corner | extracted core | `system` |
 | Calibration ends with cal_error clear | 0 | 0 | every corner | extracted core | `system` |
 | Start-up, supply at 90% to both output common modes within 10 mV of the vcm tap | at most 3 us | 0.46 us | slow_cold | extracted core | `system` |
 | LU.b markers (own count) | 0 | 0 | no corner | drawn | `own_rules` |
 | Wide-metal spacing markers (own count) | 0 | 0 | no corner | drawn | `own_rules` |
-| Model corner against the transistors, worse range | at most 2% | 0.23% | slow_cold | model and extracted core | `model` |
+| Model corner against the transistors, worse range | at most 2% | 0.25% | slow_cold | model and extracted core | `model` |
 | Model pole frequency against the transistors (own row) | at most 2% | 0.10% | fast_hot | model and extracted core | `model` |
 | Model pole Q against the transistors (own row) | at most 2% | 0.48% | fast_hot | model and extracted core | `model` |
-| Logic bench failures, 2451 checks on each netlist | 0 | 0 | no corner | RTL and gates | `logic` |
-| Logic bench checks, both netlists (own row) | at least 4902 | 4902 | no corner | RTL and gates | `logic` |
+| Logic bench failures, 2483 checks on each netlist | 0 | 0 | no corner | RTL and gates | `logic` |
+| Logic bench checks, both netlists (own row) | at least 4966 | 4966 | no corner | RTL and gates | `logic` |
 | Noisy calibrations that set cal_error (own row) | at most 5% | 0% | no corner | RTL | `logic` |
 | Logic outputs unknown after reset | 0 | 0 | no corner | RTL and gates | `logic` |
 | Setup slack of `cal_logic`, slow and fast, 5% derate | at least 0 ns | 8.22 ns | slow and fast | routed | `flow` |
 | Hold slack of `cal_logic`, slow and fast, 5% derate | at least 0 ns | 0.092 ns | slow and fast | routed | `flow` |
 | Routing violations of `cal_logic` | 0 | 0 | no corner | routed | `flow` |
-| Stretch: corner within 2% | 0.98 to 1.02 MHz | 1.0019 MHz | slow_cold | extracted core | `ac_high` |
-| Stretch: THD | at most -70 dBc | -104.9 dBc | fast_hot | extracted core | `thd_high` |
+| Stretch: corner within 2% | 0.98 to 1.02 MHz | 0.9955 MHz | fast_hot | extracted core | `ac_high` |
+| Stretch: THD | at most -70 dBc | -105.1 dBc | fast_hot | extracted core | `thd_high` |
 
-The "before" figures are those of the OTA of the CI runs of d101f0f and 464e81a: noise, offset and gain from the `ota` bench on the schematic of that OTA, and 140 MHz its in-place gain-bandwidth from the `model` bench. The calibrated code is 27 at tt, 6 at slow_cold and 54 at fast_hot, and the mismatch samples lie between codes 5 and 55; the bank's fixed part was raised by three codes for the crossings (design review finding 24). The start-up reads 0 at tt and at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The six planted faults of the two configurations were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), two of the three cmim units of each Miller capacitor (`tests/faults/miller_single_unit.patch`) by the core's differential phase margin (46.1 deg against 55, at fast_hot), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.30 to 6.37%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (15.16 to 15.25%), the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (162 failures), and the upper check ramp at k + 1 (`tests/faults/upper_check_next_code.patch`) by `logic_noisy_error` (7.81% of the noisy calibrations set cal_error). The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The recorded runs outside CI (`make mismatch`, `make crossings`, `make drift`, `make calibration-sweep`) have not been made on the final core, so `doc/mismatch.rst`, `doc/crossings.rst`, `doc/drift.rst` and `doc/calibration_sweep.rst` still hold earlier runs made with the OTA before, and `signoff/pending` lists them.
+The "before" figures are those of the OTA of the CI runs of d101f0f and 464e81a: noise, offset and gain from the `ota` bench on the schematic of that OTA, and 140 MHz its in-place gain-bandwidth from the `model` bench. The Q row reads the dominant pole pair from `measure/dominant.py`, the quantity that R1's predistortion sets; the plain second-order fit, which reads the OTAs' phase lag as extra Q, prints beside it as `q` (0.7298 at tt). The calibrated code is 28 at tt, 7 at slow_cold and 56 at fast_hot, and the mismatch samples lie between codes 6 and 57. Over the six crossings of the ranges betony calibrates from code 5 (ff_wcs_hot) to 57 (ss_bcs_cold) (`ac_high` by `signoff sim`, extracted core, design notes, section 4), inside the window of 5 to 58 that the bank's fixed part was set for (design review finding 24). The start-up reads 0 at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The six planted faults of the two configurations were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), two of the three cmim units of each Miller capacitor (`tests/faults/miller_single_unit.patch`) by the core's differential phase margin (46.1 deg against 55, at fast_hot), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.20 to 6.27%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (13.58 to 13.68%), the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (96 failures), and the upper check ramp at k + 1 (`tests/faults/upper_check_next_code.patch`) by `logic_noisy_error` (8.96% of the noisy calibrations set cal_error). The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The recorded runs outside CI (`make mismatch`, `make crossings`, `make drift`, `make calibration-sweep`) have not been made on the final core, so `doc/mismatch.rst`, `doc/crossings.rst`, `doc/drift.rst` and `doc/calibration_sweep.rst` still hold earlier runs made with the OTA before, and `signoff/pending` lists them.
 
 The core (45894 um2, 485 MOS devices once extracted) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. Each OTA's input pair and its NMOS fold sinks are common-centroid arrays with end dummies, the sinks' mirror devices are drawn in the sinks' own finger width, and its two outputs are wired alike (67.3 and 66.9 fF of wiring). PMOS fingers are 20 um wide, so that the extracted core holds about as many devices as the core of the OTA before (419), because the extracted netlist has one device a finger and a transient's time follows the device count (design notes, section 11). The drawing helpers (rectangles, vias, device rows, ties, pins, MIM plates) are in `layout/draw.tcl`, which every cell script sources. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
 
@@ -80,7 +80,7 @@ The core (45894 um2, 485 MOS devices once extracted) is drawn by `layout/core.tc
  inp/inn --> [ core A | section A | R1 ] --ap/an--> [ core B | section B | R1 ] --+--> outp/outn
               ^ code c[5:0]                          ^ code c[5:0], cal, reset     |    2 pF each
               |                                      |                            v
- vref --> frontend: ladder (+ calresistor) -- taps --> R2 of B  comparator <-----+
+ vref --> frontend: ladder ----------------- taps --> R2 of B  comparator <-----+
  iref, 20 uA --> both cores' bias                                   | decision
  clk, rst_n, range, code_in, code_load --> cal_logic <--------------+
                                            cal_logic --> c[5:0], cal, reset, sample, strobe
@@ -95,23 +95,23 @@ Each section's R1 is four parallel rppd branches per half, one per Q code, each 
 | 10 | 0.7071 | 10 + 10: Linkwitz-Riley, -3 dB at 0.802 f0 | 10.527 kOhm | 108.50 kOhm | 1.56% and 0.56% |
 | 11 | 1.3066 | with 01: Butterworth | 19.211 kOhm | 199.67 kOhm | 2.84% and 0.97% |
 
-A section's Q and pole frequency are those of its dominant pole pair, from `measure/dominant.py`, which fits 1/H as a cubic up to three times the -90 deg point, so that the OTAs' extra poles are not read as Q (design review finding 19). Section A is fitted from the input to its own output, section B from A's output to the filter's output. `betony`'s locked rows keep the plain second-order fit, and `ac_high` prints the dominant pair beside it.
+A section's Q and pole frequency are those of its dominant pole pair, from `measure/dominant.py`, which fits 1/H as a cubic up to three times the -90 deg point, so that the OTAs' extra poles are not read as Q (design review finding 19). Section A is fitted from the input to its own output, section B from A's output to the filter's output. `betony`'s Q row reads the same pair.
 
-The code sets R2 C in proportion to the ladder's ratio of ramp drive to threshold, which was set for betony's -3 dB corner. betony's R1 is predistorted for the plain second-order fit, so at its calibrated code its dominant pair has Q 0.688 and its -3 dB corner lies 2.7% under the pair's pole frequency (`ac_high` at tt, schematic core); betony4's corner lies on its pairs' pole frequency. On betony's ratio alone betony4 calibrated 1.7% high at tt and 3.0% high at slow_cold (CI run of 8756e6b, design review finding 23). `calresistor` shunts the two ladder units between the drive and threshold taps with 31.9 kOhm of rppd each, which raises the drive against the threshold by 1.8% in betony4 alone and puts its corner beside betony's: code 33 and 1.0002 MHz at tt against betony's code 30 and 0.9974 MHz on the bank of 7.56 pF (`betony4` and `ac_high` at tt, schematic core, OTA of 119 MHz). The rise puts betony4 two to three codes above betony at every corner, which the re-centred bank takes (design notes, section 4). The front end brings its threshold taps out for the shunts, and betony leaves them open.
+The code sets R2 C in proportion to the ladder's ratio of ramp drive to threshold. betony's R1 and every R1 branch of betony4 are predistorted for the dominant pole pair, so each filter's -3 dB corner lies on its pairs' pole frequency and one ratio serves both top cells. betony4 calibrates to betony's code at every corner of the CI run (28, 7 and 56 at tt, slow_cold and fast_hot) and at both end crossings (5 at ff_wcs_hot and 57 at ss_bcs_cold, `betony4` and `ac_high` by `signoff sim`, extracted core). The ratio is set by the ladder's two middle units (design notes, section 4).
 
-The figures below come from `signoff run signoff/betony4.toml` in the CI run of aa1ef6c (section 2), with the corners of the lock written in `signoff/betony4.toml`. The benches simulate the extracted core in both sections, with the network's cells as schematics; the Netlist column says "extracted core" for these. The `betony4` bench runs one calibration transient with `cal_logic` per corner and mismatch sample, then every AC case and the noise from that code. `stability4` holds codes 0, 63 and 32 with no calibration, and `betony4_held` sweeps both sections at every Q code in the high range at code 32 held, with no calibration.
+The figures below come from `signoff run signoff/betony4.toml` in the CI run of 1c0bcbc (section 2), with the corners of the lock written in `signoff/betony4.toml`. The benches simulate the extracted core in both sections, with the network's cells as schematics; the Netlist column says "extracted core" for these. The `betony4` bench runs one calibration transient with `cal_logic` per corner and mismatch sample, then every AC case and the noise from that code. `stability4` holds codes 0, 63 and 32 with no calibration, and `betony4_held` sweeps both sections at every Q code in the high range at code 32 held, with no calibration.
 
 | Figure | Limit | Worst value | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| Corner, high range, calibrated, Butterworth code | 0.96 to 1.04 MHz | 1.0091 MHz (1.0004 at tt, 1.0020 at fast_hot) | slow_cold | extracted core | `betony4` |
-| Corner, high range, with mismatch (3 samples at tt) | 0.96 to 1.04 MHz | 0.9914 MHz (span 0.9914 to 1.0005) | tt, sample 2 | extracted core | `betony4` |
-| Corner, low range, code from the high range | 96 to 104 kHz | 98.96 kHz (100.68 at slow_cold, 98.97 at fast_hot) | tt | extracted core | `betony4` |
+| Corner, high range, calibrated, Butterworth code | 0.96 to 1.04 MHz | 0.9950 MHz (1.0004 at tt, 1.0000 at slow_cold) | fast_hot | extracted core | `betony4` |
+| Corner, high range, with mismatch (3 samples at tt) | 0.96 to 1.04 MHz | 0.9828 MHz (span 0.9828 to 0.9916) | tt, sample 2 | extracted core | `betony4` |
+| Corner, low range, code from the high range | 96 to 104 kHz | 98.27 kHz (98.96 at tt, 99.73 at slow_cold) | fast_hot | extracted core | `betony4` |
 | DC gain, both ranges | 0 +- 0.3 dB | -0.017 dB | fast_hot, low range | extracted core | `betony4` |
-| Gain at 10 times the corner, both ranges | at most -72 dB | -79.6 dB | fast_hot, high range | extracted core | `betony4` |
+| Gain at 10 times the corner, both ranges | at most -72 dB | -79.5 dB | fast_hot, high range | extracted core | `betony4` |
 | Calibration ends with cal_error clear | 0 | 0 | every corner | extracted core | `betony4` |
-| Each section's dominant-pair Q against its code, every code, both ranges | within 1.5% | -0.17% | slow_cold | extracted core | `betony4` |
-| Each section's pole frequency against 1 MHz or 100 kHz, every code, both ranges | within 4% | +1.23% | slow_cold | extracted core | `betony4` |
-| Each section's dominant-pair Q against its code, every code, high range, code 32 held (own row for the planted fault) | within 1.5% | -0.033% | tt | extracted core | `betony4_held` |
+| Each section's dominant-pair Q against its code, every code, both ranges | within 1.5% | -0.18% | slow_cold | extracted core | `betony4` |
+| Each section's pole frequency against 1 MHz or 100 kHz, every code, both ranges | within 4% | -1.51% | fast_hot | extracted core | `betony4` |
+| Each section's dominant-pair Q against its code, every code, high range, code 32 held (own row for the planted fault) | within 1.5% | -0.086% | tt | extracted core | `betony4_held` |
 | THD, 0.5 Vpp differential, 100 kHz, high range | at most -60 dBc | -106.4 dBc | tt | extracted core | `thd4` |
 | Output noise, 1 kHz to 1 MHz, high range | at most 100 uVrms | 82.4 uVrms (112.2 with the OTA before) | tt | extracted core | `betony4` |
 | Supply current, high range, after calibration | at most 8.8 mA | 5.76 mA | tt | extracted core | `idd4` |
@@ -120,7 +120,7 @@ The figures below come from `signoff run signoff/betony4.toml` in the CI run of 
 | Phase margin, common mode, each of the four OTAs in place, Q codes 00 and 11 | at least 50 deg | 57.5 deg | fast_hot | extracted core | `stability4` |
 | Model against the transistors | at most 2% | **not built, pending** | | | `model4` |
 
-betony4's configuration ended SIGNOFF OPEN on `model4_agreement` alone, the row of the real-number model of betony4, which is not built yet. Every other betony4 row is met. The noise row reads 82.4 uVrms at tt against 112.2 with the OTA before, because the OTAs now average 10.1 nV/rtHz over the band against 18.2. The calibrated code is 30 at tt, 8 at slow_cold and 57 at fast_hot, and 30, 31 and 30 in the three mismatch samples. Section A's outputs carry 1 pF a side, because A's OTA2, loaded only by B's input resistors, had 45.3 deg at slow_cold (design notes, section 10). The planted fault `tests/faults/qb_bits_swapped.patch`, which swaps section B's Q pins so that its codes 01 and 10 select each other's branch, was caught by `section_q_held` (+30.63% and -23.48% at tt). The datasheet, `doc/datasheet.rst` section 10, gives the figures of each corner.
+betony4's configuration ended SIGNOFF OPEN on `model4_agreement` alone, the row of the real-number model of betony4, which is not built yet. Every other betony4 row is met. The noise row reads 82.4 uVrms at tt against 112.2 with the OTA before, because the OTAs now average 10.1 nV/rtHz over the band against 18.2. The calibrated code is 28 at tt, 7 at slow_cold and 56 at fast_hot, and 29, 30 and 29 in the three mismatch samples. Section A's outputs carry 1 pF a side, because A's OTA2, loaded only by B's input resistors, had 45.3 deg at slow_cold (design notes, section 10). The planted fault `tests/faults/qb_bits_swapped.patch`, which swaps section B's Q pins so that its codes 01 and 10 select each other's branch, was caught by `section_q_held` (+30.59% and -23.50% at tt). The datasheet, `doc/datasheet.rst` section 10, gives the figures of each corner.
 
 ## 4. Use
 
@@ -134,13 +134,13 @@ The three commands below work on a fresh clone.
 | `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
 | `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml`, `signoff/betony4.toml` and `signoff/core.toml` side by side on 4, 4 and 1 cores (`SHARES` in the Makefile), prints each one's output once it has ended, and prints `signoff/pending`. It fails if any of the three fails; `signoff/betony4.toml` ends SIGNOFF OPEN while its row on the pending list (the model of betony4) is unmet. |
 
-The whole `.ci/run` on a clean clone of aa1ef6c took 37.3 minutes on 8 cores, over the target of 35 and the aim of 30 (29.7 minutes for the CI run of d101f0f with the OTA before). The table below gives each configuration's runs as that run made them, counting each run as one core for the time between its run folder's first and last files (the logic bench runs its two netlists on two). The chain that set the wall time is betony's: its rows ended after 32.8 minutes on its four cores and its planted faults, which rerun the model and logic benches, 3.7 minutes later. Against the run of d101f0f, betony's rows grew by 35 run-minutes: the new `ota` bench takes 23.8 (its 30 offset samples run its whole deck of AC and noise runs, about 0.7 minute each on the extracted core), and the calibration transients some 10% more, because they now last 13 us so that vcm settles before the check levels are read. An operating-point bench of its own for the offset samples would take most of the first back; `signoff/pending` lists the time as `ci_time`.
+The whole `.ci/run` on a clean clone of 1c0bcbc took 55.6 minutes on 8 cores, over the target of 35 and the aim of 30, against 37.3 minutes for the run of aa1ef6c on another machine. The table below gives each configuration's runs as that run made them, counting each run as one core for the time between its run folder's first and last files (the logic bench runs its two netlists on two). The chain that set the wall time is betony's: its rows ended after 49.1 minutes on its four cores and its planted faults, which rerun the model and logic benches, 5.8 minutes later. The same runs take longer on this machine, and the change of 1c0bcbc does not lengthen them: side by side on it, six at a time, the sources before it (5672571) and of 1c0bcbc took 530 and 529 s for `system` at tt, 277 and 287 s for `ac_high` at tt and 81 and 83 s for the `ota` bench at tt (`signoff sim`), where the CI run of aa1ef6c took 6.0 to 6.2, 2.4 to 2.8 and 0.6 to 0.8 minutes for each such run. The `ota` bench's 30 offset samples, which run its whole deck of AC and noise runs, take 52.5 of betony's run-minutes; an operating-point bench of its own for the samples would take most of that back. `signoff/pending` lists the time as `ci_time`.
 
 | Configuration | Cores | Rows, run-minutes | Planted faults, run-minutes | Ended after | Longest runs |
 |---|---|---|---|---|---|
-| `signoff/betony.toml` | 4 | 134.2 | 26.1 | 36.5 min | `system` 6.0 to 6.2 min at 3 corners, `thd_high` 4.8 to 4.9, `ac_high` 2.4 to 2.8 (18 runs, 46.5 in all), `ota` 0.6 to 0.8 (33 runs, 23.8 in all) |
-| `signoff/betony4.toml` | 4 | 103.1 | 2.4 | 28.1 min | `thd4` 13.2 min, `betony4` 9.5 to 11.1 (6 runs, 59.9 in all), `idd4` 9.0, `stability4` 6.1 to 7.2 |
-| `signoff/core.toml` | 1 | 4.8, with drc | 7.0 | 5.4 min | `stability` 0.9 to 2.0, `miller_single_unit` 2.6 |
+| `signoff/betony.toml` | 4 | 194.8 | 24.5 | 54.9 min | `system` 7.9 to 8.2 min at 3 corners, `idd` 7.1, `thd_high` 6.0 to 6.2, `ac_high` 3.0 to 3.6 (18 runs, 59.9 in all), `ota` 0.8 to 2.5 (33 runs, 52.5 in all) |
+| `signoff/betony4.toml` | 4 | 124.8 | 2.8 | 35.6 min | `thd4` 16.4 min, `betony4` 11.8 to 13.2 (6 runs, 73.8 in all), `idd4` 11.1, `stability4` 6.9 to 7.9 |
+| `signoff/core.toml` | 1 | 8.8, with drc | 4.5 | 9.7 min | drc 3.4, `stability` 1.4 to 2.3, `miller_single_unit` 0.8 to 1.9 |
 
 The datasheet is `doc/datasheet.rst`. The recorded runs below lie outside CI, and their results are kept in `doc/`.
 
@@ -150,7 +150,7 @@ The datasheet is `doc/datasheet.rst`. The recorded runs below lie outside CI, an
 | `make mismatch` | Runs ac_high with 30 mismatch samples at tt and slow_cold on the extracted core and writes the corner and Q spread to `doc/mismatch.rst` (`sweeps/mismatch_table.py`). |
 | `make power-order` | Runs the system bench with iref 5 us late against rst_n (`benches/system_iref_late.sp`). Its result is in `doc/notes.rst`. |
 | `make calibration-sweep` | Calibrates the real-number model with `cal_logic` over RC from 0.74 to 1.46 of nominal and writes the corner error of both ranges, calibrated and at code 32, to `doc/calibration_sweep.rst` (`sweeps/calibration_sweep.py`). |
-| `make drift` | Runs the AC response at tt with a code held (`benches/held_code.inc`, still 31, the code at tt before the bank was re-centred) at -40, 27 and 85 C on the extracted core (`sweeps/drift.toml`) and writes `doc/drift.rst` (`sweeps/drift_table.py`). |
+| `make drift` | Runs the AC response at tt with a code held (`benches/held_code.inc`, still 31, the code at tt in the sign-off run of c9b274d) at -40, 27 and 85 C on the extracted core (`sweeps/drift.toml`) and writes `doc/drift.rst` (`sweeps/drift_table.py`). |
 | `make datasheet-plots` | Runs ac_high and ac_low at the three corners and the calibration trace at tt (`sweeps/datasheet.toml`), and draws `doc/ac_response.png` and `doc/calibration_transient.png` (`sweeps/datasheet_plots.py`). |
 
 `.ci/run` installs what `make test` needs and calls it.
@@ -159,7 +159,7 @@ The datasheet is `doc/datasheet.rst`. The recorded runs below lie outside CI, an
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit per block, and the compositions `core`, `section` (resistors, banks and switches of one section), `frontend` (ladder and comparator), `network`, `biquad` and `betony`, and for the fourth-order top level `biquad4` and `betony4`. `qresistor` is the Q-programmable R1 of a betony4 section, and `calresistor` the shunts that set betony4's calibration ratio. `logic.sp` is the co-simulation view of the calibration logic. |
+| `cells/` | One hand-written SPICE subcircuit per block, and the compositions `core`, `section` (resistors, banks and switches of one section), `frontend` (ladder and comparator), `network`, `biquad` and `betony`, and for the fourth-order top level `biquad4` and `betony4`. `qresistor` is the Q-programmable R1 of a betony4 section. `logic.sp` is the co-simulation view of the calibration logic. |
 | `rtl/` | `cal_logic` in SystemVerilog, and the wrapper that ngspice's d_cosim loads. |
 | `model/` | The real-number model: `biquad_rnm` (the analog part, two integrator states and two-pole OTAs advanced by the bilinear rule) and `betony_rnm` (the IP's ports, with `cal_logic`). |
 | `tb/` | Self-checking Icarus testbench of `cal_logic` with plant models of its own, the logic bench around the model (`logic_bench.sv`), and the calibration sweep's testbench. |

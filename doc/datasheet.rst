@@ -15,7 +15,7 @@ betony-biquad is a fully differential second-order Butterworth low-pass filter
 integrating capacitors against the bench reference voltage and the bench
 clock, so that the corner holds within 4% from 1.08 to 1.32 V and from -40 to
 85 C. The IP is built on IHP SG13G2 with sg13_lv MOS devices, rppd resistors
-and cap_cmim capacitors, and draws 2.5 mA in the high range. A second top cell,
+and cap_cmim capacitors, and draws 2.88 mA in the high range at tt. A second top cell,
 ``betony4``, cascades two sections into a fourth-order filter with Q set by
 pins (section 10).
 
@@ -66,7 +66,8 @@ and vss.
      - differential input at vcm +- 50 mV, 0.5 Vpp differential nominal
    * - outp, outn
      - output
-     - low-pass output at vcm, drives the ADC's 2 pF per side
+     - low-pass output at vcm, drives the ADC's 2 pF per side; the phase
+       margins need 2 pF per side of cap_cmim connected (section 4)
    * - vref
      - input
      - 0.80 V bench reference, sets vcm (0.40 V) and the calibration
@@ -137,8 +138,19 @@ is simulated with the core extracted from its layout (capacitance only) and
 the network's cells as schematics with junction areas and estimated wire
 loads; the comparator figures come from its schematic alone. The corners are
 tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs)
-and fast_hot (ff, 1.32 V, 85 C, bcs). The output is loaded by 2 pF per side,
-and the input is driven through 50 ohm.
+and fast_hot (ff, 1.32 V, 85 C, bcs). The outputs are loaded by 2 pF per side
+of cap_cmim of the same process (36.51 um square), whose value follows the
+corner like every other MIM capacitor on the die, and the input is driven
+through 50 ohm.
+
+The phase margins hold with that load connected. With the outputs
+unloaded, as while a SAR ADC's sampling switch is open, OTA2's differential
+margin falls to 47.5 deg at slow_cold in the high range (codes 0, 32 and 63
+held). With an ideal 2 pF per side, which does not follow the process
+corner, it falls to 54.8 deg at fast_hot in the low range at code 63. Both
+figures come from ``signoff sim`` of ``stability`` on copies of the sources
+of d8d6c6f with the bench's ADC capacitors left out or made ideal (extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -369,10 +381,10 @@ the lower one is the code on the trim bus.
 ----------------------------
 
 The corner error after calibration is given below beside the error that
-an uncalibrated part shows with code 32 held. The calibrated figures are those
-of section 4. The code-32 figures are the transistor AC runs of the model
-bench in the same sign-off run (extracted core, code 32 with the rounding
-unit in).
+an uncalibrated part shows with code 32 held, both from the sign-off run of
+1c0bcbc. The calibrated figures are those of section 4. The code-32 figures
+are the transistor AC runs of the model bench in that run (extracted core,
+code 32 with the rounding unit in).
 
 .. list-table::
    :header-rows: 1
@@ -383,20 +395,20 @@ unit in).
      - Low range, calibrated
      - Low range, code 32
    * - tt
-     - -0.52%
-     - -1.45%
-     - -0.35%
-     - -1.27%
+     - +0.05%
+     - -3.38%
+     - -1.04%
+     - -4.41%
    * - slow_cold
-     - +0.81%
-     - -18.39%
-     - +1.60%
-     - -17.70%
+     - -0.01%
+     - -19.84%
+     - -0.41%
+     - -20.04%
    * - fast_hot
-     - -0.11%
-     - +20.04%
-     - +0.07%
-     - +20.17%
+     - -0.45%
+     - +18.12%
+     - -1.67%
+     - +16.65%
 
 5.3 Mismatch
 ------------
@@ -887,7 +899,11 @@ high-range corner at 0.9916, 0.9828 and 0.9906 MHz and the low-range corner
 at 98.14, 97.24 and 98.06 kHz. The phase margins hold codes 0, 63 and 32
 at Q codes 00 and 11 in both ranges, with no calibration. Section A's
 outputs carry 1 pF a side, so that its OTA2 keeps its margin in the high
-range at slow_cold.
+range at slow_cold. Section B drives the outputs, and its margins hold with
+the same 2 pF per side of cap_cmim connected as betony's (section 4). With
+the outputs unloaded, section B's OTA2 falls to 47.4 deg at slow_cold in
+the high range, and with an ideal 2 pF per side to 54.8 deg at fast_hot in
+the low range at code 63 (``stability4`` on the copies of section 4).
 
 Output noise is 1 kHz to 1 MHz in the high range at the Butterworth code. It
 reads 82.4 uVrms at tt, against 112.2 uVrms with the OTA before its

@@ -16,7 +16,8 @@ the model, the logic and the flow, and findings 18 to 22 from a review of
 the fourth-order mode and the drawn network, finding 23 from the first
 sign-off run of betony4, findings 24 to 31 from a review of the built
 fourth-order mode, of the plan for quiet, matched OTAs and of the time of
-CI, and finding 32 from the pole Q of a sign-off run. Each was fixed in the plan or in the design, and names the bench, test
+CI, finding 32 from the pole Q of a sign-off run, and finding 33 from
+stability runs without the output load. Each was fixed in the plan or in the design, and names the bench, test
 or run that covers it. Findings 20, 22 and 25 belong to work not built yet,
 and the crossings of finding 24 and the THD case of finding 26 have not
 been run on the final core, so their cases stand in ``signoff/pending``.
@@ -419,3 +420,10 @@ been run on the final core, so their cases stand in ``signoff/pending``.
      - blocks
      - R1 set for the pair's lift, ladder ratio raised 2.5%.
      - Row ``q_high``, on the dominant pair.
+   * - 33
+     - OTA2's differential margin falls under 55 deg unloaded (slow_cold,
+       high range) or with 2 pF not following the corner (fast_hot, low
+       range).
+     - docs
+     - Datasheet and README state the load the margins need.
+     - Datasheet sections 2, 4 and 10.

@@ -33,9 +33,9 @@ The figures below were made by `signoff run` on `signoff/betony.toml` and `signo
 | Pole Q of the dominant pole pair, high range | 0.6964 to 0.7176 | 0.7061 (0.7072 at tt, 0.7070 at fast_hot) | slow_cold | extracted core | `ac_high` |
 | THD, 0.5 Vpp differential, 100 kHz | at most -60 dBc | -105.1 dBc | fast_hot | extracted core | `thd_high` |
 | Output noise, 1 kHz to 1 MHz | at most 100 uVrms | 62.3 uVrms (84.1 with the OTA before) | tt | extracted core | `noise_high` |
-| Phase margin, differential, each OTA in place, codes 0, 63 and 32 held | at least 55 deg | 55.5 deg | fast_hot | extracted core | `stability` |
+| Phase margin, differential, each OTA in place, codes 0, 63 and 32 held, 2 pF of cap_cmim a side on the outputs | at least 55 deg | 55.5 deg | fast_hot | extracted core | `stability` |
 | Phase margin, differential, drawn core, codes 0, 63 and 32 | at least 55 deg | 55.5 deg | fast_hot | extracted core | `stability` (core.toml) |
-| Phase margin, common mode, each OTA in place, codes 0, 63 and 32 held | at least 50 deg | 54.0 deg | fast_hot | extracted core | `stability` |
+| Phase margin, common mode, each OTA in place, codes 0, 63 and 32 held, 2 pF of cap_cmim a side on the outputs | at least 50 deg | 54.0 deg | fast_hot | extracted core | `stability` |
 | Supply current, high range | at most 4.4 mA | 2.88 mA | tt | extracted core | `idd` |
 | Supply current, low range | at most 1.2 mA | 0.71 mA | tt | extracted core | `idd` |
 | Comparator offset sigma, 30 samples | at most 1.2 mV | 0.76 mV | tt | schematic | `offset` |
@@ -64,7 +64,7 @@ The figures below were made by `signoff run` on `signoff/betony.toml` and `signo
 | Stretch: corner within 2% | 0.98 to 1.02 MHz | 0.9955 MHz | fast_hot | extracted core | `ac_high` |
 | Stretch: THD | at most -70 dBc | -105.1 dBc | fast_hot | extracted core | `thd_high` |
 
-The "before" figures are those of the OTA of the CI runs of d101f0f and 464e81a: noise, offset and gain from the `ota` bench on the schematic of that OTA, and 140 MHz its in-place gain-bandwidth from the `model` bench. The Q row reads the dominant pole pair from `measure/dominant.py`, the quantity that R1's predistortion sets; the plain second-order fit, which reads the OTAs' phase lag as extra Q, prints beside it as `q` (0.7298 at tt). The calibrated code is 28 at tt, 7 at slow_cold and 56 at fast_hot, and the mismatch samples lie between codes 6 and 57. Over the six crossings of the ranges betony calibrates from code 5 (ff_wcs_hot) to 57 (ss_bcs_cold) (`ac_high` by `signoff sim`, extracted core, design notes, section 4), inside the window of 5 to 58 that the bank's fixed part was set for (design review finding 24). The start-up reads 0 at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The six planted faults of the two configurations were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), two of the three cmim units of each Miller capacitor (`tests/faults/miller_single_unit.patch`) by the core's differential phase margin (46.1 deg against 55, at fast_hot), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.20 to 6.27%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (13.58 to 13.68%), the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (96 failures), and the upper check ramp at k + 1 (`tests/faults/upper_check_next_code.patch`) by `logic_noisy_error` (8.96% of the noisy calibrations set cal_error). The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The recorded runs outside CI (`make mismatch`, `make crossings`, `make drift`, `make calibration-sweep`) have not been made on the final core, so `doc/mismatch.rst`, `doc/crossings.rst`, `doc/drift.rst` and `doc/calibration_sweep.rst` still hold earlier runs made with the OTA before, and `signoff/pending` lists them.
+The "before" figures are those of the OTA of the CI runs of d101f0f and 464e81a: noise, offset and gain from the `ota` bench on the schematic of that OTA, and 140 MHz its in-place gain-bandwidth from the `model` bench. The phase margins hold with the benches' load on the outputs, 2 pF per side of cap_cmim of the same process (36.51 um square), whose value follows the corner like every other MIM capacitor on the die. With the outputs unloaded, as while a SAR ADC's sampling switch is open, OTA2's differential margin falls to 47.5 deg at slow_cold in the high range, and with an ideal 2 pF per side, which does not follow the corner, to 54.8 deg at fast_hot in the low range at code 63 (`signoff sim` of `stability` on copies of the sources of d8d6c6f with the bench's ADC capacitors left out or made ideal, extracted core). The Q row reads the dominant pole pair from `measure/dominant.py`, the quantity that R1's predistortion sets; the plain second-order fit, which reads the OTAs' phase lag as extra Q, prints beside it as `q` (0.7298 at tt). The calibrated code is 28 at tt, 7 at slow_cold and 56 at fast_hot, and the mismatch samples lie between codes 6 and 57. Over the six crossings of the ranges betony calibrates from code 5 (ff_wcs_hot) to 57 (ss_bcs_cold) (`ac_high` by `signoff sim`, extracted core, design notes, section 4), inside the window of 5 to 58 that the bank's fixed part was set for (design review finding 24). The start-up reads 0 at fast_hot, where both common modes are within 10 mV of the vcm tap before the supply reaches 90%. In the same run the drawn core passed drc, lvs and pex in `signoff/core.toml`, and both configurations ended SIGNOFF PASS. The six planted faults of the two configurations were caught: the layout fault `tests/faults/missing_tie.patch` by the LU.b row (25 markers), two of the three cmim units of each Miller capacitor (`tests/faults/miller_single_unit.patch`) by the core's differential phase margin (46.1 deg against 55, at fast_hot), the reversed C1 trim bus `tests/faults/c1_bus_reversed.patch` by the model's pole-frequency row (6.20 to 6.27%), the R1 given R's values `tests/faults/r1_copied.patch` by the model agreement row (13.58 to 13.68%), the shifted trial bit `tests/faults/trial_bit_shift.patch` by the logic bench (96 failures), and the upper check ramp at k + 1 (`tests/faults/upper_check_next_code.patch`) by `logic_noisy_error` (8.96% of the noisy calibrations set cal_error). The clone had no `../shared/lock` beside it, so the lock check read not applicable there; `signoff lock` in the work tree gives LOCK PASS. The datasheet, `doc/datasheet.rst`, gives the figures of each corner. The recorded runs outside CI (`make mismatch`, `make crossings`, `make drift`, `make calibration-sweep`) have not been made on the final core, so `doc/mismatch.rst`, `doc/crossings.rst`, `doc/drift.rst` and `doc/calibration_sweep.rst` still hold earlier runs made with the OTA before, and `signoff/pending` lists them.
 
 The core (45894 um2, 485 MOS devices once extracted) is drawn by `layout/core.tcl` from the kit's device generators, with OTA1 and OTA2 mirrored about the bias column and each MIM column at the outer edge. Each OTA's input pair and its NMOS fold sinks are common-centroid arrays with end dummies, the sinks' mirror devices are drawn in the sinks' own finger width, and its two outputs are wired alike (67.3 and 66.9 fF of wiring). PMOS fingers are 20 um wide, so that the extracted core holds about as many devices as the core of the OTA before (419), because the extracted netlist has one device a finger and a transient's time follows the device count (design notes, section 11). The drawing helpers (rectangles, vias, device rows, ties, pins, MIM plates) are in `layout/draw.tcl`, which every cell script sources. The four 190 um sense resistors are single rppd devices in rows under the core. The picture below is made by `layout/render.py` from `build/layout/core.gds`.
 
@@ -116,11 +116,11 @@ The figures below come from `signoff run signoff/betony4.toml` in the CI run of 
 | Output noise, 1 kHz to 1 MHz, high range | at most 100 uVrms | 82.4 uVrms (112.2 with the OTA before) | tt | extracted core | `betony4` |
 | Supply current, high range, after calibration | at most 8.8 mA | 5.76 mA | tt | extracted core | `idd4` |
 | Supply current, low range, after calibration | at most 2.4 mA | 1.43 mA | tt | extracted core | `idd4` |
-| Phase margin, differential, each of the four OTAs in place, Q codes 00 and 11 | at least 55 deg | 55.5 deg (section B's OTA2, low range, code 63) | fast_hot | extracted core | `stability4` |
-| Phase margin, common mode, each of the four OTAs in place, Q codes 00 and 11 | at least 50 deg | 57.5 deg | fast_hot | extracted core | `stability4` |
+| Phase margin, differential, each of the four OTAs in place, Q codes 00 and 11, 2 pF of cap_cmim a side on the outputs | at least 55 deg | 55.5 deg (section B's OTA2, low range, code 63) | fast_hot | extracted core | `stability4` |
+| Phase margin, common mode, each of the four OTAs in place, Q codes 00 and 11, 2 pF of cap_cmim a side on the outputs | at least 50 deg | 57.5 deg | fast_hot | extracted core | `stability4` |
 | Model against the transistors | at most 2% | **not built, pending** | | | `model4` |
 
-betony4's configuration ended SIGNOFF OPEN on `model4_agreement` alone, the row of the real-number model of betony4, which is not built yet. Every other betony4 row is met. The noise row reads 82.4 uVrms at tt against 112.2 with the OTA before, because the OTAs now average 10.1 nV/rtHz over the band against 18.2. The calibrated code is 28 at tt, 7 at slow_cold and 56 at fast_hot, and 29, 30 and 29 in the three mismatch samples. Section A's outputs carry 1 pF a side, because A's OTA2, loaded only by B's input resistors, had 45.3 deg at slow_cold (design notes, section 10). The planted fault `tests/faults/qb_bits_swapped.patch`, which swaps section B's Q pins so that its codes 01 and 10 select each other's branch, was caught by `section_q_held` (+30.59% and -23.50% at tt). The datasheet, `doc/datasheet.rst` section 10, gives the figures of each corner.
+betony4's configuration ended SIGNOFF OPEN on `model4_agreement` alone, the row of the real-number model of betony4, which is not built yet. Every other betony4 row is met. The noise row reads 82.4 uVrms at tt against 112.2 with the OTA before, because the OTAs now average 10.1 nV/rtHz over the band against 18.2. The calibrated code is 28 at tt, 7 at slow_cold and 56 at fast_hot, and 29, 30 and 29 in the three mismatch samples. Section A's outputs carry 1 pF a side, because A's OTA2, loaded only by B's input resistors, had 45.3 deg at slow_cold (design notes, section 10). Section B's margins need the outputs' 2 pF of cap_cmim a side as betony's do: unloaded, its OTA2 falls to 47.4 deg at slow_cold in the high range, and with ideal 2 pF to 54.8 deg at fast_hot in the low range (`stability4` on the same copies). The planted fault `tests/faults/qb_bits_swapped.patch`, which swaps section B's Q pins so that its codes 01 and 10 select each other's branch, was caught by `section_q_held` (+30.59% and -23.50% at tt). The datasheet, `doc/datasheet.rst` section 10, gives the figures of each corner.
 
 ## 4. Use
 

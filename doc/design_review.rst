@@ -410,9 +410,9 @@ been run on the final core, so their cases stand in ``signoff/pending``.
        faults (3.5); betony4's longest run took 10.9 minutes. With the
        quiet OTA the run of aa1ef6c took 37.3 minutes, over the target of
        35: betony's rows grew by the ``ota`` bench's 30 samples of its
-       whole deck and by calibration runs 1 us longer. The run of 1c0bcbc
-       took 55.6 minutes on a machine that ran the same benches 1.3 to 2
-       times as slowly (README section 4, ``ci_time`` in
+       whole deck and by calibration runs 1 us longer. The runs of 1c0bcbc
+       and 1d5ea45 took 55.6 and 43.9 minutes on a machine that ran the
+       same benches more slowly (README section 4, ``ci_time`` in
        ``signoff/pending``).
    * - 32
      - betony's dominant pole pair had Q 0.689 at every corner, R1 being

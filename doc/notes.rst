@@ -1213,8 +1213,10 @@ they are good to some 10%.
        runs at once, the sources of 5672571 and of 1c0bcbc took 530 and
        529 s for ``system`` at tt, 277 and 287 s for ``ac_high`` at tt and
        81 and 83 s for ``ota`` at tt.
-     - None in the circuit. ``ci_time`` in ``signoff/pending`` gives the
-       run.
+     - None in the circuit. The run of 1d5ea45 on the same machine, with
+       the same figures, took 43.9 minutes, with the ``ota`` samples at 0.7
+       to 0.9 minute and ``system`` at 7.7 to 7.8. ``ci_time`` in
+       ``signoff/pending`` gives both runs.
 
 12. Sign-off checks shown to fail
 =================================

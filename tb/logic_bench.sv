@@ -278,12 +278,12 @@ module logic_bench;
   // The plants sit at equal steps of threshold code from 74 down to -8, so
   // that the sweep covers the same codes whatever the bank's fixed part.
   task automatic rc_sweep(input int points, input int noisy_repeats);
-    real scale, centre;
+    real scale, needed;
     real offsets [3] = '{-3.0 * SIGMA, 0.0, 3.0 * SIGMA};
     set_plant(1.0, 0.0);
-    centre = dut.analog.C_FIXED + dut.analog.C_UNIT * plant_code;
+    needed = dut.analog.C_FIXED + dut.analog.C_UNIT * plant_code;
     for (int point = 0; point < points; point++) begin
-      scale = centre / (dut.analog.C_FIXED + dut.analog.C_UNIT
+      scale = needed / (dut.analog.C_FIXED + dut.analog.C_UNIT
                         * (74.0 - 82.0 * real'(point) / (points - 1)));
       foreach (offsets[index]) begin
         label = $sformatf("rc %.4f offset %.1f mV", scale, offsets[index] * 1e3);

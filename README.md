@@ -134,7 +134,7 @@ The three commands below work on a fresh clone.
 | `make demo` | Builds the logic and runs the whole IP at tt: power-up, calibration, then a 100 kHz sine (code, start-up time and gain printed), and the calibrated AC corner, gain and Q. |
 | `make test` | Builds everything, runs the measurement tests and the logic testbench, then `signoff run` on `signoff/betony.toml`, `signoff/betony4.toml` and `signoff/core.toml` side by side on 4, 4 and 1 cores (`SHARES` in the Makefile), prints each one's output once it has ended, and prints `signoff/pending`. It fails if any of the three fails; `signoff/betony4.toml` ends SIGNOFF OPEN while its row on the pending list (the model of betony4) is unmet. |
 
-The whole `.ci/run` on a clean clone of 1c0bcbc took 55.6 minutes on 8 cores, over the target of 35 and the aim of 30, against 37.3 minutes for the run of aa1ef6c on another machine. The table below gives each configuration's runs as that run made them, counting each run as one core for the time between its run folder's first and last files (the logic bench runs its two netlists on two). The chain that set the wall time is betony's: its rows ended after 49.1 minutes on its four cores and its planted faults, which rerun the model and logic benches, 5.8 minutes later. The same runs take longer on this machine, and the change of 1c0bcbc does not lengthen them: side by side on it, six at a time, the sources before it (5672571) and of 1c0bcbc took 530 and 529 s for `system` at tt, 277 and 287 s for `ac_high` at tt and 81 and 83 s for the `ota` bench at tt (`signoff sim`), where the CI run of aa1ef6c took 6.0 to 6.2, 2.4 to 2.8 and 0.6 to 0.8 minutes for each such run. The `ota` bench's 30 offset samples, which run its whole deck of AC and noise runs, take 52.5 of betony's run-minutes; an operating-point bench of its own for the samples would take most of that back. `signoff/pending` lists the time as `ci_time`.
+The whole `.ci/run` on a clean clone of 1c0bcbc took 55.6 minutes on 8 cores, over the target of 35 and the aim of 30, against 37.3 minutes for the run of aa1ef6c on another machine. The table below gives each configuration's runs as that run made them, counting each run as one core for the time between its run folder's first and last files (the logic bench runs its two netlists on two). The chain that set the wall time is betony's: its rows ended after 49.1 minutes on its four cores and its planted faults, which rerun the model and logic benches, 5.8 minutes later. The same runs take longer on this machine, and the change of 1c0bcbc does not lengthen them: side by side on it, six at a time, the sources before it (5672571) and of 1c0bcbc took 530 and 529 s for `system` at tt, 277 and 287 s for `ac_high` at tt and 81 and 83 s for the `ota` bench at tt (`signoff sim`), where the CI run of aa1ef6c took 6.0 to 6.2, 2.4 to 2.8 and 0.6 to 0.8 minutes for each such run. The run of 1d5ea45, the same sources with documents changed, gave every figure to the same digits in 43.9 minutes on the same machine: betony's rows ended after 39.3 minutes and its faults 3.8 later, with `system` at 7.7 to 7.8 minutes and the `ota` samples at 0.7 to 0.9. The `ota` bench's 30 offset samples, which run its whole deck of AC and noise runs, took 52.5 of betony's run-minutes in the run of 1c0bcbc; an operating-point bench of its own for the samples would take most of that back. `signoff/pending` lists the time as `ci_time`.
 
 | Configuration | Cores | Rows, run-minutes | Planted faults, run-minutes | Ended after | Longest runs |
 |---|---|---|---|---|---|
